@@ -1,0 +1,17 @@
+* ---------------------------------------------------------------------------
+* itc_channel.spice    one current-to-time converter channel
+* ---------------------------------------------------------------------------
+.include itc_mirror.spice
+.include itc_integrator.spice
+.include itc_detector.spice
+
+.subckt itc_channel IIN FLAG RST VBPC VBN EQ EQBUS VDD VSS
+
+XMIRROR     IIN RAMP VBPC VBN EQ EQBUS VDD VSS itc_mirror
+XINTEGRATOR RAMP RST VSS itc_integrator
+XDETECTOR   RAMP FLAG VDD VSS itc_detector
+
+* estimated wire load
+CRAMP_WIRE RAMP VSS 8f
+
+.ends itc_channel

@@ -1,0 +1,103 @@
+import numpy as np
+import pytest
+
+import rawfile
+from macro_waves import VDD, macro_run
+from mintree import post
+from mintree.frames import expected_addresses
+
+
+def run_post(capsys, bench, folder):
+    code = post.main([bench, str(folder)])
+    out = capsys.readouterr()
+    figures = {}
+    for line in out.out.splitlines():
+        name, sep, value = line.partition(" = ")
+        if sep:
+            figures[name] = float(value)
+    return code, figures, out.err
+
+
+def write_macro(folder, bench, results, supply=-60e-6, bench_current=22e-6):
+    waves = macro_run(results, [2.5e-9] * len(results))
+    vectors = {"time": waves.time}
+    vectors.update(waves.signals)
+    vectors["i(vdd)"] = np.full_like(waves.time, supply)
+    vectors["i(vbench)"] = np.full_like(waves.time, bench_current)
+    rawfile.write(folder / f"{bench}.raw", "time", vectors)
+
+
+def test_proof_all_right(tmp_path, capsys):
+    write_macro(tmp_path, "proof", expected_addresses("proof"))
+    code, figures, _ = run_post(capsys, "proof", tmp_path)
+    assert code == 0
+    assert figures["correct_frames"] == 10
+    assert figures["latch_delay_ns"] == pytest.approx(2.5, abs=0.05)
+    assert figures["supply_ua"] == pytest.approx(38.0, abs=0.01)
+
+
+def test_proof_counts_a_swapped_address(tmp_path, capsys):
+    results = expected_addresses("proof")
+    results[3], results[4] = results[4], results[3]
+    write_macro(tmp_path, "proof", results)
+    code, figures, _ = run_post(capsys, "proof", tmp_path)
+    assert code == 0
+    assert figures["correct_frames"] == 8
+
+
+def test_pair_ignores_its_entry_frame(tmp_path, capsys):
+    results = [7] + expected_addresses("pair")[1:]
+    write_macro(tmp_path, "pair", results)
+    code, figures, _ = run_post(capsys, "pair", tmp_path)
+    assert code == 0
+    assert figures["correct_frames"] == 4
+
+
+def test_mirror_loop_margin(tmp_path, capsys):
+    frequency = np.logspace(3, 10, 701)
+    loopgain = 300 / ((1 + 1j * frequency / 1e5) * (1 + 1j * frequency / 3e7))
+    rawfile.write(tmp_path / "mirror_loop.raw", "frequency",
+                  {"frequency": frequency, "loopgain": loopgain}, "AC Analysis")
+    code, figures, _ = run_post(capsys, "mirror_loop", tmp_path)
+    assert code == 0
+    # unity near 30 MHz against a second pole at 30 MHz
+    assert figures["phase_margin_deg"] == pytest.approx(52, abs=3)
+
+
+def test_offset_sign_and_size(tmp_path, capsys):
+    time = np.arange(0, 700e-9, 10e-12)
+    charge = 0.6 * 200e-15
+    rst = np.where((time < 62.5e-9) | ((time > 250e-9) & (time < 312.5e-9))
+                   | ((time > 500e-9) & (time < 562.5e-9)), VDD, 0.0)
+    flag0 = np.zeros_like(time)
+    flag7 = np.zeros_like(time)
+    for start, i0 in ((62.5e-9, 1.01e-6), (312.5e-9, 1.01e-6), (562.5e-9, 1.01e-6 * 1.02)):
+        end = start + 187.5e-9
+        flag0[(time > start + charge / i0) & (time < end)] = VDD
+        flag7[(time > start + charge / 1e-6) & (time < end)] = VDD
+    rawfile.write(tmp_path / "offset.raw", "time",
+                  {"time": time, "v(vdd)": np.full_like(time, VDD), "v(rst)": rst,
+                   "v(flag0)": flag0, "v(flag7)": flag7})
+    code, figures, _ = run_post(capsys, "offset", tmp_path)
+    assert code == 0
+    assert figures["offset_pct"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_missing_raw_fails(tmp_path, capsys):
+    code, figures, err = run_post(capsys, "offset", tmp_path)
+    assert code == 1 and not figures and "no such raw file" in err
+
+
+def test_missing_vector_fails(tmp_path, capsys):
+    time = np.linspace(0, 1e-6, 11)
+    rawfile.write(tmp_path / "detector.raw", "time",
+                  {"time": time, "v(vdd)": np.full_like(time, VDD)})
+    code, figures, _ = run_post(capsys, "detector", tmp_path)
+    assert code == 1 and not figures
+
+
+def test_unknown_bench_fails(tmp_path, capsys):
+    time = np.linspace(0, 1e-6, 11)
+    rawfile.write(tmp_path / "nothing.raw", "time", {"time": time})
+    code, _, _ = run_post(capsys, "nothing", tmp_path)
+    assert code == 1
