@@ -94,15 +94,17 @@ def offset(plot):
 
 
 def detector(plot):
+    """The last frame's ramp start to its flag; earlier frames settle."""
     time = plot.scale
     vdd = _vdd(plot)
-    start = first_crossing(time, plot["v(rst)"], vdd / 2, "fall")
-    if start is None:
+    starts = crossings(time, plot["v(rst)"], vdd / 2, "fall")
+    if starts.size == 0:
         raise MeasureError("the ramp never starts")
+    start = starts[-1]
     flag = first_crossing(time, plot["v(flag)"], vdd / 2, "rise", after=start)
     if flag is None:
         raise MeasureError("the flag never rises after the ramp start")
-    trip = float(np.interp(flag, time, plot["v(ramp)"]))
+    trip = float(np.interp(flag, time, plot["v(xchannel.ramp)"]))
     return {"crossing_1u_ns": 1e9 * (flag - start), "trip_v": trip}
 
 

@@ -101,3 +101,22 @@ def test_unknown_bench_fails(tmp_path, capsys):
     rawfile.write(tmp_path / "nothing.raw", "time", {"time": time})
     code, _, _ = run_post(capsys, "nothing", tmp_path)
     assert code == 1
+
+
+def test_detector_uses_last_frame(tmp_path, capsys):
+    time = np.arange(0, 500e-9, 20e-12)
+    starts = (62.5e-9, 312.5e-9)
+    rst = np.where((time < starts[0]) | ((time > 250e-9) & (time < starts[1])), VDD, 0.0)
+    ramp = np.zeros_like(time)
+    flag = np.zeros_like(time)
+    for start, slope, delay in ((starts[0], 4e6, 140e-9), (starts[1], 5e6, 120e-9)):
+        inside = (time > start) & (time < start + 187e-9)
+        ramp[inside] = slope * (time[inside] - start)
+        flag[(time > start + delay) & (time < start + 187e-9)] = VDD
+    rawfile.write(tmp_path / "detector.raw", "time",
+                  {"time": time, "v(vdd)": np.full_like(time, VDD), "v(rst)": rst,
+                   "v(flag)": flag, "v(xchannel.ramp)": ramp})
+    code, figures, _ = run_post(capsys, "detector", tmp_path)
+    assert code == 0
+    assert figures["crossing_1u_ns"] == pytest.approx(120.0, abs=0.05)
+    assert figures["trip_v"] == pytest.approx(0.6, abs=0.005)

@@ -1,0 +1,53 @@
+# ---------------------------------------------------------------------------
+# Makefile    build and logic simulation targets of mintree
+# ---------------------------------------------------------------------------
+
+BUILD := build
+
+SEQUENCER_RTL   := rtl/lta_sequencer.sv
+COSIM_RTL       := rtl/lta_sequencer_cosim.sv
+SEQUENCER_BENCH := tests/sequencer/converter_model.sv tests/sequencer/lta_sequencer_tb.sv
+
+.PHONY: cosim sequencer-sim
+
+# ---------------------------------------------------------------------------
+# Sequencer library for d_cosim
+# ---------------------------------------------------------------------------
+
+COSIM_DIR     := $(BUILD)/cosim
+COSIM_MARKER  := $(COSIM_DIR)/lta_sequencer_cosim_built.spice
+
+cosim: $(COSIM_MARKER)
+
+# vlnggen names the library after the first source ending in .v, so the
+# wrapper is passed through a link of that name. ngspice exits with 0 even
+# when Verilator fails, so the library is checked after the build and only
+# then is the marker written that bench/lta_sequencer_cosim.spice includes.
+$(COSIM_MARKER): $(COSIM_RTL) $(SEQUENCER_RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	ln -s $(CURDIR)/$(COSIM_RTL) $(COSIM_DIR)/lta_sequencer_cosim.v
+	cd $(COSIM_DIR) && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
+	    ngspice vlnggen -- --top-module lta_sequencer_cosim -j 2 \
+	    lta_sequencer_cosim.v $(CURDIR)/$(SEQUENCER_RTL) < /dev/null > vlnggen.log 2>&1 \
+	    && test -f lta_sequencer_cosim.so \
+	    || { tail -n 30 vlnggen.log; exit 1; }
+	echo "* lta_sequencer_cosim.so built by make cosim" > $@
+
+# ---------------------------------------------------------------------------
+# Sequencer testbench in Icarus
+# ---------------------------------------------------------------------------
+
+SEQUENCER_SIM_DIR := $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(BUILD)/sequencer)
+
+sequencer-sim:
+	@mkdir -p $(SEQUENCER_SIM_DIR)
+	@rm -f $(SEQUENCER_SIM_DIR)/lta_sequencer_tb.vvp $(SEQUENCER_SIM_DIR)/sequencer_sim.log
+	@iverilog -g2012 -Wall -Wno-timescale -s lta_sequencer_tb \
+	    -o $(SEQUENCER_SIM_DIR)/lta_sequencer_tb.vvp $(SEQUENCER_RTL) $(SEQUENCER_BENCH)
+	@vvp -n $(SEQUENCER_SIM_DIR)/lta_sequencer_tb.vvp > $(SEQUENCER_SIM_DIR)/sequencer_sim.log \
+	    || { cat $(SEQUENCER_SIM_DIR)/sequencer_sim.log; exit 1; }
+	@cat $(SEQUENCER_SIM_DIR)/sequencer_sim.log
+	@grep -Eq '^failures = [0-9]+$$' $(SEQUENCER_SIM_DIR)/sequencer_sim.log \
+	    && grep -Eq '^unknown_outputs = [0-9]+$$' $(SEQUENCER_SIM_DIR)/sequencer_sim.log \
+	    || { echo "error: the testbench ended without its figures" >&2; exit 1; }

@@ -1,0 +1,46 @@
+detector trip and 1 uA crossing time of one channel
+
+* ---------------------------------------------------------------------------
+* detector.spice    detector trip and crossing time at 1 uA
+* ---------------------------------------------------------------------------
+.include $ROOT/circuit/itc_channel.spice
+.include $ROOT/circuit/lta_bias.spice
+.include $ROOT/circuit/lta_tree.spice
+
+.param frame=250n clock={frame/16}
+
+* supply and reference
+VDD    vdd    0 {vdd}
+IBIAS  ibias  0 2u
+
+* input, 100 MOhm || 100 fF source
+IIN    iin 0 1u
+RSRC   iin 0 100meg
+CSRC   iin 0 100f
+
+* frame controls through 50 Ohm, ramps start at clock 4
+VRR    rr_src 0 pulse(0 {vdd} 0 200p 200p {4*clock-200p} {frame})
+RRR    rr_src ramp_reset 50
+VEQ    eq_src 0 pulse(0 {vdd} 0 200p 200p {clock-200p} {frame})
+REQ    eq_src equalise 50
+VCLR   clr_src 0 pulse(0 {vdd} {2*clock} 200p 200p {clock-200p} {frame})
+RCLR   clr_src clear 50
+
+* channel with its bias, flag loaded by the tree
+XBIAS    ibias vbpc vbn vdd 0 lta_bias
+XCHANNEL iin flag rst vbpc vbn eq eqbus vdd 0 itc_channel
+
+* the tree's other inputs rise early, so channel 0 decides every node
+VOTHER other_src 0 pulse(0 {vdd} {5*clock} 200p 200p {10*clock} {frame})
+ROTHER other_src other 50
+XTREE flag other other other other other other other ramp_reset equalise clear
++     rst eq done valid addr_q2 addr_q1 addr_q0 vdd 0 lta_tree
+
+.control
+set num_threads=1
+save v(vdd) v(rst) v(flag) v(xchannel.ramp)
+tran 50p {2*frame}
+set filetype=binary
+write detector.raw v(vdd) v(rst) v(flag) v(xchannel.ramp)
+.endc
+.end

@@ -1,0 +1,498 @@
+// ---------------------------------------------------------------------------
+// lta_sequencer_tb.sv    self-checking testbench of the conversion sequencer
+// ---------------------------------------------------------------------------
+
+`timescale 1ns / 1fs
+
+module lta_sequencer_tb;
+
+    localparam realtime CLOCK_PERIOD  = 15.625ns;
+    localparam int      FRAME_CLOCKS  = 16;
+    localparam int      TIMED_OUT     = 8;
+    localparam int      MESSAGE_LIMIT = 30;
+    localparam real     NEVER         = -1.0;
+
+    typedef enum int {STOPPED, RUNNING, FLUSHING} mode_t;
+
+    logic       clk    = 1'b0;
+    logic       rst_n  = 1'b1;
+    logic       enable = 1'b0;
+    logic       valid;
+    logic [2:0] addr_q;
+    logic       ramp_reset;
+    logic       equalise;
+    logic       clear;
+    logic [2:0] address;
+    logic       ready;
+    logic       timeout;
+    logic       frame;
+
+    int failures        = 0;
+    int unknown_outputs = 0;
+    bit watching        = 1'b0;
+    int seed            = 20240;
+
+    lta_sequencer dut (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .enable     (enable),
+        .valid      (valid),
+        .addr_q     (addr_q),
+        .ramp_reset (ramp_reset),
+        .equalise   (equalise),
+        .clear      (clear),
+        .address    (address),
+        .ready      (ready),
+        .timeout    (timeout),
+        .frame      (frame)
+    );
+
+    converter_model model (
+        .ramp_reset (ramp_reset),
+        .clear      (clear),
+        .valid      (valid),
+        .addr_q     (addr_q)
+    );
+
+    always #(CLOCK_PERIOD / 2) clk = !clk;
+
+    task automatic fail(input string text);
+        failures = failures + 1;
+        if (failures <= MESSAGE_LIMIT)
+            $display("error at %0.3f ns: %s", $realtime, text);
+        else if (failures == MESSAGE_LIMIT + 1)
+            $display("error: further messages suppressed");
+    endtask
+
+    // -----------------------------------------------------------------------
+    // Unknown outputs
+    // -----------------------------------------------------------------------
+
+    function automatic int unknown_bits(input logic [8:0] bits);
+        int count = 0;
+        for (int i = 0; i < 9; i++)
+            if (bits[i] !== 1'b0 && bits[i] !== 1'b1)
+                count++;
+        return count;
+    endfunction
+
+    wire [8:0] outputs = {ramp_reset, equalise, clear, address, ready, timeout, frame};
+
+    always @(outputs)
+        if (watching)
+            unknown_outputs += unknown_bits(outputs);
+
+    always @(negedge clk)
+        if (watching)
+            unknown_outputs += unknown_bits(outputs);
+
+    // -----------------------------------------------------------------------
+    // Reference frame position and report scoreboard
+    // -----------------------------------------------------------------------
+    // Every ramp start must be reported two clocks after the ramps are reset
+    // again, with the state of the model's latch at that moment, unless
+    // rst_n falls first. Outputs are sampled at the falling clock edge, and
+    // stimuli change 1 ns later.
+
+    mode_t      reference_mode  = STOPPED;
+    int         reference_count = 0;
+    logic       enable_at_edge  = 1'b0;
+    int         cycle           = 0;
+    logic       last_ramp_reset = 1'b1;
+    bit         conversion_open = 1'b0;
+    logic [2:0] held_address    = 3'd0;
+    int         expected_due[$];
+    int         expected_value[$];
+    int         reported[$];
+
+    // Queues live at module level because Icarus crashes on automatic ones.
+    real        plan_delays[$];
+    int         plan_winners[$];
+    int         expected_reports[$];
+
+    always @(posedge clk)
+        enable_at_edge = enable;
+
+    always @(negedge clk) begin
+        cycle = cycle + 1;
+        if (watching) begin
+            if (!rst_n)
+                check_reset();
+            else begin
+                advance_reference();
+                check_frame_outputs();
+                check_reports();
+            end
+        end
+    end
+
+    task automatic check_reset();
+        reference_mode  = STOPPED;
+        reference_count = 0;
+        last_ramp_reset = 1'b1;
+        conversion_open = 1'b0;
+        held_address    = 3'd0;
+        expected_due.delete();
+        expected_value.delete();
+
+        if (ramp_reset !== 1'b1 || clear !== 1'b1 || equalise !== 1'b0 || frame !== 1'b0 ||
+            ready !== 1'b0 || timeout !== 1'b0 || address !== 3'd0)
+            fail($sformatf("outputs in reset are %b, not 101_000_000", outputs));
+    endtask
+
+    task automatic advance_reference();
+        case (reference_mode)
+            STOPPED:
+                if (enable_at_edge) begin
+                    reference_mode  = RUNNING;
+                    reference_count = 0;
+                end
+
+            RUNNING:
+                if (reference_count == FRAME_CLOCKS - 1) begin
+                    reference_count = 0;
+                    if (!enable_at_edge)
+                        reference_mode = FLUSHING;
+                end else
+                    reference_count++;
+
+            FLUSHING:
+                if (reference_count == 2) begin
+                    reference_count = 0;
+                    if (enable_at_edge)
+                        reference_mode = RUNNING;
+                    else
+                        reference_mode = STOPPED;
+                end else
+                    reference_count++;
+        endcase
+    endtask
+
+    task automatic check_frame_outputs();
+        logic starting;
+        logic expected_ramp_reset;
+        logic expected_clear;
+
+        starting            = (reference_mode == RUNNING) && (reference_count == 0);
+        expected_ramp_reset = !((reference_mode == RUNNING) && (reference_count >= 4));
+        expected_clear      = (reference_mode == STOPPED) || (reference_count == 2);
+
+        if (frame !== starting)
+            fail($sformatf("frame is %b at clock %0d of mode %s", frame, reference_count, reference_mode.name()));
+        if (equalise !== starting)
+            fail($sformatf("equalise is %b at clock %0d of mode %s", equalise, reference_count, reference_mode.name()));
+        if (ramp_reset !== expected_ramp_reset)
+            fail($sformatf("ramp_reset is %b at clock %0d of mode %s", ramp_reset, reference_count, reference_mode.name()));
+        if (clear !== expected_clear)
+            fail($sformatf("clear is %b at clock %0d of mode %s", clear, reference_count, reference_mode.name()));
+    endtask
+
+    task automatic check_reports();
+        int value;
+
+        if (last_ramp_reset === 1'b1 && ramp_reset === 1'b0)
+            conversion_open = 1'b1;
+        if (last_ramp_reset === 1'b0 && ramp_reset === 1'b1 && conversion_open) begin
+            expected_due.push_back(cycle + 2);
+            expected_value.push_back(valid ? int'(addr_q) : TIMED_OUT);
+            conversion_open = 1'b0;
+        end
+        last_ramp_reset = ramp_reset;
+
+        while (expected_due.size() > 0 && expected_due[0] < cycle) begin
+            fail($sformatf("no report for the conversion due in cycle %0d", expected_due[0]));
+            void'(expected_due.pop_front());
+            void'(expected_value.pop_front());
+        end
+
+        if (ready === 1'b1 && timeout === 1'b1)
+            fail("ready and timeout together");
+
+        if (expected_due.size() > 0 && expected_due[0] == cycle) begin
+            void'(expected_due.pop_front());
+            value = expected_value.pop_front();
+            if (value == TIMED_OUT) begin
+                if (timeout !== 1'b1 || ready !== 1'b0)
+                    fail($sformatf("timeout expected, ready %b timeout %b", ready, timeout));
+            end else begin
+                if (ready !== 1'b1 || timeout !== 1'b0)
+                    fail($sformatf("ready expected with address %0d, ready %b timeout %b", value, ready, timeout));
+                held_address = value[2:0];
+            end
+        end else if (ready !== 1'b0 || timeout !== 1'b0)
+            fail($sformatf("unexpected report, ready %b timeout %b address %0d", ready, timeout, address));
+
+        if (ready === 1'b1)
+            reported.push_back(int'(address));
+        else if (timeout === 1'b1)
+            reported.push_back(TIMED_OUT);
+
+        if (address !== held_address)
+            fail($sformatf("address is %b, last result was %0d", address, held_address));
+    endtask
+
+    // -----------------------------------------------------------------------
+    // Stimulus helpers
+    // -----------------------------------------------------------------------
+
+    task automatic clocks(input int count);
+        repeat (count) @(negedge clk);
+        #1ns;
+    endtask
+
+    task automatic wait_frame();
+        for (int i = 0; i < 3 * FRAME_CLOCKS; i++) begin
+            clocks(1);
+            if (frame === 1'b1)
+                return;
+        end
+        fail("no frame strobe");
+    endtask
+
+    task automatic plan(input real delay_ns, input int winner);
+        model.delay_ns = delay_ns;
+        model.winner   = winner[2:0];
+    endtask
+
+    // A conversion reaches VALID if its delay ends before the next clock 0.
+    function automatic int outcome(input real delay_ns, input int winner);
+        return (delay_ns >= 0.0 && delay_ns < (FRAME_CLOCKS - 4) * CLOCK_PERIOD) ? winner : TIMED_OUT;
+    endfunction
+
+    task automatic random_plan(output real delay_ns, output int winner);
+        winner   = $unsigned($random(seed)) % 8;
+        delay_ns = 19.0 + ($unsigned($random(seed)) % 16000) / 100.0 + 0.37;
+    endtask
+
+    task automatic assert_reset(input realtime offset);
+        @(negedge clk);
+        #(offset);
+        rst_n = 1'b0;
+        #0.1ns;
+        if (ramp_reset !== 1'b1 || clear !== 1'b1 || equalise !== 1'b0 || frame !== 1'b0 ||
+            ready !== 1'b0 || timeout !== 1'b0 || address !== 3'd0)
+            fail($sformatf("outputs just after rst_n fell are %b", outputs));
+    endtask
+
+    task automatic release_reset();
+        @(negedge clk);
+        #1ns;
+        rst_n = 1'b1;
+    endtask
+
+    task automatic stop_and_settle();
+        enable = 1'b0;
+        clocks(2 * FRAME_CLOCKS + 8);
+        if (reference_mode != STOPPED)
+            fail("frames still running after enable fell");
+    endtask
+
+    task automatic expect_reports(input string scenario);
+        if (reported.size() != expected_reports.size()) begin
+            fail($sformatf("%s gave %0d reports, not %0d", scenario, reported.size(), expected_reports.size()));
+            return;
+        end
+        for (int i = 0; i < expected_reports.size(); i++)
+            if (reported[i] != expected_reports[i])
+                fail($sformatf("%s report %0d is %0d, not %0d (8 for timeout)",
+                               scenario, i, reported[i], expected_reports[i]));
+    endtask
+
+    // Frames started from a stopped sequencer, one plan a frame. Enable falls
+    // just after the last frame strobe.
+    task automatic run_frames(input string scenario);
+        int reports_at_start;
+
+        reported.delete();
+        expected_reports.delete();
+        enable = 1'b1;
+        for (int i = 0; i < plan_delays.size(); i++) begin
+            wait_frame();
+            plan(plan_delays[i], plan_winners[i]);
+            expected_reports.push_back(outcome(plan_delays[i], plan_winners[i]));
+            if (i == 0)
+                reports_at_start = reported.size();
+            if (i == 1 && reported.size() != reports_at_start)
+                fail($sformatf("%s reported from its first frame", scenario));
+            if (i == plan_delays.size() - 1)
+                enable = 1'b0;
+        end
+        stop_and_settle();
+        expect_reports(scenario);
+    endtask
+
+    task automatic expect_stopped(input string scenario, input int count);
+        int reports_before;
+
+        reports_before = reported.size();
+        for (int i = 0; i < count; i++) begin
+            clocks(1);
+            if (clear !== 1'b1 || ramp_reset !== 1'b1 || frame !== 1'b0)
+                fail($sformatf("%s not stopped, clear %b ramp_reset %b frame %b", scenario, clear, ramp_reset, frame));
+        end
+        if (reported.size() != reports_before)
+            fail($sformatf("%s reported while stopped", scenario));
+    endtask
+
+    // -----------------------------------------------------------------------
+    // Scenarios
+    // -----------------------------------------------------------------------
+
+    initial begin
+        real delay_ns;
+        int  winner;
+        int  first_cycle;
+
+        // Reset at power-up
+        #1ns;
+        rst_n = 1'b0;
+        #1ps;
+        watching = 1'b1;
+        clocks(10);
+        release_reset();
+        expect_stopped("power-up", 12);
+
+        // Normal frames
+        plan_delays.delete();
+        plan_winners.delete();
+        for (int i = 0; i < 24; i++) begin
+            random_plan(delay_ns, winner);
+            plan_delays.push_back(delay_ns);
+            plan_winners.push_back(winner);
+        end
+        plan_delays[3] = 19.02;
+        plan_delays[4] = 186.93;
+        plan_delays[5] = 100.0;
+        for (int i = 0; i < 8; i++)
+            plan_winners[8 + i] = i;
+        run_frames("normal frames");
+
+        // Timeouts
+        plan_delays  = '{55.1, NEVER, NEVER, 188.1, 130.4, 200.0, 186.9, NEVER, 43.7};
+        plan_winners = '{3,    6,     1,     4,     7,     2,     1,     5,     0};
+        run_frames("timeouts");
+        if (address !== 3'd0)
+            fail("address after the timeout scenario is not 0");
+
+        // VALID and address 5 held across rst_n while stopped
+        assert_reset(3.3ns);
+        model.stale = 1'b1;
+        clocks(5);
+        release_reset();
+        expect_stopped("stale latch while stopped", 40);
+        plan_delays  = '{90.3, 61.8};
+        plan_winners = '{2,    6};
+        run_frames("stale latch while stopped");
+
+        // VALID and address 5 held across rst_n with enable high
+        enable = 1'b1;
+        wait_frame();
+        plan(40.5, 5);
+        clocks(14);
+        if (valid !== 1'b1 || addr_q !== 3'd5)
+            fail("model did not convert before the reset");
+        assert_reset(5.1ns);
+        model.stale = 1'b1;
+        clocks(3);
+        reported.delete();
+        release_reset();
+        wait_frame();
+        plan(120.2, 3);
+        wait_frame();
+        plan(70.9, 1);
+        enable = 1'b0;
+        stop_and_settle();
+        expected_reports = '{3, 1};
+        expect_reports("stale latch with enable high");
+
+        // One-frame enable
+        plan_delays  = '{77.7};
+        plan_winners = '{6};
+        run_frames("one-frame enable");
+        expect_stopped("one-frame enable", 60);
+        plan_delays  = '{NEVER};
+        plan_winners = '{4};
+        run_frames("one-frame enable with timeout");
+        expect_stopped("one-frame enable with timeout", 20);
+
+        reported.delete();
+        enable = 1'b1;
+        wait_frame();
+        plan(150.6, 2);
+        clocks(9);
+        enable = 1'b0;
+        stop_and_settle();
+        expected_reports = '{2};
+        expect_reports("enable falling at clock 9");
+
+        // Enable low for part of a frame
+        reported.delete();
+        enable = 1'b1;
+        wait_frame();
+        first_cycle = cycle;
+        plan(33.3, 7);
+        clocks(5);
+        enable = 1'b0;
+        clocks(5);
+        enable = 1'b1;
+        wait_frame();
+        if (cycle - first_cycle != FRAME_CLOCKS)
+            fail($sformatf("frames %0d clocks apart after enable dipped", cycle - first_cycle));
+        plan(99.9, 1);
+        enable = 1'b0;
+        stop_and_settle();
+        expected_reports = '{7, 1};
+        expect_reports("enable dip within a frame");
+
+        // Enable rising again during the flush, at each of its clocks
+        for (int rise = 0; rise < 4; rise++) begin
+            reported.delete();
+            enable = 1'b1;
+            wait_frame();
+            plan(64.4, rise);
+            clocks(8);
+            enable = 1'b0;
+            clocks(8 + rise);
+            enable = 1'b1;
+            wait_frame();
+            plan(111.1, 7 - rise);
+            wait_frame();
+            plan(NEVER, 0);
+            enable = 1'b0;
+            stop_and_settle();
+            expected_reports = '{rise, 7 - rise, TIMED_OUT};
+            expect_reports($sformatf("enable back at flush clock %0d", rise));
+        end
+
+        // Random enable and plans
+        for (int i = 0; i < 1200; i++) begin
+            if ($unsigned($random(seed)) % 7 == 0)
+                enable = !enable;
+            if (frame === 1'b1) begin
+                random_plan(delay_ns, winner);
+                if ($unsigned($random(seed)) % 5 == 0)
+                    delay_ns = NEVER;
+                plan(delay_ns, winner);
+            end
+            clocks(1);
+        end
+        stop_and_settle();
+
+        // Reset at random points of running frames
+        for (int i = 0; i < 6; i++) begin
+            enable = 1'b1;
+            random_plan(delay_ns, winner);
+            plan(delay_ns, winner);
+            clocks(20 + $unsigned($random(seed)) % 40);
+            assert_reset(0.5ns + ($unsigned($random(seed)) % 140) * 0.1ns);
+            clocks(1 + $unsigned($random(seed)) % 3);
+            release_reset();
+        end
+        stop_and_settle();
+
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish(0);
+    end
+
+endmodule
