@@ -3,12 +3,32 @@
 # ---------------------------------------------------------------------------
 
 BUILD := build
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+all: proof
+
+# ---------------------------------------------------------------------------
+# Main job and tests
+# ---------------------------------------------------------------------------
+
+proof: cosim
+	signoff sim signoff/mintree.toml proof --corner tt --at base=1.00u,4.00u
+
+test: cosim
+	python3 -m pytest -q tests
+	@status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+stimulus:
+	python3 -m mintree.stimulus
 
 SEQUENCER_RTL   := rtl/lta_sequencer.sv
 COSIM_RTL       := rtl/lta_sequencer_cosim.sv
 SEQUENCER_BENCH := tests/sequencer/converter_model.sv tests/sequencer/lta_sequencer_tb.sv
 
-.PHONY: cosim sequencer-sim
+.PHONY: all proof test stimulus cosim sequencer-sim
 
 # ---------------------------------------------------------------------------
 # Sequencer library for d_cosim

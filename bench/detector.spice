@@ -36,10 +36,12 @@ ROTHER other_src other 50
 XTREE flag other other other other other other other ramp_reset equalise clear
 +     rst eq done valid addr_q2 addr_q1 addr_q0 vdd 0 lta_tree
 
+.csparam tstop={2*frame}
+
 .control
 set num_threads=1
 save v(vdd) v(rst) v(flag) v(xchannel.ramp)
-tran 50p {2*frame}
+tran 0.5n $&tstop
 set filetype=binary
 write detector.raw v(vdd) v(rst) v(flag) v(xchannel.ramp)
 .endc
