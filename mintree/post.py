@@ -108,7 +108,99 @@ def detector(plot):
     return {"crossing_1u_ns": 1e9 * (flag - start), "trip_v": trip}
 
 
+def _decision(skews, levels, threshold):
+    """Skew at which the decision flips, from one sweep.
+
+    Steps read low before the flip and high after it. Where the readings
+    overlap (a low read at a larger skew than a high read) the band edge of
+    larger magnitude is returned, so a non-monotonic sweep is never kinder.
+    """
+    high = levels > threshold
+    if high.all() or not high.any():
+        raise MeasureError("the decision never flips across the sweep")
+    if high[np.argmin(skews)] or not high[np.argmax(skews)]:
+        raise MeasureError("the sweep's ends read the wrong way round")
+    largest_low = float(skews[~high].max())
+    smallest_high = float(skews[high].min())
+    if largest_low < smallest_high:
+        return 0.5 * (largest_low + smallest_high)
+    return max(largest_low, smallest_high, key=abs)
+
+
+def comparator_skew(plot):
+    """Decision point of a time comparator, swept up and swept down."""
+    skews = plot["skew_ps"]
+    figures = {}
+    for sweep in ("from0", "from1"):
+        valid = plot[f"valid_{sweep}"]
+        threshold = 0.5 * float(valid.max())
+        if not (valid > threshold).all() or threshold < 0.5:
+            raise MeasureError(f"VALID was low at a step of the {sweep} sweep")
+        figures[f"decision_{sweep}_ps"] = _decision(skews, plot[f"addr_q0_{sweep}"], threshold)
+    figures["decision_abs_ps"] = max(abs(value) for value in figures.values())
+    return figures
+
+
+TIE_SKEWS_PS = (0, 1, -1, 10, -10)
+
+
+def tree_tie(plot):
+    """Flags 3 and 4 tied: every frame must give address 3 or 4 with VALID.
+
+    A frame opens where RAMP_RESET falls and is read 30 ns after it rises
+    again, just before CLEAR.
+    """
+    time = plot.scale
+    reset = plot["v(ramp_reset)"]
+    vdd = float(reset.max())
+    opens = crossings(time, reset, vdd / 2, "fall")
+    closes = crossings(time, reset, vdd / 2, "rise")
+    frames = []
+    for start in opens:
+        later = closes[closes > start]
+        if later.size:
+            frames.append((start, float(later[0]) + 30e-9))
+    if len(frames) != len(TIE_SKEWS_PS):
+        raise MeasureError(f"{len(frames)} frames found, {len(TIE_SKEWS_PS)} expected")
+
+    wrong = 0
+    delays = []
+    bits = [plot["v(addr_q2)"], plot["v(addr_q1)"], plot["v(addr_q0)"]]
+    for (start, read), skew in zip(frames, TIE_SKEWS_PS):
+        if read > time[-1]:
+            raise MeasureError("the run ends before the last frame is read")
+        address = 0
+        for bit in bits:
+            address = 2 * address + int(np.interp(read, time, bit) > vdd / 2)
+        valid_before = np.interp(start, time, plot["v(valid)"]) > vdd / 2
+        valid_read = np.interp(read, time, plot["v(valid)"]) > vdd / 2
+        good = address in (3, 4) and valid_read and not valid_before
+        wrong += not good
+        print(f"skew {skew:+d} ps: address {address}, VALID {'high' if valid_read else 'low'}")
+
+        flags = [first_crossing(time, plot[name], vdd / 2, "rise", start, read)
+                 for name in ("v(flag3)", "v(flag4)")]
+        if None in flags:
+            raise MeasureError(f"a tied flag did not rise in the {skew:+d} ps frame")
+        decisive = max(flags)
+        latched = first_crossing(time, plot["v(valid)"], vdd / 2, "rise", decisive, read)
+        if latched is None:
+            continue
+        for bit in bits:
+            for edge in ("rise", "fall"):
+                moves = crossings(time, bit, vdd / 2, edge)
+                moves = moves[(moves > decisive) & (moves < read)]
+                if moves.size:
+                    latched = max(latched, float(moves[-1]))
+        delays.append(latched - decisive)
+    if not delays:
+        raise MeasureError("no tie frame latched")
+    return {"wrong_frames": wrong, "latch_delay_ns": 1e9 * max(delays)}
+
+
 BENCHES = {
+    "comparator_skew": comparator_skew,
+    "tree_tie": tree_tie,
     "mirror_loop": mirror_loop,
     "offset": offset,
     "detector": detector,

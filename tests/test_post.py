@@ -120,3 +120,76 @@ def test_detector_uses_last_frame(tmp_path, capsys):
     assert code == 0
     assert figures["crossing_1u_ns"] == pytest.approx(120.0, abs=0.05)
     assert figures["trip_v"] == pytest.approx(0.6, abs=0.005)
+
+
+def write_skew(folder, flip_up, flip_down, valid=1.8):
+    skews = np.arange(-100.0, 101.0, 5.0)
+    vectors = {"skew_ps": skews}
+    for sweep, flip in (("from0", flip_up), ("from1", flip_down)):
+        vectors[f"addr_q0_{sweep}"] = np.where(skews > flip, 1.8, 0.0)
+        vectors[f"valid_{sweep}"] = np.full_like(skews, valid)
+    rawfile.write(folder / "comparator_skew.raw", "skew_ps", vectors)
+
+
+@pytest.mark.parametrize("up, down, worst", [(-12, 23, 22.5), (23, -12, 22.5)])
+def test_comparator_skew_worst_sweep(tmp_path, capsys, up, down, worst):
+    write_skew(tmp_path, up, down)
+    code, figures, _ = run_post(capsys, "comparator_skew", tmp_path)
+    assert code == 0
+    assert figures["decision_abs_ps"] == pytest.approx(worst)
+
+
+def test_comparator_skew_inverted_sense_fails(tmp_path, capsys):
+    skews = np.arange(-100.0, 101.0, 5.0)
+    vectors = {"skew_ps": skews}
+    for sweep in ("from0", "from1"):
+        vectors[f"addr_q0_{sweep}"] = np.where(skews < 0, 1.8, 0.0)
+        vectors[f"valid_{sweep}"] = np.full_like(skews, 1.8)
+    rawfile.write(tmp_path / "comparator_skew.raw", "skew_ps", vectors)
+    code, figures, _ = run_post(capsys, "comparator_skew", tmp_path)
+    assert code == 1 and not figures
+
+
+def test_comparator_skew_without_valid_fails(tmp_path, capsys):
+    write_skew(tmp_path, 0, 0, valid=0.0)
+    code, _, _ = run_post(capsys, "comparator_skew", tmp_path)
+    assert code == 1
+
+
+def write_tie(folder, addresses, valid_rise=2e-9):
+    time = np.arange(0, 1300e-9, 50e-12)
+    reset = np.ones_like(time) * VDD
+    flag3 = np.zeros_like(time)
+    flag4 = np.zeros_like(time)
+    valid = np.zeros_like(time)
+    bits = {b: np.zeros_like(time) for b in (2, 1, 0)}
+    for frame, address in enumerate(addresses):
+        start = frame * 250e-9 + 62.5e-9
+        end = (frame + 1) * 250e-9
+        reset[(time > start) & (time < end)] = 0.0
+        tie = start + 120e-9
+        window = (time > tie) & (time < end + 40e-9)
+        flag3[window] = VDD
+        flag4[window] = VDD
+        valid[(time > tie + valid_rise) & (time < end + 40e-9)] = VDD
+        for b in (2, 1, 0):
+            if address >> b & 1:
+                bits[b][(time > tie + valid_rise - 0.5e-9) & (time < end + 40e-9)] = VDD
+    rawfile.write(folder / "tree_tie.raw", "time",
+                  {"time": time, "v(flag3)": flag3, "v(flag4)": flag4, "v(valid)": valid,
+                   "v(addr_q2)": bits[2], "v(addr_q1)": bits[1], "v(addr_q0)": bits[0],
+                   "v(ramp_reset)": reset})
+
+
+def test_tree_tie_counts_wrong_addresses(tmp_path, capsys):
+    write_tie(tmp_path, [3, 4, 4, 0, 7])
+    code, figures, _ = run_post(capsys, "tree_tie", tmp_path)
+    assert code == 0
+    assert figures["wrong_frames"] == 2
+    assert figures["latch_delay_ns"] == pytest.approx(2.0, abs=0.06)
+
+
+def test_tree_tie_needs_five_frames(tmp_path, capsys):
+    write_tie(tmp_path, [3, 4, 4])
+    code, _, _ = run_post(capsys, "tree_tie", tmp_path)
+    assert code == 1
