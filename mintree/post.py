@@ -198,7 +198,33 @@ def tree_tie(plot):
     return {"wrong_frames": wrong, "latch_delay_ns": 1e9 * max(delays)}
 
 
+def mirror_step(plot):
+    """Leftover mirror error at each ramp start after the settling frame.
+
+    The error of a channel is its output copy against its pin current at
+    the instant the ramps start, relative to the pin current.
+    """
+    time = plot.scale
+    vdd = _vdd(plot)
+    starts = crossings(time, plot["v(rst)"], vdd / 2, "fall")
+    if starts.size < 2:
+        raise MeasureError("the step run needs a settling frame and one more")
+    worst = 0.0
+    for frame, start in enumerate(starts[1:], start=1):
+        errors = []
+        for channel in range(8):
+            out = abs(np.interp(start, time, plot[f"i(vout{channel})"]))
+            pin = abs(np.interp(start, time, plot[f"i(vpin{channel})"]))
+            if pin <= 0:
+                raise MeasureError(f"channel {channel} has no input current")
+            errors.append(100.0 * (out - pin) / pin)
+        print("frame {}: {}".format(frame, " ".join(f"{e:+.2f}%" for e in errors)))
+        worst = max(worst, max(abs(e) for e in errors))
+    return {"leftover_pct": worst}
+
+
 BENCHES = {
+    "mirror_step": mirror_step,
     "comparator_skew": comparator_skew,
     "tree_tie": tree_tie,
     "mirror_loop": mirror_loop,

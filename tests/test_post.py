@@ -193,3 +193,18 @@ def test_tree_tie_needs_five_frames(tmp_path, capsys):
     write_tie(tmp_path, [3, 4, 4])
     code, _, _ = run_post(capsys, "tree_tie", tmp_path)
     assert code == 1
+
+
+def test_mirror_step_worst_channel(tmp_path, capsys):
+    time = np.arange(0, 800e-9, 0.5e-9)
+    rst = np.where((time % 250e-9) < 62.5e-9, VDD, 0.0)
+    vectors = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(rst)": rst}
+    for channel in range(8):
+        pin = 5e-6 if channel else 1e-6
+        error = {0: 0.04, 3: -0.07}.get(channel, 0.01)
+        vectors[f"i(vout{channel})"] = np.full_like(time, -pin * (1 + error))
+        vectors[f"i(vpin{channel})"] = np.full_like(time, pin)
+    rawfile.write(tmp_path / "mirror_step.raw", "time", vectors)
+    code, figures, _ = run_post(capsys, "mirror_step", tmp_path)
+    assert code == 0
+    assert figures["leftover_pct"] == pytest.approx(7.0, abs=1e-6)
