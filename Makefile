@@ -24,11 +24,15 @@ test: cosim
 stimulus:
 	python3 -m mintree.stimulus
 
+# after make test; the PNG files are committed
+plots:
+	python3 -m mintree.plots build/signoff/mintree/spec doc/plots
+
 SEQUENCER_RTL   := rtl/lta_sequencer.sv
 COSIM_RTL       := rtl/lta_sequencer_cosim.sv
 SEQUENCER_BENCH := tests/sequencer/converter_model.sv tests/sequencer/lta_sequencer_tb.sv
 
-.PHONY: all proof test stimulus cosim sequencer-sim
+.PHONY: all proof test stimulus plots cosim sequencer-sim
 
 # ---------------------------------------------------------------------------
 # Sequencer library for d_cosim

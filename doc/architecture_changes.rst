@@ -32,19 +32,24 @@ against a 0.6 uA sink at node SENSE. While the follower conducts, SENSE is
 high and the assist is off. When the follower is cut off (the gates lag a
 rising input, or the equalised input node has fallen below them), SENSE
 falls, an inverter turns on a pull-down of the gates, and a current limit
-of about 15 uA from VBN bounds it. The assist stops by itself as soon as
+of about 15 uA from VBN bounds it. The SENSE branch draws 0.58 uA in every
+channel at all times. The assist stops by itself as soon as
 the follower conducts again, so it leaves no step in the follower's
-operating point. It is idle in steady state and draws nothing without VBN.
+operating point. Its pull-down is off in steady state, and it draws nothing
+without VBN.
 
-1.2 Ramp clamp
---------------
-A PMOS from the ramp node to VSS, gated by VBPC, holds the ramp near 1.1 V
-once it has passed the detector. Without it the ramp rises to VDD, the
-output device of the matched pair falls into triode, and at the next reset
-its drain swings back and kicks the shared gates by about 50 mV through its
-gate-drain capacitance. The clamp leaks less than one millionth of the ramp
-current at the trip voltage. Its cost is that every output copy carries its
-full input current for the whole frame.
+1.2 Follower current and compensation
+-------------------------------------
+The plan's follower runs at about 3 uA with a 0.4 pF capacitor on the input
+node. The 110 um2 input device adds a right-half-plane zero through its
+drain charge, worth about 20 deg, and a plain 0.52 pF capacitor gave 39 to
+44 deg at 5.5 uA with a time constant near 65 ns at 1 uA. The follower now
+carries about 4 uA, and the input node holds an 8 x 8 um MIM in parallel
+with an 8 x 8 um low-VT PMOS capacitor to VDD. The MOS capacitor adds about
+0.18 pF at 1 uA and 0.41 pF at 5.5 uA, so the loop stays fast at 1 uA and
+stable at 5.5 uA. The matched pair is W/L 1.0 rather than 1.5, because the
+models give gm/I of 11.8 at W/L 1.5 and the headroom at ss_cold stops it
+going lower.
 
 1.3 Equalising switch
 ---------------------
@@ -113,6 +118,7 @@ shows. Each holds at every corner.
    row               figure                                       limit
    ================  ===========================================  ==========
    gate_slew         slew.correct_frames                          at least 3
+   step_order        mirror_step.order_margin_pct                 above 0%
    detector_window   detector.crossing_1u_ns                      180 ns
    arbiter_decision  comparator_skew.decision_abs_ps              50 ps
    tie_address       tree_tie.wrong_frames                        0

@@ -209,7 +209,10 @@ def mirror_step(plot):
     starts = crossings(time, plot["v(rst)"], vdd / 2, "fall")
     if starts.size < 2:
         raise MeasureError("the step run needs a settling frame and one more")
+    if starts.size < 3:
+        raise MeasureError("the step run needs its settling frame and frames 1 and 2")
     worst = 0.0
+    outputs = {}
     for frame, start in enumerate(starts[1:], start=1):
         errors = []
         for channel in range(8):
@@ -218,9 +221,13 @@ def mirror_step(plot):
             if pin <= 0:
                 raise MeasureError(f"channel {channel} has no input current")
             errors.append(100.0 * (out - pin) / pin)
+            outputs[frame, channel] = out
         print("frame {}: {}".format(frame, " ".join(f"{e:+.2f}%" for e in errors)))
         worst = max(worst, max(abs(e) for e in errors))
-    return {"leftover_pct": worst}
+    # frame 2: channel 0 has just risen from 1 uA and must still deliver more
+    # than channel 1, the frame's true smallest input
+    margin = 100.0 * (outputs[2, 0] - outputs[2, 1]) / outputs[2, 1]
+    return {"leftover_pct": worst, "order_margin_pct": margin}
 
 
 BENCHES = {

@@ -201,6 +201,7 @@ def test_mirror_step_worst_channel(tmp_path, capsys):
     vectors = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(rst)": rst}
     for channel in range(8):
         pin = 5e-6 if channel else 1e-6
+        pin = 4.5e-6 if channel == 1 else pin
         error = {0: 0.04, 3: -0.07}.get(channel, 0.01)
         vectors[f"i(vout{channel})"] = np.full_like(time, -pin * (1 + error))
         vectors[f"i(vpin{channel})"] = np.full_like(time, pin)
@@ -208,3 +209,5 @@ def test_mirror_step_worst_channel(tmp_path, capsys):
     code, figures, _ = run_post(capsys, "mirror_step", tmp_path)
     assert code == 0
     assert figures["leftover_pct"] == pytest.approx(7.0, abs=1e-6)
+    # channel 0 delivers 1.04 uA against channel 1's 4.545 uA
+    assert figures["order_margin_pct"] == pytest.approx(100 * (1.04 / 4.545 - 1), rel=1e-6)

@@ -59,9 +59,9 @@ module lta_sequencer_tb;
     task automatic fail(input string text);
         failures = failures + 1;
         if (failures <= MESSAGE_LIMIT)
-            $display("error at %0.3f ns: %s", $realtime, text);
+            $display("mismatch at %0.3f ns: %s", $realtime, text);
         else if (failures == MESSAGE_LIMIT + 1)
-            $display("error: further messages suppressed");
+            $display("further mismatches not shown");
     endtask
 
     // -----------------------------------------------------------------------

@@ -1,0 +1,219 @@
+===========================
+mintree design review table
+===========================
+
+The plan was reviewed before design by reviewers who had no part in it,
+and the design's changes to it were reviewed again in the same way. Each
+finding below gives the failing case, its severity, the fix or the reason
+for none, and the test or run that covers it. The results quoted are from
+schematic runs named in the last column, at the corners named there.
+
+1. Findings on the plan
+=======================
+
+The first table holds the findings made on the plan before design.
+
+.. list-table:: Findings on the plan
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run, result
+   * - 1
+     - Mirror history. A plain diode mirror settles with a time constant of
+       100 to 150 ns at 1 uA, so in a rotation frame the rival that has just
+       risen from the smallest value is reported on most frames.
+     - blocks proof and pair rows
+     - Source-follower gate drive and equalisation of the eight input nodes
+       in clock 0. The proof's rotation runs in the adverse direction, and
+       the pair bench enters its first scored frame from 5.50 uA.
+     - proof bench at both base currents, pair bench, mirror_step bench
+       (leftover current at each ramp start, row step_order at every
+       corner). Proof 10 of 10 frames at both base currents and every corner; pair 4 of 4 at every corner. The mirror_step bench shows the 1 uA channel starting its ramp up to 111% high after settling down from the frame mean (ff_hot), which compresses but never reverses the order.
+   * - 2
+     - Offset against settling. The mirror area that the offset needs did
+       not fit the settling limit, and a 30-sample sigma scatters by 13%.
+     - blocks offset_sigma
+     - 110 um2 per matched device, four fingers each drawn as a separate
+       instance, time difference referred to the input through a 2% step in
+       the same sample.
+     - offset bench, 30 samples at tt at 1 uA and 5 uA. 1.29% at 1 uA and 0.73% at 5 uA (tt, 30 samples), against 1.5%.
+   * - 3
+     - Trip point and ramp capacitance. An inverter trips near 0.6 V, not
+       mid-supply, and the ramp node carries gate and wire capacitance
+       beyond the MIM, so the 1 uA crossing moves towards the window's end.
+     - blocks proof at the range crossings
+     - Budgets use the real trip and ramp capacitance. The detector's first
+       inverter is sized for a trip near 0.61 to 0.67 V.
+     - detector bench at every corner (row detector_window, at most
+       180 ns). 141.3 ns at tt, 151.2 ns at ss_cold, 135.8 ns at ff_hot. The worst crossing of the ranges has not been run.
+   * - 4
+     - Stale reports. During reset or after a stop the latch keeps VALID and
+       an old address, and the first frame after release would report it.
+     - blocks proof rows
+     - clear is held high during reset and while stopped, and only an armed
+       frame reports. The proof run lasts to clock 4 after the tenth frame.
+     - sequencer_sim bench (Icarus): VALID and address 5 held across rst_n,
+       while stopped and while running, give no ready or timeout.
+       0 failures and 0 unknown outputs.
+   * - 5
+     - Tie across the root. With channels 3 and 4 tied, the root arbiter can
+       be metastable when the latch clocks, and an encoder ahead of the
+       latch could read it two ways.
+     - degrades the tie behaviour
+     - The latch holds the seven raw decisions and the encoder follows it.
+     - tree_tie bench, flags 3 and 4 skewed by 0, +1, -1, +10 and -10 ps at
+       every corner (row tie_address). Every frame gave 3 or 4 with VALID at tt, ss_cold and ff_hot. At ss_cold the root arbiter was still unresolved when the latch sampled in the 0 and +1 ps frames, and the encoder after the latch still gave a tied address.
+   * - 6
+     - Setup compensation on the wrong input. Delaying D by the setup time
+       moves the decision point to twice the setup time.
+     - degrades pair margin
+     - The delay sits on the clock path of each arbiter.
+     - comparator_skew bench, 5 ps steps from -100 to +100 ps, swept both
+       ways, at every corner (row arbiter_decision, within 50 ps).
+       Decision point within 7.5 ps of zero at every corner.
+   * - 7
+     - Unstable fallback. A 3 uA follower with only the pin's capacitance on
+       the input node has about 26 deg of phase margin at 5.5 uA.
+     - blocks mirror_stability
+     - A compensation capacitor on the input node.
+     - mirror_loop bench at 1 uA and 5.5 uA, every corner (row
+       mirror_stability). At least 50.7 deg (ss_cold, 5.5 uA); the 60 deg aim is reached only at ff_hot, 1 uA.
+   * - 8
+     - Small slips in the plan's figures (5.5 uA crossing time, MIM
+       corners).
+     - cosmetic
+     - Corrected in the plan.
+     - none needed
+
+2. Cases from a second reading of the plan
+==========================================
+
+The second table holds two cases found by reading the plan and the
+specification after design had started.
+
+.. list-table:: Cases from a second reading
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run, result
+   * - 9
+     - Gate slew. With channel 0 at 1 uA and the rest at 5 uA, then channel
+       1 at 4.5 uA and the rest at 5 uA, channel 0's gates must fall about
+       0.23 V while only the follower's sink pulls them down, so channel 0
+       still delivers about 3 uA at the ramp start and is reported instead
+       of channel 1.
+     - blocks correct operation outside the scored frames
+     - A slew assist in each mirror pulls the gates down, current-limited,
+       while the follower is cut off (doc/architecture_changes.rst,
+       section 1.1).
+     - slew bench, the two frames and the step back, whole macro with the
+       sequencer, every corner (row gate_slew). 3 of 3 frames at every corner. With the assist removed from a scratch copy, channel 0 started frame 2 below channel 1 at every corner.
+   * - 10
+     - One-frame enable. A host that lowers enable after one frame strobe
+       never gets the result, because the next frame never runs and clear
+       erases VALID.
+     - blocks single-frame use
+     - After the last frame the sequencer runs clocks 0 to 2 with the ramps
+       in reset, reports, then disarms and holds clear high.
+     - sequencer_sim bench: one-frame enable giving one ready or one
+       timeout, enable falling at clock 9, enable rising at each clock of
+       the flush. 0 failures.
+
+3. Findings on the design's changes
+===================================
+
+The design's changes (doc/architecture_changes.rst) were given, with the
+specification and the plan and nothing else, to a reviewer who had no part
+in them. The reviewer reasoned from those documents and simulated stand-in
+devices of its own choosing, not the project's netlists. The third table
+holds its findings and how the design stands against each.
+
+.. list-table:: Findings on the design's changes
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, result
+   * - 11
+     - Follower drain diode without headroom. A standard-VT PMOS diode in
+       the follower's drain leaves the follower only 12 to 26 mV of
+       drain-source voltage at 1 uA, so it can hardly pull the gates up,
+       and a winner falling from 1.23 to 1.00 uA still delivers 8 to 10%
+       too much at the ramp start.
+     - blocks proof rows with a standard diode
+     - The diode and its copy are pfet_01v8_lvt (2/0.5 and 0.5/0.5), the
+       reviewer's own proposed fix.
+     - proof bench frames 3 to 10, in which every winner has just fallen
+       from the largest value. 10 of 10 frames at every corner.
+   * - 12
+     - Follower mismatch missing from the offset budget. During
+       equalisation the gates differ only by the followers' offsets, which
+       the reviewer puts at 0.93% at 1 uA for a 4/0.5 follower.
+     - blocks offset_sigma at that size
+     - The follower is 16/1 and its sink 13.5/3, sized for matching.
+     - offset bench, 30 samples at 1 uA. 1.29% at 1 uA (tt, 30 samples).
+   * - 13
+     - Slew-assist trip close to the standing current. SENSE compares a
+       quarter of the follower current (about 1 uA) with 0.58 uA, a margin
+       that shrinks at 5.5 uA and ss_cold and that small devices spread by
+       about 12%. A channel whose assist fires in steady state closes a
+       loop that no bench breaks.
+     - degrades margin
+     - Not changed in this release. The trip margin over mismatch and the
+       assist's own loop are not yet shown.
+     - listed in signoff/pending as assist_margin
+   * - 14
+     - Supply current at 4 uA near the limit, with the ramp clamp keeping
+       every output copy on and the SENSE branches drawing 4.8 uA.
+     - degrades margin
+     - The clamp was dropped before this reading (doc/design_failures.rst,
+       3.7). The SENSE current remains.
+     - proof bench at 4.00 uA, typical, supply_ua. 72.4 uA at 4.00 uA and 57.8 uA at 1.00 uA, against 80 uA.
+   * - 15
+     - Start-up loop through the bias-lost guard. If the VBN branch were
+       cascoded from VBPC, the guard would hold VBN at zero for ever.
+     - blocks every row if so built
+     - The VBN diode is fed by an uncascoded PMOS copy of the reference,
+       and the guard drives VBPC through a PMOS pull-up alone, so no such
+       loop exists. A supply-ramp run with IBIAS applied before and after
+       VDD has not been made.
+     - listed in signoff/pending as bias_startup
+   * - 16
+     - Guard window against its trip spread. Lost VBN is up to 0.45 V while
+       normal VBN is about 0.51 V at ff_hot, and the trip moves with supply
+       and skewed corners, so the guard can miss or trip falsely.
+     - degrades margin
+     - Not changed. The proof passes at every corner run so far, which
+       shows no false trip there; the skewed corners and both supply ends
+       have not been run.
+     - listed in signoff/pending as bias_guard_window
+   * - 17
+     - Ramp clamp without saturation margin, and its leakage figure.
+     - degrades margin
+     - The clamp was dropped, so neither applies.
+     - none needed
+   * - 18
+     - Setup compensation by a dummy load over skewed corners. A delay set
+       by a PMOS edge and a setup time set by NMOS devices can drift apart
+       at sf and fs.
+     - degrades pair margin
+     - Not shown. The lock's corners are tt, ss and ff.
+     - comparator_skew at tt, ss_cold and ff_hot; the skewed corners are
+       part of the range crossings listed in signoff/pending
+
+The reviewer walked the flush after enable falls through every order of
+enable, rst_n and VALID it could construct and found no lost, repeated or
+misassigned result. It also found the transmission-gate equaliser's charge
+injection (0.002 to 0.008% between channels) and the balanced AND gates
+sound.

@@ -33,7 +33,32 @@ The blocks are one file each.
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/mintree.toml` on the schematic (transistors, with estimated wire loads and the sequencer in d_cosim). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, cap high) and ff_hot (1.98 V, 70 C, cap low). No layout has been drawn yet, so no figure is from an extracted netlist.
+
+| figure | bench | tt | ss_cold | ff_hot | limit | status |
+|---|---|---|---|---|---|---|
+| correct frames, 3% ladders from 1.00 uA | proof | 10 | 10 | 10 | 10 | met |
+| correct frames, 3% ladders from 4.00 uA | proof | 10 | 10 | 10 | 10 | met |
+| latch delay, worst frame, 1.00 / 4.00 uA | proof | 1.57 / 1.56 ns | 2.58 / 2.42 ns | 1.10 / 1.12 ns | 6 ns | met |
+| supply current, 1.00 / 4.00 uA | proof | 57.8 / 72.4 uA | | | 80 uA at tt | met |
+| correct frames, 2% pair at 5 uA | pair | 4 | 4 | 4 | 4 (tt binding, corners stretch) | met |
+| offset sigma at 1 uA, 30 samples | offset | 1.29% | | | 1.5% (stretch 0.8%) | met, stretch missed |
+| offset sigma at 5 uA, 30 samples | offset | 0.73% | | | 1.5% (stretch 0.8%) | met |
+| phase margin at 1 uA | mirror_loop | 57.2 deg | 54.0 deg | 61.5 deg | 45 deg | met |
+| phase margin at 5.5 uA | mirror_loop | 52.5 deg | 50.7 deg | 53.4 deg | 45 deg | met |
+| correct frames, 1 to 5 uA gate steps | slew | 3 | 3 | 3 | 3 | met |
+| 1 uA crossing time | detector | 141.3 ns | 151.2 ns | 135.8 ns | 180 ns | met |
+| arbiter decision point, magnitude | comparator_skew | 7.5 ps | 2.5 ps | 7.5 ps | 50 ps | met |
+| wrong tie frames, flags 3 and 4 | tree_tie | 0 | 0 | 0 | 0 | met |
+| sequencer failures, unknown outputs | sequencer_sim | 0, 0 | | | 0, 0 | met |
+
+The model's delay agreement, the sequencer's flow (setup, hold, routing and its power), the drawn array and the runs at the crossings of the ranges are not built yet and stand in signoff/pending.
+
+The plots below are written by `make plots` from the same run. The first shows the eight flags and the reported address over the ten proof frames from 1.00 uA at typical, the second the follower loop gain at 1 uA and 5.5 uA.
+
+![proof at typical](doc/plots/proof_tt.png)
+
+![follower loop gain](doc/plots/mirror_loop_tt.png)
 
 ## 3. Use
 
