@@ -47,6 +47,7 @@ The figures below come from `signoff run signoff/mintree.toml` on the schematic 
 | phase margin at 1 uA | mirror_loop | 57.2 deg | 54.0 deg | 61.5 deg | 45 deg | met |
 | phase margin at 5.5 uA | mirror_loop | 52.5 deg | 50.7 deg | 53.4 deg | 45 deg | met |
 | correct frames, 1 to 5 uA gate steps | slew | 3 | 3 | 3 | 3 | met |
+| stepped channel above the 4.5 uA channel at ramp start | mirror_step | +27.8% | +37.5% | +27.6% | above 0% | met |
 | 1 uA crossing time | detector | 141.3 ns | 151.2 ns | 135.8 ns | 180 ns | met |
 | arbiter decision point, magnitude | comparator_skew | 7.5 ps | 2.5 ps | 7.5 ps | 50 ps | met |
 | wrong tie frames, flags 3 and 4 | tree_tie | 0 | 0 | 0 | 0 | met |
