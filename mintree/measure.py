@@ -10,18 +10,24 @@ class MeasureError(ValueError):
     """A measurement that cannot be made from the waveforms given."""
 
 
+def _paired(scale, values, kind):
+    """Scale and values as arrays of one length, two points or more, finite."""
+    scale = np.asarray(scale, dtype=float)
+    values = np.asarray(values, dtype=kind)
+    if scale.shape != values.shape or scale.size < 2:
+        raise MeasureError("scale and values must be equal vectors of two points or more")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("values hold a number that is not finite")
+    return scale, values
+
+
 # ---------------------------------------------------------------------------
 # Edges
 # ---------------------------------------------------------------------------
 
 def crossings(time, signal, level, edge):
     """Times at which signal passes level, rising or falling, interpolated."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.shape != signal.shape or time.size < 2:
-        raise MeasureError("time and signal must be equal vectors of two points or more")
-    if not np.all(np.isfinite(signal)):
-        raise MeasureError("signal holds a value that is not finite")
+    time, signal = _paired(time, signal, float)
     if edge not in ("rise", "fall"):
         raise MeasureError(f"edge must be 'rise' or 'fall', not '{edge}'")
 
@@ -73,12 +79,7 @@ def phase_margin(frequency, loopgain):
     and the margin is 180 deg plus the unwrapped phase of T where |T| first
     falls through one.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    loopgain = np.asarray(loopgain, dtype=complex)
-    if frequency.shape != loopgain.shape or frequency.size < 2:
-        raise MeasureError("frequency and loop gain must be equal vectors")
-    if not np.all(np.isfinite(loopgain)):
-        raise MeasureError("loop gain holds a value that is not finite")
+    frequency, loopgain = _paired(frequency, loopgain, complex)
     magnitude = np.abs(loopgain)
     if magnitude[0] <= 1.0:
         raise MeasureError("loop gain is below one at the lowest frequency")
