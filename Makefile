@@ -13,6 +13,9 @@ all: proof
 
 proof: cosim
 	signoff sim signoff/mintree.toml proof --corner tt --at base=1.00u,4.00u
+	@for log in $(BUILD)/signoff/mintree.sim.proof/spec/proof/*/post.log; do \
+	    echo "$$log:"; grep '^frame' "$$log"; \
+	done
 
 test: cosim
 	python3 -m pytest -q tests
