@@ -11,18 +11,22 @@ all: proof
 # Main job and tests
 # ---------------------------------------------------------------------------
 
-proof: cosim
+proof: cosim $(BUILD)/python.stamp
 	signoff sim signoff/mintree.toml proof --corner tt --at base=1.00u,4.00u
 	@for log in $(BUILD)/signoff/mintree.sim.proof/spec/proof/*/post.log; do \
 	    echo "$$log:"; grep '^frame' "$$log"; \
 	done
 
-test: cosim
+test: cosim $(BUILD)/python.stamp
 	python3 -m pytest -q tests
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+
+$(BUILD)/python.stamp: requirements.txt
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(BUILD) && touch $@
 
 stimulus:
 	python3 -m mintree.stimulus
