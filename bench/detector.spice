@@ -30,6 +30,11 @@ RCLR   clr_src clear 50
 XBIAS    ibias vbpc vbn vdd 0 lta_bias
 XCHANNEL iin flag rst vbpc vbn eq eqbus vdd 0 itc_channel
 
+* estimated wire loads of the schematic channel
+CWIRE_GATE xchannel.xmirror.gate 0 10f
+CWIRE_IIN  iin                   0 20f
+CWIRE_RAMP xchannel.ramp         0 8f
+
 * the tree's other inputs rise early, so channel 0 decides every node
 VOTHER other_src 0 pulse(0 {vdd} {5*clock} 200p 200p {10*clock} {frame})
 ROTHER other_src other 50

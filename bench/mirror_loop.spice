@@ -54,6 +54,12 @@ CRAMP_WIRE_REPLICA  ramp_replica 0 8f
 LHOLD_REPLICA       ramp_replica hold 1g
 VHOLD       hold 0 0.3
 
+* estimated wire loads of the schematic mirrors
+CWIRE_GATE         xmirror.gate  0 10f
+CWIRE_IIN          in_return     0 20f
+CWIRE_GATE_REPLICA xreplica.gate 0 10f
+CWIRE_IIN_REPLICA  in_drive      0 20f
+
 .control
 set num_threads=1
 ac dec 40 1k 1g

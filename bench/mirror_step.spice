@@ -120,7 +120,25 @@ XINTEGRATOR7 ramp7 rst 0 itc_integrator
 XDETECTOR7   ramp7 flag7 vdd 0 itc_detector
 CRAMP_WIRE7  ramp7 0 8f
 
-* equalising bus wire, as in itc_array
+* Estimated wire loads of the schematic channels. The drawn array carries
+* its own, so these stay in the bench.
+CWIRE_GATE0 xmirror0.gate 0 10f
+CWIRE_GATE1 xmirror1.gate 0 10f
+CWIRE_GATE2 xmirror2.gate 0 10f
+CWIRE_GATE3 xmirror3.gate 0 10f
+CWIRE_GATE4 xmirror4.gate 0 10f
+CWIRE_GATE5 xmirror5.gate 0 10f
+CWIRE_GATE6 xmirror6.gate 0 10f
+CWIRE_GATE7 xmirror7.gate 0 10f
+CWIRE_IIN0  iin0 0 20f
+CWIRE_IIN1  iin1 0 20f
+CWIRE_IIN2  iin2 0 20f
+CWIRE_IIN3  iin3 0 20f
+CWIRE_IIN4  iin4 0 20f
+CWIRE_IIN5  iin5 0 20f
+CWIRE_IIN6  iin6 0 20f
+CWIRE_IIN7  iin7 0 20f
+* equalising bus, about 8 x 25 um of metal 2
 CEQBUS_WIRE eqbus 0 30f
 
 * flags load the tree; its own frame controls idle and its outputs float

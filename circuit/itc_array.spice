@@ -16,8 +16,4 @@ XCH5 IIN5 FLAG5 RST VBPC VBN EQ EQBUS VDD VSS itc_channel
 XCH6 IIN6 FLAG6 RST VBPC VBN EQ EQBUS VDD VSS itc_channel
 XCH7 IIN7 FLAG7 RST VBPC VBN EQ EQBUS VDD VSS itc_channel
 
-* estimated wire loads
-* EQBUS runs the length of the array, about 8 x 25 um of metal 2
-CEQBUS_WIRE EQBUS VSS 30f
-
 .ends itc_array

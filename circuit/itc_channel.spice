@@ -11,7 +11,4 @@ XMIRROR     IIN RAMP VBPC VBN EQ EQBUS VDD VSS itc_mirror
 XINTEGRATOR RAMP RST VSS itc_integrator
 XDETECTOR   RAMP FLAG VDD VSS itc_detector
 
-* estimated wire load
-CRAMP_WIRE RAMP VSS 8f
-
 .ends itc_channel

@@ -58,8 +58,4 @@ XIN EQB EQ   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 XCC IIN VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCV VDD IIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* estimated wire loads
-CWGATE GATE VSS 10f
-CWIIN  IIN  VSS 20f
-
 .ends itc_mirror
