@@ -17,7 +17,7 @@ proof: cosim $(BUILD)/python.stamp
 	    echo "$$log:"; grep '^frame' "$$log"; \
 	done
 
-test: cosim $(BUILD)/python.stamp
+test: cosim layout $(BUILD)/python.stamp
 	python3 -m pytest -q tests
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
@@ -40,6 +40,24 @@ COSIM_RTL       := rtl/lta_sequencer_cosim.sv
 SEQUENCER_BENCH := tests/sequencer/converter_model.sv tests/sequencer/lta_sequencer_tb.sv
 
 .PHONY: all proof test stimulus plots cosim sequencer-sim
+
+# ---------------------------------------------------------------------------
+# Layout of the converter array
+# ---------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+ARRAY_GDS  := $(BUILD)/gds/itc_array.gds
+
+layout: $(ARRAY_GDS)
+
+$(ARRAY_GDS): layout/itc_array.py | $(BUILD)/python.stamp
+	$(PYTHON_EXE) layout/itc_array.py $@
+
+# the PNG is committed
+layout-plot: $(ARRAY_GDS)
+	$(PYTHON_EXE) layout/plot.py $(ARRAY_GDS) doc/plots/itc_array_layout.png 360
+
+.PHONY: layout layout-plot
 
 # ---------------------------------------------------------------------------
 # Sequencer library for d_cosim
@@ -82,3 +100,34 @@ sequencer-sim:
 	@grep -Eq '^failures = [0-9]+$$' $(SEQUENCER_SIM_DIR)/sequencer_sim.log \
 	    && grep -Eq '^unknown_outputs = [0-9]+$$' $(SEQUENCER_SIM_DIR)/sequencer_sim.log \
 	    || { echo "error: the testbench ended without its figures" >&2; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Long runs outside CI
+# ---------------------------------------------------------------------------
+# Both keep to two ngspice processes. Their results are recorded in
+# doc/offset.rst and doc/crossings.rst.
+
+OFFSET_CONFIG  := signoff/mintree.toml
+OFFSET_SAMPLES := 300
+OFFSET_DIR     := $(BUILD)/offset300
+
+# The summary is written after a missed row too, and the target then fails.
+offset300: $(BUILD)/python.stamp
+	signoff sim $(OFFSET_CONFIG) offset --corner tt --samples $(OFFSET_SAMPLES) -j 2 --out $(OFFSET_DIR); \
+	status=$$?; \
+	python3 -m mintree.post samples $(OFFSET_DIR)/spec/offset offset_pct $(OFFSET_SAMPLES) \
+	    > $(OFFSET_DIR)/summary.txt || exit 1; \
+	cat $(OFFSET_DIR)/summary.txt; exit $$status
+
+CROSSINGS_CONFIG  := crossings/mintree_crossings.toml
+CROSSINGS_DIR     := $(BUILD)/crossings
+CROSSINGS_BENCHES := mirror_loop mirror_step detector tree_tie bias_guard bias_startup
+
+# A missed row still leaves its figures, so the table is written after a
+# failing simulation too and judges every point itself.
+crossings: $(BUILD)/python.stamp
+	-signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) -j 2 --out $(CROSSINGS_DIR)
+	python3 crossings/table.py $(CROSSINGS_CONFIG) $(CROSSINGS_DIR)/spec/values.csv \
+	    > $(CROSSINGS_DIR)/table.rst; status=$$?; cat $(CROSSINGS_DIR)/table.rst; exit $$status
+
+.PHONY: offset300 crossings

@@ -5,30 +5,88 @@
 .subckt lta_bias IBIAS VBPC VBN VDD VSS
 
 * reference diode
-* carries the 2 uA drawn out of IBIAS
-XR   IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Carries the 2 uA drawn out of IBIAS. Every gate on the pin is kept short
+* and small (about 0.15 pF in all), because a lost reference reaches the
+* guard only as fast as its own decaying current can charge the pin.
+XR   IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sink bias
-* 1.5 uA into the diode, whose length matches the mirrors' sinks (4 uA)
-XRV  VBN   IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 1.5 uA into the diode, whose length matches the mirrors' sinks (4 uA).
+* XRV is 1.45 wide rather than 1.5, which holds VBN within 1 mV of the
+* former 4 um long pair at every corner.
+XRV  VBN   IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1.45 l=2 ad=0.42 as=0.42 pd=3.48 ps=3.48
 XND  VBN   VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=3 ad=1.62 as=1.62 pd=11.78 ps=11.78
 
+* VBN boost
+* After the reference returns, VBN must charge its decoupling and the sinks
+* of eight channels, about 5.7 pF, from 1.5 uA. XQN reads VBN as low against
+* the 0.1 uA of XQP until VBN is within about 60 mV of its level, and XVS
+* adds a short reference copy of several uA until then. Both copies follow
+* IBIAS, so the boost is off while the reference is lost.
+XQP  LOW   IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XQN  LOW   VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLP  LOWB  LOW   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XLN  LOWB  LOW   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XVB  BOOST IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVS  VBN   LOWB  BOOST VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * cascode bias
-* a W/L 1/4 standard-VT diode at 0.7 uA puts VBPC at 0.34 V at ss_cold,
-* 0.55 V at tt and 0.80 V at ff_hot, so that the matched drains stay
+* a W/L 1/4 standard-VT diode at 0.7 uA puts VBPC at 0.33 V at ss_cold,
+* 0.55 V at tt and 0.79 V at ff_hot, so that the matched drains stay
 * 0.36 V or more from VDD at 5.5 uA
 XB   VBPC  VBPC  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNB  VBPC  VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=3 ad=0.81 as=0.81 pd=6.18 ps=6.18
 
-* Bias-lost guard. Without the reference VBN only sags to 0.1 to 0.45 V and
-* the followers still hold the gates, so the mirrors would keep running.
-* XDT outvotes the weak XDL only when VBN is up; otherwise BIASN rises and
-* XPU lifts VBPC to VDD, which turns every cascode off.
-XDT  BIASN VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDL  BIASN VBN   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* VBPC catch
+* XNB alone takes about 2 us at ss_cold to bring VBPC down from VDD once the
+* reference returns. XBC copies the diode XB against the 0.08 uA of XHS, so
+* CATCH is high only while the diode is starved, that is while VBPC lies
+* above its level, and XCS then pulls VBPC down. An undershoot is short,
+* because the diode returns it with a current that grows exponentially.
+* XCG keeps the catch off while the guard holds VBPC at VDD. In normal use
+* the diode carries 0.7 uA and the catch is off.
+XBC  HELD  VBPC  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHS  HELD  VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHP  CATCH HELD  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHN  CATCH HELD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCS  VBPC  CATCH PULL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCG  PULL  BIASOK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Bias-lost guard
+* A copy of the reference is set against a fixed current from a long NMOS
+* with its gate on VDD. The pin carries 2 uA with the reference present and
+* 7 to 12 nA when only the source's 100 MOhm draws on it. With the reference
+* lost DET falls, BIASOK falls and XPU lifts VBPC to VDD, which turns every
+* cascode off.
+
+* reference copy, equal to XR
+XGC  DET   IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Fixed current of 0.18 to 0.52 uA over the crossings of the ranges, so
+* the guard trips at 170 to 480 nA of pin current: 4 times below 2 uA or
+* more, and 20 times above a lost reference or more. The trip sits above
+* the geometric mean, because a higher trip catches a lost reference
+* sooner. Twelve 0.42/15 devices in series make one 180 um device, since
+* the kit's models stop at 20 um and 0.42/20 fails the ss parameter check.
+XGS1  DET   VDD   FIX1  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGS2  FIX1  VDD   FIX2  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGS3  FIX2  VDD   FIX3  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGS4  FIX3  VDD   FIX4  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGS5  FIX4  VDD   FIX5  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGS6  FIX5  VDD   FIX6  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGS7  FIX6  VDD   FIX7  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGS8  FIX7  VDD   FIX8  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGS9  FIX8  VDD   FIX9  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGS10 FIX9  VDD   FIX10 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGS11 FIX10 VDD   FIX11 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGS12 FIX11 VDD   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* trip and drive
+XTP  BIASN  DET   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTN  BIASN  DET   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XOP  BIASOK BIASN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XON  BIASOK BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPU  VBPC  BIASOK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPU  VBPC   BIASOK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * decoupling
 * MOS gate capacitors of about 1.5 pF steady the two lines against the

@@ -73,7 +73,59 @@ def slew_frames():
     return [frame({0: 1.0e-6}), frame({1: 4.5e-6}), frame({0: 1.0e-6})]
 
 
-FRAMES = {"proof": proof_frames, "pair": pair_frames, "slew": slew_frames}
+# ---------------------------------------------------------------------------
+# Inputs outside the range
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class JudgedFrame:
+    """A frame with the reports that the table of defined behaviour allows."""
+    currents: tuple
+    addresses: tuple = ()
+    timeout: bool = False
+    reference: bool = True
+
+
+def bad_input_frames():
+    """An open input, an input at 0.5 uA, a tie, then IBIAS removed for two
+    frames and restored under six frames with a clear winner."""
+    def normal(currents, reference=True, timeout=False):
+        winner = Frame(tuple(currents)).winner
+        return JudgedFrame(tuple(currents), (winner,), timeout, reference)
+
+    def timeout(currents, reference=True):
+        return JudgedFrame(tuple(currents), (), True, reference)
+
+    micro = 1e-6
+    ladder = [2.0, 3.0, 4.0, 1.2, 5.0, 2.5, 3.5, 4.5]
+
+    def winner_at(address, runner_up):
+        currents = [value * micro for value in (3.0, 4.0, 2.5, 5.0, 3.5, 2.0, 4.5, 1.8)]
+        currents[address], currents[runner_up] = 1.2 * micro, 1.5 * micro
+        return currents
+
+    open_input = [value * micro for value in ladder]
+    open_input[5] = 0.0
+    low_input = [value * micro for value in ladder]
+    low_input[2] = 0.5 * micro
+    tie = [value * micro for value in ladder]
+    tie[3], tie[1], tie[6] = 3.0 * micro, 1.2 * micro, 1.2 * micro
+
+    frames = [
+        normal([value * micro for value in ladder]),
+        timeout(open_input),
+        timeout(low_input),
+        JudgedFrame(tuple(tie), (1, 6)),
+        timeout(winner_at(0, 7), reference=False),
+        timeout(winner_at(7, 0), reference=False),
+    ]
+    for address, runner_up in ((5, 4), (2, 3), (7, 6), (4, 5), (1, 0), (6, 7)):
+        frames.append(normal(winner_at(address, runner_up), timeout=True))
+    return frames
+
+
+FRAMES = {"proof": proof_frames, "pair": pair_frames, "slew": slew_frames,
+          "bad_inputs": bad_input_frames}
 
 
 def expected_addresses(bench, base=1.0):

@@ -6,6 +6,10 @@
 Reads FOLDER/BENCH.raw (FOLDER defaults to $SIGNOFF_DIR) and prints the
 bench's figures as 'name = value'. Any missing file, vector or edge is an
 error with a non-zero exit, never a figure.
+
+python3 -m mintree.post samples FOLDER FIGURE COUNT
+
+Prints the count, mean and sigma of FIGURE over the sample runs in FOLDER.
 """
 
 import os
@@ -230,19 +234,310 @@ def mirror_step(plot):
     return {"leftover_pct": worst, "order_margin_pct": margin}
 
 
+# ---------------------------------------------------------------------------
+# Bias generator
+# ---------------------------------------------------------------------------
+
+def bias_guard(plots):
+    """Trip of the bias-lost guard in pin current, from a rising and a
+    falling sweep of the reference source.
+
+    The present level is the largest pin current of a sweep and the lost
+    level the smallest, where the source is at zero and only the bench's
+    100 MOhm draws on the pin. Both margins take the worse trip of the two
+    sweeps.
+    """
+    if len(plots) != 2:
+        raise MeasureError(f"the guard run needs a rising and a falling sweep, found {len(plots)}")
+    trips = []
+    present = []
+    lost = []
+    lifted = []
+    for plot in plots:
+        pin = np.asarray(plot["i(vpin)"], dtype=float)
+        guard = plot["v(xbias.biasok)"]
+        vdd = _vdd(plot)
+        low, high = int(np.argmin(pin)), int(np.argmax(pin))
+        if not pin[low] > 0.0:
+            raise MeasureError("the pin current is not positive at the lost end; check the ammeter")
+        if guard[low] > vdd / 2 or guard[high] < vdd / 2:
+            raise MeasureError("the guard does not read lost at the lost end and present at the other")
+        index = np.arange(pin.size, dtype=float)
+        edges = np.concatenate([crossings(index, guard, vdd / 2, "rise"),
+                                crossings(index, guard, vdd / 2, "fall")])
+        trips.extend(np.interp(edges, index, pin))
+        present.append(pin[high])
+        lost.append(pin[low])
+        lifted.append(vdd - float(plot["v(vbpc)"][low]))
+    print("trips: " + ", ".join(f"{1e9 * trip:.1f} nA" for trip in trips))
+    return {
+        "present_margin": min(present) / max(trips),
+        "lost_margin": min(trips) / max(lost),
+        "trip_na": 1e9 * max(trips),
+        "lost_na": 1e9 * max(lost),
+        "vbpc_lost_mv": 1e3 * max(lifted),
+    }
+
+
+STARTUP_CASES = ("before", "after")
+STARTUP_TOLERANCE = 10e-3
+
+
+def bias_startup(plot):
+    """Start of the bias with the reference applied before and after VDD.
+
+    Each case is timed from the instant that both its supply and its
+    reference pin current are above 90% of the steady case's, to the last
+    instant at which VBN or VBPC lies more than 10 mV from the steady
+    case's or the guard still reads the reference as lost.
+    """
+    time = plot.scale
+    vdd = float(plot["v(vdd_steady)"][-1])
+    steady_pin = float(plot["i(v.xsteady.vpin)"][-1])
+    if not steady_pin > 0.0:
+        raise MeasureError("the steady case draws no reference current; check the ammeter")
+    figures = {"started": 0}
+    for case in STARTUP_CASES:
+        supply = plot[f"v(vdd_{case})"]
+        pin = plot[f"i(v.x{case}.vpin)"]
+        present = (supply >= 0.9 * vdd) & (pin >= 0.9 * steady_pin)
+        if not present[-1]:
+            raise MeasureError(f"the {case} case ends without its supply and reference")
+        start = time[np.nonzero(~present)[0][-1] + 1] if not present.all() else time[0]
+        away = ((np.abs(plot[f"v(x{case}.vbn)"] - plot["v(xsteady.vbn)"]) > STARTUP_TOLERANCE)
+                | (np.abs(plot[f"v(x{case}.vbpc)"] - plot["v(xsteady.vbpc)"]) > STARTUP_TOLERANCE)
+                | (plot[f"v(x{case}.xbias.biasok)"] < vdd / 2))
+        if away[-1]:
+            print(f"{case}: the bias has not started by the end of the run")
+            continue
+        settled = time[np.nonzero(away)[0][-1] + 1] if away.any() else time[0]
+        figures["started"] += 1
+        figures[f"start_{case}_us"] = 1e6 * max(0.0, settled - start)
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# Inputs outside the range
+# ---------------------------------------------------------------------------
+
+def bad_inputs(plot):
+    """Every frame's report against the reports that its frame allows.
+
+    A frame with no report, or more than one, is wrong. The recovery counts
+    the frames from the one in which IBIAS returns up to the first of the
+    unbroken run of right addresses that ends the bench.
+    """
+    time = plot.scale
+    vdd = _vdd(plot)
+    frames = frame_tables.bad_input_frames()
+    starts = decode.frame_starts(time, plot["v(frame)"], vdd)
+    if starts.size < len(frames) + 1:
+        raise MeasureError(f"{starts.size} frame strobes, {len(frames) + 1} needed")
+    found = decode.reports(time, vdd, starts, plot["v(ready)"], plot["v(timeout)"],
+                           [plot[name] for name in ADDRESS])
+
+    wrong = 0
+    right = []
+    for index, frame in enumerate(frames):
+        mine = [report for report in found if report.frame == index]
+        allowed = [f"ready {address}" for address in frame.addresses]
+        if frame.timeout:
+            allowed.append("timeout")
+        got = [f"{r.kind} {r.address}" if r.address is not None else r.kind for r in mine]
+        good = len(got) == 1 and got[0] in allowed
+        wrong += not good
+        right.append(len(frame.addresses) == 1 and got == [f"ready {frame.addresses[0]}"])
+        print(f"frame {index}: allowed {' or '.join(allowed)}, got {', '.join(got) or 'nothing'}"
+              + ("" if good else "  WRONG"))
+    figures = {"wrong_reports": wrong}
+
+    returns = [index for index in range(1, len(frames))
+               if frames[index].reference and not frames[index - 1].reference]
+    if len(returns) != 1:
+        raise MeasureError("the bad-input frames must restore IBIAS exactly once")
+    resumed = len(frames)
+    while resumed > returns[0] and right[resumed - 1]:
+        resumed -= 1
+    if resumed == len(frames):
+        print("recovery: normal reports have not resumed by the last frame")
+    else:
+        figures["recovery_frames"] = resumed - returns[0]
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# Drawn array
+# ---------------------------------------------------------------------------
+
+ARRAY_FLAGS = [f"v(flag{k})" for k in range(8)]
+
+
+def array_proof(plot):
+    """Proof frames on the array: the last flag to rise must be the smallest input's.
+
+    A frame runs from its ramp start (RST falling) to the next rise of RST,
+    and every flag must rise inside it. The margin of a frame is the smallest
+    input's flag time less the latest of the other seven, so it is negative
+    in a wrong frame.
+    """
+    time = plot.scale
+    vdd = _vdd(plot)
+    reset = plot["v(rst)"]
+    flags = [plot[name] for name in ARRAY_FLAGS]
+    expected = frame_tables.expected_addresses("proof")
+    starts = crossings(time, reset, vdd / 2, "fall")
+    ends = crossings(time, reset, vdd / 2, "rise")
+    if starts.size != len(expected):
+        raise MeasureError(f"{starts.size} ramp starts, {len(expected)} expected")
+
+    correct = 0
+    margins = []
+    for frame, (start, winner) in enumerate(zip(starts, expected)):
+        later = ends[ends > start]
+        if later.size == 0:
+            raise MeasureError(f"the run ends inside frame {frame}")
+        rises = []
+        for channel, flag in enumerate(flags):
+            rise = first_crossing(time, flag, vdd / 2, "rise", start, later[0])
+            if rise is None:
+                raise MeasureError(f"flag {channel} did not rise in frame {frame}")
+            rises.append(rise)
+        last = int(np.argmax(rises))
+        margin = rises[winner] - max(rise for channel, rise in enumerate(rises) if channel != winner)
+        correct += last == winner
+        margins.append(margin)
+        print(f"frame {frame}: last flag {last}, expected {winner}, margin {1e9 * margin:+.3f} ns")
+    return {"correct_frames": correct, "order_margin_ns": 1e9 * min(margins)}
+
+
+# ---------------------------------------------------------------------------
+# Mismatch samples
+# ---------------------------------------------------------------------------
+
+def sample_summary(folder, figure, count):
+    """Count, mean and sigma of one figure over each point's sample runs.
+
+    Each run folder is named POINT_sample_N and holds the post.log that its
+    post script wrote. Every point must hold exactly count samples.
+    """
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasureError(f"{folder} is missing")
+    values = {}
+    for run in sorted(folder.iterdir()):
+        point, sep, number = run.name.rpartition("_sample_")
+        if not sep or not number.isdigit():
+            continue
+        log = run / "post.log"
+        if not log.is_file():
+            raise MeasureError(f"{log} is missing")
+        found = [line.partition(" = ")[2] for line in log.read_text().splitlines()
+                 if line.partition(" = ")[0].strip() == figure]
+        if len(found) != 1:
+            raise MeasureError(f"{log} holds {figure} {len(found)} times")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise MeasureError(f"{log}: '{found[0]}' is not a number")
+        if not np.isfinite(value):
+            raise MeasureError(f"{log}: {figure} is not finite")
+        values.setdefault(point, []).append(value)
+    if not values:
+        raise MeasureError(f"{folder} holds no sample runs")
+    summary = {}
+    for point, numbers in values.items():
+        if len(numbers) != count:
+            raise MeasureError(f"{point} has {len(numbers)} samples, {count} expected")
+        numbers = np.asarray(numbers)
+        summary[point] = {"count": numbers.size, "mean": float(numbers.mean()),
+                          "sigma": float(numbers.std(ddof=1))}
+    return summary
+
+
+def samples_main(argv):
+    if len(argv) != 3 or not argv[2].isdigit() or int(argv[2]) < 2:
+        print("usage: python3 -m mintree.post samples FOLDER FIGURE COUNT", file=sys.stderr)
+        return 2
+    try:
+        summary = sample_summary(argv[0], argv[1], int(argv[2]))
+    except MeasureError as error:
+        print(f"post samples: {error}", file=sys.stderr)
+        return 1
+    for point, numbers in summary.items():
+        print(f"{point}: {argv[1]} count {numbers['count']}, "
+              f"mean {numbers['mean']:+.4g}, sigma {numbers['sigma']:.4g}")
+    return 0
+
+
+# ---------------------------------------------------------------------------
+# History
+# ---------------------------------------------------------------------------
+# Frame order of bench/history.spice: the channel steps to its final current
+# from each previous value, holds it, then steps by 2% and holds that.
+
+HISTORY_STEPS = {1: 1.0, 3: 2.0, 5: 3.5, 7: 5.5}
+HISTORY_HELD = 8
+HISTORY_HELD_STEP = 10
+HISTORY_STEP = 0.02
+
+
+def history(plot):
+    """Crossing shift after each input step, referred to the input.
+
+    A crossing later than the held frame's reads as a smaller input. The
+    2% step sets the time per percent in the same run.
+    """
+    time = plot.scale
+    vdd = _vdd(plot)
+    starts = crossings(time, plot["v(rst)"], vdd / 2, "fall")
+    if starts.size < HISTORY_HELD_STEP + 1:
+        raise MeasureError(f"{starts.size} ramp starts, {HISTORY_HELD_STEP + 1} needed")
+    ends = np.append(starts[1:], time[-1])
+
+    def crossing(frame):
+        edge = first_crossing(time, plot["v(flag7)"], vdd / 2, "rise",
+                              starts[frame], ends[frame])
+        if edge is None:
+            raise MeasureError(f"flag 7 did not rise in frame {frame}")
+        return edge - starts[frame]
+
+    held = crossing(HISTORY_HELD)
+    per_step = held - crossing(HISTORY_HELD_STEP)
+    if not per_step > 0.0:
+        raise MeasureError("the 2% step did not advance the crossing")
+    errors = {}
+    for frame, previous in HISTORY_STEPS.items():
+        errors[previous] = 100.0 * HISTORY_STEP * (held - crossing(frame)) / per_step
+        print(f"after {previous:.1f} uA: {errors[previous]:+.2f}%")
+    worst = max(errors, key=lambda previous: abs(errors[previous]))
+    return {"error_pct": abs(errors[worst]), "worst_signed_pct": errors[worst],
+            "worst_previous_ua": worst, "held_crossing_ns": 1e9 * held}
+
+
 BENCHES = {
+    "history": history,
+    "array_proof": array_proof,
     "mirror_step": mirror_step,
     "comparator_skew": comparator_skew,
     "tree_tie": tree_tie,
     "mirror_loop": mirror_loop,
     "offset": offset,
     "detector": detector,
+    "bias_startup": bias_startup,
+}
+
+SWEEP_BENCHES = {
+    "bias_guard": bias_guard,
 }
 
 
 def figures(bench, folder):
     path = Path(folder) / f"{bench}.raw"
+    if bench in SWEEP_BENCHES:
+        return SWEEP_BENCHES[bench](raw.read(path))
     plot = raw.read_one(path)
+    if bench == "bad_inputs":
+        return bad_inputs(plot)
     if bench in frame_tables.FRAMES:
         return macro(bench, plot)
     if bench not in BENCHES:
@@ -251,6 +546,8 @@ def figures(bench, folder):
 
 
 def main(argv):
+    if argv and argv[0] == "samples":
+        return samples_main(argv[1:])
     if not argv or len(argv) > 2:
         print(__doc__.strip(), file=sys.stderr)
         return 2

@@ -211,3 +211,56 @@ def test_mirror_step_worst_channel(tmp_path, capsys):
     assert figures["leftover_pct"] == pytest.approx(7.0, abs=1e-6)
     # channel 0 delivers 1.04 uA against channel 1's 4.545 uA
     assert figures["order_margin_pct"] == pytest.approx(100 * (1.04 / 4.545 - 1), rel=1e-6)
+
+
+# history
+
+def write_history(folder, shifts_ns, held_ns=100.0, step_ns=2.0, frames=11):
+    """Flag 7 crossing held_ns after each ramp start, frame 10 earlier by
+    step_ns, and the stepped frames later by their shift."""
+    period = 250e-9
+    time = np.arange(0, frames * period + 50e-9, 0.1e-9)
+    rst = np.zeros_like(time)
+    flag = np.zeros_like(time)
+    for frame in range(frames):
+        start = frame * period
+        rst[(time >= start) & (time < start + 62.5e-9)] = VDD
+        crossing = held_ns + shifts_ns.get(frame, 0.0)
+        if frame == 10:
+            crossing -= step_ns
+        rise = start + 62.5e-9 + crossing * 1e-9
+        flag[(time >= rise) & (time < start + period - 10e-9)] = VDD
+    rawfile.write(folder / "history.raw", "time",
+                  {"time": time, "v(vdd)": np.full_like(time, VDD), "v(rst)": rst, "v(flag7)": flag})
+
+
+def test_history_late_step_reads_low(tmp_path, capsys):
+    write_history(tmp_path, {7: 2.0})
+    code, figures, _ = run_post(capsys, "history", tmp_path)
+    assert code == 0
+    assert figures["error_pct"] == pytest.approx(2.0, abs=0.02)
+    assert figures["worst_signed_pct"] == pytest.approx(-2.0, abs=0.02)
+    assert figures["worst_previous_ua"] == 5.5
+
+
+@pytest.mark.parametrize("early, late, worst, signed", [
+    (1, 3, 2.0, -1.5), (3, 1, 1.0, -1.5)])
+def test_history_picks_largest_magnitude(tmp_path, capsys, early, late, worst, signed):
+    write_history(tmp_path, {early: -1.0, late: 3.0}, step_ns=4.0)
+    code, figures, _ = run_post(capsys, "history", tmp_path)
+    assert code == 0
+    assert figures["error_pct"] == pytest.approx(1.5, abs=0.02)
+    assert figures["worst_signed_pct"] == pytest.approx(signed, abs=0.02)
+    assert figures["worst_previous_ua"] == worst
+
+
+def test_history_missing_flag_fails(tmp_path, capsys):
+    write_history(tmp_path, {5: 500.0})
+    code, figures, err = run_post(capsys, "history", tmp_path)
+    assert code == 1 and not figures and "frame 5" in err
+
+
+def test_history_short_run_fails(tmp_path, capsys):
+    write_history(tmp_path, {}, frames=9)
+    code, figures, err = run_post(capsys, "history", tmp_path)
+    assert code == 1 and not figures

@@ -1,0 +1,207 @@
+============================================
+mintree block benches at the range crossings
+============================================
+
+The sign-off corners of mintree are tt, ss_cold (ss, 1.62 V, 0 C, passives
+high) and ff_hot (ff, 1.98 V, 70 C, passives low). The shortest testbench of
+each block is also run at the crossings of the specification's ranges, where
+process, supply, temperature and passives do not move together. These runs
+take too long for CI and are made by `make crossings`.
+
+1. Corners
+==========
+
+The crossings are listed in the table below. Passives follow the
+transistors unless a corner crosses them, and the sf and fs corners keep
+nominal passives.
+
+===================  =======  ======  ======  ==============
+corner               process  supply  temp    res and cap
+===================  =======  ======  ======  ==============
+ss_1v62_0c           ss       1.62 V  0 C     high
+ff_1v62_70c          ff       1.62 V  70 C    low
+ss_1v98_70c          ss       1.98 V  70 C    high
+sf_1v62_0c           sf       1.62 V  0 C     nominal
+sf_1v62_70c          sf       1.62 V  70 C    nominal
+sf_1v98_0c           sf       1.98 V  0 C     nominal
+sf_1v98_70c          sf       1.98 V  70 C    nominal
+fs_1v62_0c           fs       1.62 V  0 C     nominal
+fs_1v62_70c          fs       1.62 V  70 C    nominal
+fs_1v98_0c           fs       1.98 V  0 C     nominal
+fs_1v98_70c          fs       1.98 V  70 C    nominal
+ff_caphigh_1v98_70c  ff       1.98 V  70 C    high
+ss_caplow_1v62_0c    ss       1.62 V  0 C     low
+sf_caphigh_1v98_0c   sf       1.98 V  0 C     high
+===================  =======  ======  ======  ==============
+
+ss_1v62_0c is the ss_cold corner, repeated so that the table is complete.
+sf_caphigh_1v98_0c gives the latest ramp crossing that the plan expects.
+signoff takes res and cap of sky130 together, either both nominal or each
+low or high, so a corner cannot raise the cap alone. The crossed corners
+therefore move res with cap. The macro contains no resistor, so only the
+MIM capacitors see the passive corner.
+
+2. Testbenches and rows
+=======================
+
+Each block is judged by the rows that its testbench stands for in
+signoff/mintree.toml, with the same limits. The table below lists them.
+
+=======================  ============  ==================  ==============
+block                    testbench     row                 limit
+=======================  ============  ==================  ==============
+mirror                   mirror_loop   mirror_stability    45 deg min
+mirror                   mirror_step   step_order          0% min
+integrator and detector  detector      detector_window     180 ns max
+tree                     tree_tie      tie_address         0 frames max
+bias generator           bias_guard    bias_guard_present  3 min
+bias generator           bias_guard    bias_guard_lost     3 min
+bias generator           bias_startup  bias_startup        2 cases min
+=======================  ============  ==================  ==============
+
+The configuration is crossings/mintree_crossings.toml. It lies outside
+signoff/, so CI does not run it, and it does not include the locked limits
+file, whose corners would add to its own. The history testbench is not yet
+part of the crossings, because it had no entry in signoff/mintree.toml when
+the configuration was written.
+
+`make crossings` runs every testbench at every crossing with `signoff sim`,
+two ngspice processes at a time, into build/crossings. crossings/table.py
+then reads the configuration and build/crossings/spec/values.csv and writes
+build/crossings/table.rst, one line for each figure. A point with no figure
+is listed and fails the target, as does a missed limit.
+
+3. Results
+==========
+
+The table below was written by crossings/table.py from one run of
+`make crossings` on the schematic, with the mirror of Release 1 and the bias
+generator and its testbenches as they stood while the bias-lost guard was
+being revised. It will be run again once the mirror has been redesigned. No
+figure comes from an extracted layout. The run took 27 CPU-minutes (14
+minutes on two processes).
+
+===================  ============  =========================  =========  ================  ======
+corner               bench         figure                     value      limit             status
+===================  ============  =========================  =========  ================  ======
+ss_1v62_0c           mirror_loop   phase_margin_deg iin=1u    53.95 deg  at least 45 deg   met
+ss_1v62_0c           mirror_loop   phase_margin_deg iin=5.5u  50.73 deg  at least 45 deg   met
+ss_1v62_0c           mirror_step   order_margin_pct           37.75 %    at least 0 %      met
+ss_1v62_0c           detector      crossing_1u_ns             151.2 ns   at most 180 ns    met
+ss_1v62_0c           tree_tie      wrong_frames               0 frames   at most 0 frames  met
+ss_1v62_0c           bias_guard    present_margin             9.095      at least 3        met
+ss_1v62_0c           bias_guard    lost_margin                30.84      at least 3        met
+ss_1v62_0c           bias_startup  started                    2 cases    at least 2 cases  met
+ff_1v62_70c          mirror_loop   phase_margin_deg iin=1u    64.07 deg  at least 45 deg   met
+ff_1v62_70c          mirror_loop   phase_margin_deg iin=5.5u  54.46 deg  at least 45 deg   met
+ff_1v62_70c          mirror_step   order_margin_pct           26.56 %    at least 0 %      met
+ff_1v62_70c          detector      crossing_1u_ns             117.9 ns   at most 180 ns    met
+ff_1v62_70c          tree_tie      wrong_frames               0 frames   at most 0 frames  met
+ff_1v62_70c          bias_guard    present_margin             8.748      at least 3        met
+ff_1v62_70c          bias_guard    lost_margin                26.18      at least 3        met
+ff_1v62_70c          bias_startup  started                    2 cases    at least 2 cases  met
+ss_1v98_70c          mirror_loop   phase_margin_deg iin=1u    57.57 deg  at least 45 deg   met
+ss_1v98_70c          mirror_loop   phase_margin_deg iin=5.5u  50.31 deg  at least 45 deg   met
+ss_1v98_70c          mirror_step   order_margin_pct           40.64 %    at least 0 %      met
+ss_1v98_70c          detector      crossing_1u_ns             166.4 ns   at most 180 ns    met
+ss_1v98_70c          tree_tie      wrong_frames               0 frames   at most 0 frames  met
+ss_1v98_70c          bias_guard    present_margin             7.148      at least 3        met
+ss_1v98_70c          bias_guard    lost_margin                23.56      at least 3        met
+ss_1v98_70c          bias_startup  started                    2 cases    at least 2 cases  met
+sf_1v62_0c           mirror_loop   phase_margin_deg iin=1u    51.68 deg  at least 45 deg   met
+sf_1v62_0c           mirror_loop   phase_margin_deg iin=5.5u  50.26 deg  at least 45 deg   met
+sf_1v62_0c           mirror_step   order_margin_pct           22.92 %    at least 0 %      met
+sf_1v62_0c           detector      crossing_1u_ns             128.7 ns   at most 180 ns    met
+sf_1v62_0c           tree_tie      wrong_frames               0 frames   at most 0 frames  met
+sf_1v62_0c           bias_guard    present_margin             7.829      at least 3        met
+sf_1v62_0c           bias_guard    lost_margin                37.31      at least 3        met
+sf_1v62_0c           bias_startup  started                    2 cases    at least 2 cases  met
+sf_1v62_70c          mirror_loop   phase_margin_deg iin=1u    57.32 deg  at least 45 deg   met
+sf_1v62_70c          mirror_loop   phase_margin_deg iin=5.5u  51.89 deg  at least 45 deg   met
+sf_1v62_70c          mirror_step   order_margin_pct           30.95 %    at least 0 %      met
+sf_1v62_70c          detector      crossing_1u_ns             124.8 ns   at most 180 ns    met
+sf_1v62_70c          tree_tie      wrong_frames               0 frames   at most 0 frames  met
+sf_1v62_70c          bias_guard    present_margin             10.06      at least 3        met
+sf_1v62_70c          bias_guard    lost_margin                24.19      at least 3        met
+sf_1v62_70c          bias_startup  started                    2 cases    at least 2 cases  met
+sf_1v98_0c           mirror_loop   phase_margin_deg iin=1u    50.34 deg  at least 45 deg   met
+sf_1v98_0c           mirror_loop   phase_margin_deg iin=5.5u  44.61 deg  at least 45 deg   missed
+sf_1v98_0c           mirror_step   order_margin_pct           19.69 %    at least 0 %      met
+sf_1v98_0c           detector      crossing_1u_ns             144.2 ns   at most 180 ns    met
+sf_1v98_0c           tree_tie      wrong_frames               0 frames   at most 0 frames  met
+sf_1v98_0c           bias_guard    present_margin             4.884      at least 3        met
+sf_1v98_0c           bias_guard    lost_margin                40.12      at least 3        met
+sf_1v98_0c           bias_startup  started                    2 cases    at least 2 cases  met
+sf_1v98_70c          mirror_loop   phase_margin_deg iin=1u    55.74 deg  at least 45 deg   met
+sf_1v98_70c          mirror_loop   phase_margin_deg iin=5.5u  49.2 deg   at least 45 deg   met
+sf_1v98_70c          mirror_step   order_margin_pct           33.29 %    at least 0 %      met
+sf_1v98_70c          detector      crossing_1u_ns             143.6 ns   at most 180 ns    met
+sf_1v98_70c          tree_tie      wrong_frames               0 frames   at most 0 frames  met
+sf_1v98_70c          bias_guard    present_margin             6.463      at least 3        met
+sf_1v98_70c          bias_guard    lost_margin                26.71      at least 3        met
+sf_1v98_70c          bias_startup  started                    2 cases    at least 2 cases  met
+fs_1v62_0c           mirror_loop   phase_margin_deg iin=1u    60.69 deg  at least 45 deg   met
+fs_1v62_0c           mirror_loop   phase_margin_deg iin=5.5u  55.34 deg  at least 45 deg   met
+fs_1v62_0c           mirror_step   order_margin_pct           27.65 %    at least 0 %      met
+fs_1v62_0c           detector      crossing_1u_ns             141.3 ns   at most 180 ns    met
+fs_1v62_0c           tree_tie      wrong_frames               0 frames   at most 0 frames  met
+fs_1v62_0c           bias_guard    present_margin             8.255      at least 3        met
+fs_1v62_0c           bias_guard    lost_margin                31.72      at least 3        met
+fs_1v62_0c           bias_startup  started                    2 cases    at least 2 cases  met
+fs_1v62_70c          mirror_loop   phase_margin_deg iin=1u    64.59 deg  at least 45 deg   met
+fs_1v62_70c          mirror_loop   phase_margin_deg iin=5.5u  55.69 deg  at least 45 deg   met
+fs_1v62_70c          mirror_step   order_margin_pct           32.81 %    at least 0 %      met
+fs_1v62_70c          detector      crossing_1u_ns             137.8 ns   at most 180 ns    met
+fs_1v62_70c          tree_tie      wrong_frames               0 frames   at most 0 frames  met
+fs_1v62_70c          bias_guard    present_margin             10.44      at least 3        met
+fs_1v62_70c          bias_guard    lost_margin                21.25      at least 3        met
+fs_1v62_70c          bias_startup  started                    2 cases    at least 2 cases  met
+fs_1v98_0c           mirror_loop   phase_margin_deg iin=1u    57.4 deg   at least 45 deg   met
+fs_1v98_0c           mirror_loop   phase_margin_deg iin=5.5u  53.77 deg  at least 45 deg   met
+fs_1v98_0c           mirror_step   order_margin_pct           25.35 %    at least 0 %      met
+fs_1v98_0c           detector      crossing_1u_ns             157.8 ns   at most 180 ns    met
+fs_1v98_0c           tree_tie      wrong_frames               0 frames   at most 0 frames  met
+fs_1v98_0c           bias_guard    present_margin             4.848      at least 3        met
+fs_1v98_0c           bias_guard    lost_margin                37.46      at least 3        met
+fs_1v98_0c           bias_startup  started                    2 cases    at least 2 cases  met
+fs_1v98_70c          mirror_loop   phase_margin_deg iin=1u    62.25 deg  at least 45 deg   met
+fs_1v98_70c          mirror_loop   phase_margin_deg iin=5.5u  55.14 deg  at least 45 deg   met
+fs_1v98_70c          mirror_step   order_margin_pct           31.21 %    at least 0 %      met
+fs_1v98_70c          detector      crossing_1u_ns             156.8 ns   at most 180 ns    met
+fs_1v98_70c          tree_tie      wrong_frames               0 frames   at most 0 frames  met
+fs_1v98_70c          bias_guard    present_margin             6.354      at least 3        met
+fs_1v98_70c          bias_guard    lost_margin                25.4       at least 3        met
+fs_1v98_70c          bias_startup  started                    2 cases    at least 2 cases  met
+ff_caphigh_1v98_70c  mirror_loop   phase_margin_deg iin=1u    63.18 deg  at least 45 deg   met
+ff_caphigh_1v98_70c  mirror_loop   phase_margin_deg iin=5.5u  55.04 deg  at least 45 deg   met
+ff_caphigh_1v98_70c  mirror_step   order_margin_pct           26.98 %    at least 0 %      met
+ff_caphigh_1v98_70c  detector      crossing_1u_ns             161.9 ns   at most 180 ns    met
+ff_caphigh_1v98_70c  tree_tie      wrong_frames               0 frames   at most 0 frames  met
+ff_caphigh_1v98_70c  bias_guard    present_margin             5.595      at least 3        met
+ff_caphigh_1v98_70c  bias_guard    lost_margin                29.52      at least 3        met
+ff_caphigh_1v98_70c  bias_startup  started                    2 cases    at least 2 cases  met
+ss_caplow_1v62_0c    mirror_loop   phase_margin_deg iin=1u    51.08 deg  at least 45 deg   met
+ss_caplow_1v62_0c    mirror_loop   phase_margin_deg iin=5.5u  48.89 deg  at least 45 deg   met
+ss_caplow_1v62_0c    mirror_step   order_margin_pct           36.87 %    at least 0 %      met
+ss_caplow_1v62_0c    detector      crossing_1u_ns             126.5 ns   at most 180 ns    met
+ss_caplow_1v62_0c    tree_tie      wrong_frames               0 frames   at most 0 frames  met
+ss_caplow_1v62_0c    bias_guard    present_margin             9.095      at least 3        met
+ss_caplow_1v62_0c    bias_guard    lost_margin                30.84      at least 3        met
+ss_caplow_1v62_0c    bias_startup  started                    2 cases    at least 2 cases  met
+sf_caphigh_1v98_0c   mirror_loop   phase_margin_deg iin=1u    51.89 deg  at least 45 deg   met
+sf_caphigh_1v98_0c   mirror_loop   phase_margin_deg iin=5.5u  45.73 deg  at least 45 deg   met
+sf_caphigh_1v98_0c   mirror_step   order_margin_pct           21.06 %    at least 0 %      met
+sf_caphigh_1v98_0c   detector      crossing_1u_ns             157.5 ns   at most 180 ns    met
+sf_caphigh_1v98_0c   tree_tie      wrong_frames               0 frames   at most 0 frames  met
+sf_caphigh_1v98_0c   bias_guard    present_margin             4.884      at least 3        met
+sf_caphigh_1v98_0c   bias_guard    lost_margin                40.12      at least 3        met
+sf_caphigh_1v98_0c   bias_startup  started                    2 cases    at least 2 cases  met
+===================  ============  =========================  =========  ================  ======
+
+Every row is met at every crossing except mirror_stability at sf_1v98_0c,
+where the follower loop keeps 44.6 deg of phase margin at 5.5 uA. The margin
+falls with a fast PMOS, a slow NMOS, high supply and low temperature, and
+sf_caphigh_1v98_0c keeps only 45.7 deg. The latest 1 uA crossing is
+166.4 ns at ss_1v98_70c, 14 ns inside the limit, and not at
+sf_caphigh_1v98_0c (157.5 ns), because at 1.98 V the detector trips higher
+at ss than at sf (0.705 V against 0.672 V).

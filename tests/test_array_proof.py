@@ -1,0 +1,112 @@
+# ---------------------------------------------------------------------------
+# test_array_proof.py    flag order figure of the drawn array's bench
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+import rawfile
+from macro_waves import VDD
+from mintree import post
+from mintree.frames import proof_frames
+
+CLOCK = 15.625e-9
+FRAME = 16 * CLOCK
+START = 7 * CLOCK
+CHARGE = 0.6 * 200e-15          # trip voltage times ramp capacitance
+BASE = 1e-6
+
+
+def crossing_times():
+    """Flag delay of each channel in each proof frame, from its current."""
+    return [[CHARGE / (BASE * float(current.split("*")[1])) for current in frame.currents]
+            for frame in proof_frames()]
+
+
+def write_array(folder, delays, drop=None, frames=10):
+    time = np.arange(0, START + frames * FRAME + CLOCK, 20e-12)
+    rst = np.full_like(time, VDD)
+    flags = np.zeros((8, time.size))
+    for frame in range(frames):
+        ramp = START + frame * FRAME + 4 * CLOCK
+        end = START + (frame + 1) * FRAME
+        rst[(time >= ramp) & (time < end)] = 0.0
+        for channel in range(8):
+            flags[channel, (time >= ramp + delays[frame][channel]) & (time < end)] = VDD
+    vectors = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(rst)": rst}
+    for channel in range(8):
+        if channel != drop:
+            vectors[f"v(flag{channel})"] = flags[channel]
+    rawfile.write(folder / "array_proof.raw", "time", vectors)
+
+
+def run_post(capsys, folder):
+    code = post.main(["array_proof", str(folder)])
+    out = capsys.readouterr()
+    figures = {}
+    for line in out.out.splitlines():
+        name, sep, value = line.partition(" = ")
+        if sep:
+            figures[name] = float(value)
+    return code, figures, out.err
+
+
+def test_ladders_all_in_order(tmp_path, capsys):
+    write_array(tmp_path, crossing_times())
+    code, figures, _ = run_post(capsys, tmp_path)
+    assert code == 0
+    assert figures["correct_frames"] == 10
+    # 120 ns at the smallest input, 3% below its rival: 120 (1 - 1/1.03)
+    assert figures["order_margin_ns"] == pytest.approx(120 * (1 - 1 / 1.03), abs=0.03)
+
+
+def test_swapped_pair_counts_wrong(tmp_path, capsys):
+    delays = crossing_times()
+    for frame in (2, 6):
+        winner = int(np.argmax(delays[frame]))
+        rival = int(np.argsort(delays[frame])[-2])
+        delays[frame][winner], delays[frame][rival] = delays[frame][rival], delays[frame][winner]
+    write_array(tmp_path, delays)
+    code, figures, _ = run_post(capsys, tmp_path)
+    assert code == 0
+    assert figures["correct_frames"] == 8
+    assert figures["order_margin_ns"] == pytest.approx(-120 * (1 - 1 / 1.03), abs=0.03)
+
+
+@pytest.mark.parametrize("tight", [1, 8])
+def test_margin_is_the_worst_frame(tmp_path, capsys, tight):
+    delays = crossing_times()
+    other = 9 - tight
+    for frame, gap in ((tight, 1.0e-9), (other, 2.0e-9)):
+        winner = int(np.argmax(delays[frame]))
+        rival = int(np.argsort(delays[frame])[-2])
+        delays[frame][rival] = delays[frame][winner] - gap
+    write_array(tmp_path, delays)
+    code, figures, _ = run_post(capsys, tmp_path)
+    assert code == 0
+    assert figures["correct_frames"] == 10
+    assert figures["order_margin_ns"] == pytest.approx(1.0, abs=0.03)
+
+
+def test_missing_flag_vector_fails(tmp_path, capsys):
+    write_array(tmp_path, crossing_times(), drop=5)
+    code, figures, err = run_post(capsys, tmp_path)
+    assert code == 1 and not figures and "flag5" in err
+
+
+def test_flag_that_never_rises_fails(tmp_path, capsys):
+    delays = crossing_times()
+    delays[4][3] = 1.0                  # after the frame ends
+    write_array(tmp_path, delays)
+    code, figures, err = run_post(capsys, tmp_path)
+    assert code == 1 and not figures and "frame 4" in err
+
+
+def test_short_run_fails(tmp_path, capsys):
+    write_array(tmp_path, crossing_times(), frames=9)
+    code, figures, _ = run_post(capsys, tmp_path)
+    assert code == 1 and not figures
+
+
+def test_missing_raw_fails(tmp_path, capsys):
+    code, figures, err = run_post(capsys, tmp_path)
+    assert code == 1 and not figures and "no such raw file" in err
