@@ -64,11 +64,28 @@ at most 6.5 kOhm over that range at ss_cold.
 2.1 Bias-lost guard
 -------------------
 The plan expects the mirrors to turn off when IBIAS is absent. Without the
-reference, VBN sags only to between 0.1 and 0.45 V, and the followers still
-hold the gates, so the mirrors would keep converting. A detector on VBN
-(a strong NMOS against a weak long PMOS) drives an inverter that pulls VBPC
-to VDD when VBN is low, which turns every cascode off, so each frame times
-out as the plan's table of defined behaviour requires.
+reference, VBN sags only to between 0.1 and 0.45 V and the followers still
+hold the gates, so the mirrors would keep converting. The guard senses the
+reference current itself. A copy of the reference (XGC, the size of the
+reference diode) is compared with a fixed current of 0.18 to 0.52 uA from
+twelve 0.42/15 um NMOS in series with their gates on VDD. The kit's models
+stop at 20 um of length, and 0.42/20 fails the slow model's parameter check,
+so the long device is a stack. When the copy falls below the fixed current
+the detect node falls, BIASOK falls and a PMOS lifts VBPC to VDD, which cuts
+every cascode, so each frame times out.
+
+The trip lies between 170 and 480 nA of pin current over the corners and
+the crossings of the ranges, against about 9 nA that the bench's 100 MOhm
+source still draws with the reference removed. It sits above the geometric
+mean of the window because a higher trip catches a lost reference sooner.
+The devices on the IBIAS pin are small and short (0.15 pF in all), so that a
+removed reference discharges the pin within a frame.
+
+After the reference returns, a small reference copy boosts VBN while it is
+more than about 60 mV low, and a catch switch pulls VBPC down while its
+diode is starved. The catch is held off while the guard is tripped. The
+bias recovers in 0.2 to 0.75 us instead of about 3 us. The bias block draws
+4.92 uA at typical, 0.46 uA more than before.
 
 3. Time-comparator tree
 =======================
@@ -110,7 +127,7 @@ clock, so a dip inside a frame has no effect.
 ===============
 
 The configuration adds rows of its own for cases that no specification row
-shows. Each holds at every corner.
+shows. Each holds at every corner unless the table names one.
 
 .. table:: Rows added by the project
 
@@ -122,4 +139,53 @@ shows. Each holds at every corner.
    detector_window   detector.crossing_1u_ns                      180 ns
    arbiter_decision  comparator_skew.decision_abs_ps              50 ps
    tie_address       tree_tie.wrong_frames                        0
+   history_error     history.error_pct                            1%
+   supply_budget     proof.supply_ua, 4.00 uA, tt only            60 uA
+   supply_top        pair.supply_ua, tt only                      65 uA
+   offset_spread     offset_spread.offset_pct, sigma, tt          1.5%
+   bias_guard_*      bias_guard.present_margin, lost_margin       3
+   bias_startup      bias_startup.started                         2
+   bad_inputs        bad_inputs.wrong_reports                     0
    ================  ===========================================  ==========
+
+6. Converter array layout
+=========================
+
+The array is drawn by layout/itc_array.py as the plan describes, with two
+departures. Both capacitors of a channel sit over the output end of its
+matched row on one VSS met3 plate, which puts the output cascode, the
+detector and the reset switch next to the ramp capacitor and holds the
+ramp wiring to 20.7 fF. The buses run the length of the array on met3 only,
+fed from each channel's met2 tracks, because met2 cannot run along the bus
+column where the IIN and bias tracks cross it. The estimated wire loads of
+the schematic benches are lower than the extracted wiring (8 against
+20.7 fF on the ramp, 20 against 39.5 fF on the input node, 10 against
+50.7 fF on the gate).
+
+7. History bench
+================
+
+One channel (7) steps to its final current from 1.0, 2.0, 3.5 and 5.5 uA in
+frames 1, 3, 5 and 7, holds it in frame 8, steps by 2% in frame 9 and holds
+that in frame 10. Each crossing counts from its own ramp start. The shift
+against frame 8 is referred to the input through the difference between
+frames 8 and 10, so the 2% reference carries no history of its own. The
+other six inputs and channel 0 sit at the background current. The final
+current and the background are deck parameters, so the row runs six points
+at each corner.
+
+8. Mirror redesign not built
+============================
+
+The plan asks for a mirror that forgets the previous frame to 1%. The
+attempts recorded in doc/design_failures.rst, section 5, found two causes:
+the equalisation at clock 0 and a gate kick at every ramp reset whose size
+follows the previous ramp. The most promising form drops the equalisation
+and splits the output fingers' gates from the input fingers' gates with a
+switch that opens at the channel's own crossing and closes after the reset.
+It reached 4.8% on a scratch copy and is not built into the product,
+because the follower loop's own landing still misses the row by a factor of
+five and the change reaches the channel's ports, the layout and every
+bench that holds a mirror. The product keeps the Release 1 mirror, and
+history_error, supply_budget and supply_top stand pending with their
+figures.

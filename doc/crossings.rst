@@ -74,19 +74,18 @@ is listed and fails the target, as does a missed limit.
 3. Results
 ==========
 
-The table below was written by crossings/table.py from one run of
-`make crossings` on the schematic, with the mirror of Release 1 and the bias
-generator and its testbenches as they stood while the bias-lost guard was
-being revised. It will be run again once the mirror has been redesigned. No
-figure comes from an extracted layout. The run took 27 CPU-minutes (14
-minutes on two processes).
+The table below was written by crossings/table.py from one run of the
+crossings configuration on the schematic (`signoff sim` with the benches of
+`make crossings`), with the mirror of Release 1 and the final bias
+generator of this release. No figure comes from an extracted layout. An
+earlier run with two processes took 27 CPU-minutes.
 
 ===================  ============  =========================  =========  ================  ======
 corner               bench         figure                     value      limit             status
 ===================  ============  =========================  =========  ================  ======
 ss_1v62_0c           mirror_loop   phase_margin_deg iin=1u    53.95 deg  at least 45 deg   met
 ss_1v62_0c           mirror_loop   phase_margin_deg iin=5.5u  50.73 deg  at least 45 deg   met
-ss_1v62_0c           mirror_step   order_margin_pct           37.75 %    at least 0 %      met
+ss_1v62_0c           mirror_step   order_margin_pct           37.76 %    at least 0 %      met
 ss_1v62_0c           detector      crossing_1u_ns             151.2 ns   at most 180 ns    met
 ss_1v62_0c           tree_tie      wrong_frames               0 frames   at most 0 frames  met
 ss_1v62_0c           bias_guard    present_margin             9.095      at least 3        met
@@ -94,7 +93,7 @@ ss_1v62_0c           bias_guard    lost_margin                30.84      at leas
 ss_1v62_0c           bias_startup  started                    2 cases    at least 2 cases  met
 ff_1v62_70c          mirror_loop   phase_margin_deg iin=1u    64.07 deg  at least 45 deg   met
 ff_1v62_70c          mirror_loop   phase_margin_deg iin=5.5u  54.46 deg  at least 45 deg   met
-ff_1v62_70c          mirror_step   order_margin_pct           26.56 %    at least 0 %      met
+ff_1v62_70c          mirror_step   order_margin_pct           26.55 %    at least 0 %      met
 ff_1v62_70c          detector      crossing_1u_ns             117.9 ns   at most 180 ns    met
 ff_1v62_70c          tree_tie      wrong_frames               0 frames   at most 0 frames  met
 ff_1v62_70c          bias_guard    present_margin             8.748      at least 3        met
@@ -102,15 +101,15 @@ ff_1v62_70c          bias_guard    lost_margin                26.18      at leas
 ff_1v62_70c          bias_startup  started                    2 cases    at least 2 cases  met
 ss_1v98_70c          mirror_loop   phase_margin_deg iin=1u    57.57 deg  at least 45 deg   met
 ss_1v98_70c          mirror_loop   phase_margin_deg iin=5.5u  50.31 deg  at least 45 deg   met
-ss_1v98_70c          mirror_step   order_margin_pct           40.64 %    at least 0 %      met
+ss_1v98_70c          mirror_step   order_margin_pct           40.62 %    at least 0 %      met
 ss_1v98_70c          detector      crossing_1u_ns             166.4 ns   at most 180 ns    met
 ss_1v98_70c          tree_tie      wrong_frames               0 frames   at most 0 frames  met
 ss_1v98_70c          bias_guard    present_margin             7.148      at least 3        met
 ss_1v98_70c          bias_guard    lost_margin                23.56      at least 3        met
 ss_1v98_70c          bias_startup  started                    2 cases    at least 2 cases  met
-sf_1v62_0c           mirror_loop   phase_margin_deg iin=1u    51.68 deg  at least 45 deg   met
+sf_1v62_0c           mirror_loop   phase_margin_deg iin=1u    51.67 deg  at least 45 deg   met
 sf_1v62_0c           mirror_loop   phase_margin_deg iin=5.5u  50.26 deg  at least 45 deg   met
-sf_1v62_0c           mirror_step   order_margin_pct           22.92 %    at least 0 %      met
+sf_1v62_0c           mirror_step   order_margin_pct           22.91 %    at least 0 %      met
 sf_1v62_0c           detector      crossing_1u_ns             128.7 ns   at most 180 ns    met
 sf_1v62_0c           tree_tie      wrong_frames               0 frames   at most 0 frames  met
 sf_1v62_0c           bias_guard    present_margin             7.829      at least 3        met
@@ -124,24 +123,24 @@ sf_1v62_70c          tree_tie      wrong_frames               0 frames   at most
 sf_1v62_70c          bias_guard    present_margin             10.06      at least 3        met
 sf_1v62_70c          bias_guard    lost_margin                24.19      at least 3        met
 sf_1v62_70c          bias_startup  started                    2 cases    at least 2 cases  met
-sf_1v98_0c           mirror_loop   phase_margin_deg iin=1u    50.34 deg  at least 45 deg   met
-sf_1v98_0c           mirror_loop   phase_margin_deg iin=5.5u  44.61 deg  at least 45 deg   missed
-sf_1v98_0c           mirror_step   order_margin_pct           19.69 %    at least 0 %      met
+sf_1v98_0c           mirror_loop   phase_margin_deg iin=1u    50.33 deg  at least 45 deg   met
+sf_1v98_0c           mirror_loop   phase_margin_deg iin=5.5u  44.6 deg   at least 45 deg   missed
+sf_1v98_0c           mirror_step   order_margin_pct           19.66 %    at least 0 %      met
 sf_1v98_0c           detector      crossing_1u_ns             144.2 ns   at most 180 ns    met
 sf_1v98_0c           tree_tie      wrong_frames               0 frames   at most 0 frames  met
 sf_1v98_0c           bias_guard    present_margin             4.884      at least 3        met
 sf_1v98_0c           bias_guard    lost_margin                40.12      at least 3        met
 sf_1v98_0c           bias_startup  started                    2 cases    at least 2 cases  met
 sf_1v98_70c          mirror_loop   phase_margin_deg iin=1u    55.74 deg  at least 45 deg   met
-sf_1v98_70c          mirror_loop   phase_margin_deg iin=5.5u  49.2 deg   at least 45 deg   met
-sf_1v98_70c          mirror_step   order_margin_pct           33.29 %    at least 0 %      met
+sf_1v98_70c          mirror_loop   phase_margin_deg iin=5.5u  49.19 deg  at least 45 deg   met
+sf_1v98_70c          mirror_step   order_margin_pct           33.27 %    at least 0 %      met
 sf_1v98_70c          detector      crossing_1u_ns             143.6 ns   at most 180 ns    met
 sf_1v98_70c          tree_tie      wrong_frames               0 frames   at most 0 frames  met
 sf_1v98_70c          bias_guard    present_margin             6.463      at least 3        met
 sf_1v98_70c          bias_guard    lost_margin                26.71      at least 3        met
 sf_1v98_70c          bias_startup  started                    2 cases    at least 2 cases  met
 fs_1v62_0c           mirror_loop   phase_margin_deg iin=1u    60.69 deg  at least 45 deg   met
-fs_1v62_0c           mirror_loop   phase_margin_deg iin=5.5u  55.34 deg  at least 45 deg   met
+fs_1v62_0c           mirror_loop   phase_margin_deg iin=5.5u  55.33 deg  at least 45 deg   met
 fs_1v62_0c           mirror_step   order_margin_pct           27.65 %    at least 0 %      met
 fs_1v62_0c           detector      crossing_1u_ns             141.3 ns   at most 180 ns    met
 fs_1v62_0c           tree_tie      wrong_frames               0 frames   at most 0 frames  met
@@ -165,7 +164,7 @@ fs_1v98_0c           bias_guard    present_margin             4.848      at leas
 fs_1v98_0c           bias_guard    lost_margin                37.46      at least 3        met
 fs_1v98_0c           bias_startup  started                    2 cases    at least 2 cases  met
 fs_1v98_70c          mirror_loop   phase_margin_deg iin=1u    62.25 deg  at least 45 deg   met
-fs_1v98_70c          mirror_loop   phase_margin_deg iin=5.5u  55.14 deg  at least 45 deg   met
+fs_1v98_70c          mirror_loop   phase_margin_deg iin=5.5u  55.13 deg  at least 45 deg   met
 fs_1v98_70c          mirror_step   order_margin_pct           31.21 %    at least 0 %      met
 fs_1v98_70c          detector      crossing_1u_ns             156.8 ns   at most 180 ns    met
 fs_1v98_70c          tree_tie      wrong_frames               0 frames   at most 0 frames  met
@@ -174,7 +173,7 @@ fs_1v98_70c          bias_guard    lost_margin                25.4       at leas
 fs_1v98_70c          bias_startup  started                    2 cases    at least 2 cases  met
 ff_caphigh_1v98_70c  mirror_loop   phase_margin_deg iin=1u    63.18 deg  at least 45 deg   met
 ff_caphigh_1v98_70c  mirror_loop   phase_margin_deg iin=5.5u  55.04 deg  at least 45 deg   met
-ff_caphigh_1v98_70c  mirror_step   order_margin_pct           26.98 %    at least 0 %      met
+ff_caphigh_1v98_70c  mirror_step   order_margin_pct           26.97 %    at least 0 %      met
 ff_caphigh_1v98_70c  detector      crossing_1u_ns             161.9 ns   at most 180 ns    met
 ff_caphigh_1v98_70c  tree_tie      wrong_frames               0 frames   at most 0 frames  met
 ff_caphigh_1v98_70c  bias_guard    present_margin             5.595      at least 3        met
@@ -182,15 +181,15 @@ ff_caphigh_1v98_70c  bias_guard    lost_margin                29.52      at leas
 ff_caphigh_1v98_70c  bias_startup  started                    2 cases    at least 2 cases  met
 ss_caplow_1v62_0c    mirror_loop   phase_margin_deg iin=1u    51.08 deg  at least 45 deg   met
 ss_caplow_1v62_0c    mirror_loop   phase_margin_deg iin=5.5u  48.89 deg  at least 45 deg   met
-ss_caplow_1v62_0c    mirror_step   order_margin_pct           36.87 %    at least 0 %      met
+ss_caplow_1v62_0c    mirror_step   order_margin_pct           36.85 %    at least 0 %      met
 ss_caplow_1v62_0c    detector      crossing_1u_ns             126.5 ns   at most 180 ns    met
 ss_caplow_1v62_0c    tree_tie      wrong_frames               0 frames   at most 0 frames  met
 ss_caplow_1v62_0c    bias_guard    present_margin             9.095      at least 3        met
 ss_caplow_1v62_0c    bias_guard    lost_margin                30.84      at least 3        met
 ss_caplow_1v62_0c    bias_startup  started                    2 cases    at least 2 cases  met
 sf_caphigh_1v98_0c   mirror_loop   phase_margin_deg iin=1u    51.89 deg  at least 45 deg   met
-sf_caphigh_1v98_0c   mirror_loop   phase_margin_deg iin=5.5u  45.73 deg  at least 45 deg   met
-sf_caphigh_1v98_0c   mirror_step   order_margin_pct           21.06 %    at least 0 %      met
+sf_caphigh_1v98_0c   mirror_loop   phase_margin_deg iin=5.5u  45.72 deg  at least 45 deg   met
+sf_caphigh_1v98_0c   mirror_step   order_margin_pct           21.02 %    at least 0 %      met
 sf_caphigh_1v98_0c   detector      crossing_1u_ns             157.5 ns   at most 180 ns    met
 sf_caphigh_1v98_0c   tree_tie      wrong_frames               0 frames   at most 0 frames  met
 sf_caphigh_1v98_0c   bias_guard    present_margin             4.884      at least 3        met

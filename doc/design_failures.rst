@@ -171,3 +171,140 @@ typical.
 ----------------------------------------
 PMOS at 0.15 um drew 2.3 uA of static current at ff_hot. Every PMOS of the
 tree is 0.18 um long, which gives 79 nA.
+
+5. Mirror history
+=================
+
+The history bench showed that a channel stepped from 5.5 to 1.03 uA
+crosses 13.9% late (development run; 13.8% in the signoff run) against the same frame held (tt, others at 5.5 uA,
+schematic). The attempts below ran on scratch copies of the channel in a
+history deck with three stepped channels (finals 1.03, 2.0 and 5.0 uA) and
+five channels at 5.5 uA, at tt on the schematic. Each figure is the
+input-referred error of the worst previous value, with the 2% step of the
+same run as the reference. None of these mirrors is built into the
+product yet, and history_error stands pending.
+
+.. table:: Worst history error of each attempt (tt, scratch deck)
+
+   ====  ===================================================  ======  ======  ======
+   #     variant                                              1.03    2.0     5.0
+   ====  ===================================================  ======  ======  ======
+   0     Release 1 mirror, equalisation at clock 0            -9.6%   -3.9%   +3.1%
+   5.1   equalisation removed                                 -3.1%   -7.8%   +5.5%
+   5.2   5.1 with the follower at 8 uA                        +2.5%   -1.3%   +10.1%
+   5.3   5.1 with the output gates held after the crossing    -0.5%   -4.8%   -4.4%
+   5.4   5.3 with a 40 kOhm zero in the compensation          +15.0%  +7.9%   -16.0%
+   ====  ===================================================  ======  ======  ======
+
+5.1 The equalisation compressed every step
+-------------------------------------------
+Shorting the eight input nodes at clock 0 starts every channel from the
+frame's mean, so a channel that did not change still recovers a large step.
+Without it the errors fell for a 1.03 uA final but rose for 2.0 and 5.0 uA,
+because falls from 3.5 and 5.5 uA now overshoot (gates too high, crossing
+late) and the rise from 2.0 to 5.0 uA overshoots the other way.
+
+5.2 A stronger follower over-damped the 1 uA loop
+-------------------------------------------------
+At 8 uA the follower damped the 2.0 uA final to 1.3%, but the 1.03 uA
+final then settled too slowly (crossing early by 2.5%) and the slew assist
+with the larger sink overshot the rise to 5.0 uA by 10.1%. It also costs
+32 uA of supply, which the budget does not have.
+
+5.3 The reset kicked the gates with the previous frame's ramp
+-------------------------------------------------------------
+Waveforms of the shared gate showed a 30 to 50 mV step at every ramp
+reset. A ramp that has run into the output cascode's triode region drives
+the output fingers into triode, and the reset returns them to saturation,
+which moves about 60 fC of channel charge onto the gates. How far the
+previous ramp ran depends on the previous input, so the kick carries the
+history. An ideal clamp at 0.9 V on every ramp (an experiment only) cut
+the 1.03 uA error to 0.6%. A transistor form of the same fix splits the
+output fingers' gates from the input fingers' gates with an NMOS switch
+driven by an inverter from FLAG, so the output gates float from the
+crossing until the reset has pulled the ramp below the trip. It gave the
+best figures so far (4.8% worst), but the remaining error is the follower
+loop's own underdamped landing (about 7% overshoot of a 130 mV gate step
+and a slow tail after the assist stops). A follow-on NMOS in the output
+path with its gate on VDD, which stops each ramp near 1 V, cut the supply
+deck's figure from 68.5 to 64.6 uA with the same history errors. The same
+variant at the other corners read up to -9.2% at ss_cold (falls still
+under-settled at the ramp start) and +14.3% at ff_hot (1.03 uA after 5.5 uA,
+falls overshooting), so its landing does not carry over corners.
+
+5.4 A zero resistor remembered each step
+----------------------------------------
+A resistor in series with the MOS compensation capacitor added a lead zero,
+but its inner node held each step for several frames, so every error grew.
+
+5.5 Track and hold of the whole gate failed
+-------------------------------------------
+Holding both sides' gates from the ramp start and driving them only during
+clocks 0 to 3, with a 12 uA follower, left the input node free during the
+hold. Every residual current then drove the node towards a rail, and the
+next tracking window started from far outside the loop's range, so no
+frame settled. The input side must stay regulated in every phase.
+
+6. Bias guard and bad inputs
+============================
+
+6.1 Lost frames reported addresses
+----------------------------------
+About 1.5 pF of copy and boost gates on the reference pin kept it charged
+for more than two frames after the reference was removed. Small, short
+devices on the pin and a higher trip fixed it.
+
+6.2 The fixed current through an NMOS diode spread too far
+----------------------------------------------------------
+Mirroring the fixed current through a diode spread the trip by 5 to 8 times
+over the crossings and down to 30 nA, so loss detection took up to 550 ns.
+The stack now drives the detect node directly (spread about 2.7 times).
+
+6.3 VBPC was still high in the first frame after the reference returned
+-----------------------------------------------------------------------
+A catch limited through VBN was too weak. A direct catch switch, gated by
+BIASOK, pulls VBPC down while its diode is starved.
+
+6.4 The VBN boost overshot at ff_hot
+------------------------------------
+VBN went 40 mV high and VBPC 120 mV low, settling in 1 us. The boost copy
+was cut from 3/0.5 to 1/0.5.
+
+6.5 The first frame after the reference returns is still wrong
+--------------------------------------------------------------
+While the cascodes are cut, the input sources pull the mirror input pins
+to about -0.5 V. When IBIAS returns, the pins recharge through the mirrors,
+the output copies carry that surge, and every flag rises within about
+15 ns of the ramp start, so one address is reported in that frame at tt,
+ss_cold and ff_hot. Nothing in lta_bias can fix it. It needs the ramps held
+in reset for a frame after the guard releases, or the mirror inputs held
+up while the bias is lost, and it stands pending.
+
+7. Layout and benches
+=====================
+
+7.1 EQ coupled onto every input node
+------------------------------------
+The EQ and IIN tracks were neighbours, which put 7.8 fF between them. The
+tracks are now ordered analog nodes, bias lines, switching nets, with
+supplies facing the next cell (0.8 fF).
+
+7.2 The ramp wiring was 33 fF
+-----------------------------
+The reset switch and detector sat at the far end of the rows from the ramp
+capacitor. The output cascode, detector and reset switch now sit beside
+the capacitor (20.7 fF).
+
+7.3 Switching wiring raised the supply current
+----------------------------------------------
+Closely packed buses and long switching tracks added 6.5 uA to the
+extracted proof and 36 fF from EQ onto VBN. The bus order is now RST, EQ,
+EQBUS, VDD, VBN, VBPC, VSS with 1 um gaps, and the equalising devices sit
+next to the buses (550 fF of switching wiring, 3.1 fF from EQ to VBN,
+4.5 uA above the schematic).
+
+7.4 The offset deck's channels took their ports in the wrong order
+------------------------------------------------------------------
+The first deck built from channel instances passed RST EQ VBPC VBN to a
+cell that takes RST VBPC VBN EQ, and one sample read 15.6%. With the right
+order the samples agree with the array deck within 0.10%.

@@ -217,3 +217,162 @@ enable, rst_n and VALID it could construct and found no lost, repeated or
 misassigned result. It also found the transmission-gate equaliser's charge
 injection (0.002 to 0.008% between channels) and the balanced AND gates
 sound.
+
+4. Findings on the first release
+================================
+
+The first release was read as built and run on inputs that its benches did
+not hold. The fourth table holds those findings and the test or run that
+now covers each. Figures come from the signoff run of this release on the
+schematic unless a run is named.
+
+.. list-table:: Findings on the first release
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, result
+   * - R1
+     - Mirror history. A channel stepped from 5.5 to 1.03 uA crosses about
+       10% late and one stepped from 1.0 to 5.0 uA about 5% early, so close
+       decisions after large input changes fail.
+     - blocks correct operation in use
+     - Not fixed in the product. Five attempts on scratch copies reached
+       4.8% at best (doc/design_failures.rst, section 5).
+     - history bench, row history_error, six points at every corner.
+       2.8 to 26.6% over the 18 points; 13.8% at tt and 26.6% at ff_hot
+       for 1.03 uA after 5.5 uA among 5.5 uA inputs. Pending.
+   * - R2
+     - Supply budget. The analog macro draws 72.4 uA on the 4 uA ladder and
+       76.1 uA on the pair frames, and the sequencer about 30 uA more.
+     - blocks the macro's total supply
+     - Not fixed in the product. Holding the output gates from each
+       crossing and stopping each ramp near 1 V saved 3.9 uA on a scratch
+       copy.
+     - rows supply_budget and supply_top (proof at 4.00 uA, pair, tt).
+       72.5 and 76.1 uA. Pending.
+   * - R3
+     - Offset bench blind to recovery. With all inputs equal the
+       equalisation moves no node.
+     - degrades offset_sigma margin
+     - The same offset with the other six inputs at 5 uA. It reads 3.32%,
+       so the recovery from the frame's mean dominates, and it waits for
+       the mirror without equalisation.
+     - offset_spread bench, 30 samples at 1 uA, tt. 3.32% against 1.5%.
+       Pending.
+   * - R4
+     - Bias-lost guard window. Lost VBN lies within 60 mV of normal VBN at
+       ff_hot.
+     - blocks every row where it trips
+     - The guard compares a copy of the reference current with a fixed
+       current from a long stack (doc/architecture_changes.rst, 2.1).
+     - bias_guard bench at every corner (rows bias_guard_present and
+       bias_guard_lost, at least 3). Present margin 6.65, 9.10 and 5.60,
+       lost margin 31.8, 30.8 and 29.5 at tt, ss_cold and ff_hot. At the
+       fourteen crossings of doc/crossings.rst the present margin is 4.85
+       or more and the lost margin 21.2 or more. A finer sweep of the guard
+       alone over sixteen crossings gave 4.21 and 20.4 at worst.
+   * - R5
+     - Proof frames no longer adverse to this mirror.
+     - degrades coverage
+     - The locked proof stays. The history bench steps both ways.
+     - history bench
+   * - P1
+     - Settling cannot be bought within the supply budget. 1% by
+       small-signal settling needs 7 to 9 uA a follower.
+     - blocks history_error
+     - Confirmed on scratch copies. An 8 uA follower still missed 1% for
+       the 1.03 and 5.0 uA finals (doc/design_failures.rst, 5.2).
+     - history bench. Pending.
+   * - P2
+     - The macro's total is judged by nothing, because the locked supply row
+       sees the analog part alone.
+     - blocks the macro's total supply
+     - Rows supply_budget and supply_top now bound the analog part. The
+       sequencer's share comes with its flow.
+     - supply rows, pending; sequencer_flow pending
+   * - P3
+     - The switch-over redraws the offset and strips the wire loads.
+     - degrades margin
+     - The offset deck builds the array from eight itc_channel instances and
+       stays on the schematic. The estimated wire loads left the files that
+       LVS reads and are added by node name in the schematic benches.
+     - offset bench, 30 samples at 1 uA: 1.293% against 1.266% for the array
+       deck with the same seeds (samples within 0.10%). LVS of itc_array
+       matches.
+   * - P4
+     - CI over 30 minutes with the extracted array.
+     - degrades the CI aim
+     - One extracted proof run took 1.16 times the CPU time of the
+       schematic one (181.9 against 156.4 s, tt, 1.00 uA). The macro
+       configuration is not switched to the drawn array yet.
+     - A whole CI run took 21 minutes on 8 cores with the drawn array's
+       own configuration and the schematic macro.
+   * - P5
+     - A removed IBIAS still draws 9 nA, which a ratio guard reads as
+       present.
+     - blocks bad_inputs
+     - The fixed-current comparison of R4. The first frame after the
+       reference returns is still wrong, because the input pins were
+       pulled to about -0.5 V while the cascodes were cut.
+     - bad_inputs bench at every corner (row bad_inputs): 1 wrong report at
+       tt, ss_cold and ff_hot, recovery 1 frame. Pending.
+
+5. Findings on the changes of this release
+==========================================
+
+The changes of this release (the bias-lost guard, the drawn array, the
+history bench and the proposed mirror without equalisation and with the
+output gates held after each crossing) were given, with the specification
+and the plan, to a reviewer who had no part in them. It read the netlists,
+the layout script and the benches, and simulated the scratch copy of the
+proposed mirror at ss_cold and ff_hot and the bias at ten corners. It ran
+no DRC, LVS, whole-macro or mismatch run. The fifth table holds its
+findings.
+
+.. list-table:: Findings on the changes of this release
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, result
+   * - 17
+     - The proposed mirror's history error grows at the corners and changes
+       sign. Its worst steps read -9.2% at ss_cold (2.0 uA after 5.5 uA)
+       and +14.3% at ff_hot (1.03 uA after 5.5 uA), against 4.8% at tt.
+     - blocks history_error
+     - The mirror is not built into the product. A further attempt must be
+       run at ss_cold and ff_hot in the design loop, and the assist's limit
+       and the follower's damping must track over corners.
+     - history bench at every corner (row history_error), pending
+   * - 18
+     - With that mirror at ff_hot a proof rotation frame (winner falling
+       1.23 to 1.00 uA, rival rising 1.00 to 1.03 uA) keeps the right order
+       by 0.69 ns against 4.02 ns held, about 0.5% of input, less than the
+       channel offset.
+     - degrades proof_corners margin
+     - As 17. A winner-and-rival case belongs in the history bench before
+       such a mirror is adopted.
+     - none yet
+   * - 19
+     - With a realistic sink in place of the bench source, the input pins
+       sit at 0 V while the reference is lost and still take about a frame
+       to recover, so the wrong report in the first frame after the
+       reference returns is not a bench effect.
+     - blocks bad_inputs
+     - Hold the ramps in reset for a frame after the guard releases, or
+       hold the mirror inputs up while the bias is lost.
+     - bad_inputs bench, pending
+   * - 20
+     - The ramp and input risers on met4 cross about 1 um2 of two input
+       fingers' gates outside the VSS plate.
+     - cosmetic
+     - None. Every channel is drawn the same way, so it adds no offset
+       between channels.
+     - LVS and extraction of itc_array

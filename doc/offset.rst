@@ -76,6 +76,12 @@ offset, eight channel instances    1 uA               30       1.293%  +0.080%
 offset_spread                      1 uA, others 5 uA  30       3.20%   -0.52%
 =================================  =================  =======  ======  =======
 
+The CI run of this release, with the final bias generator, gave 0.95% at
+1 uA and 0.58% at 5 uA for offset_sigma and 3.32% for offset_spread (30
+samples each, tt, schematic). The new devices of the bias generator come
+before the channels in the deck and so shift the order of the mismatch
+draws, which is why these samples differ from those above.
+
 The first two rows compare the deck built on the itc_array instance without
 wire loads with the present deck, at the same seeds (1 to 30) and on the
 same circuit files. The samples agree to within 0.10% each, with a
@@ -97,5 +103,5 @@ simulation).
 `make offset300` runs the offset testbench with 300 samples at 1 uA and 5 uA
 at tt, two ngspice processes at a time, and writes the count, mean and sigma
 of each point to build/offset300/summary.txt. The target was built and
-tested with 4 samples only. The 300-sample run waits for the final mirror,
-and its summary will be recorded here with its run.
+tested with 4 samples only. The 300-sample run (about 200 CPU-minutes) has
+not been made, and it stands in signoff/pending.

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 import rawfile
+from postrun import run_post
 from macro_waves import VDD
-from mintree import post
 from mintree.frames import proof_frames
 
 CLOCK = 15.625e-9
@@ -39,20 +39,9 @@ def write_array(folder, delays, drop=None, frames=10):
     rawfile.write(folder / "array_proof.raw", "time", vectors)
 
 
-def run_post(capsys, folder):
-    code = post.main(["array_proof", str(folder)])
-    out = capsys.readouterr()
-    figures = {}
-    for line in out.out.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep:
-            figures[name] = float(value)
-    return code, figures, out.err
-
-
 def test_ladders_all_in_order(tmp_path, capsys):
     write_array(tmp_path, crossing_times())
-    code, figures, _ = run_post(capsys, tmp_path)
+    code, figures, _ = run_post(capsys, "array_proof", tmp_path)
     assert code == 0
     assert figures["correct_frames"] == 10
     # 120 ns at the smallest input, 3% below its rival: 120 (1 - 1/1.03)
@@ -66,7 +55,7 @@ def test_swapped_pair_counts_wrong(tmp_path, capsys):
         rival = int(np.argsort(delays[frame])[-2])
         delays[frame][winner], delays[frame][rival] = delays[frame][rival], delays[frame][winner]
     write_array(tmp_path, delays)
-    code, figures, _ = run_post(capsys, tmp_path)
+    code, figures, _ = run_post(capsys, "array_proof", tmp_path)
     assert code == 0
     assert figures["correct_frames"] == 8
     assert figures["order_margin_ns"] == pytest.approx(-120 * (1 - 1 / 1.03), abs=0.03)
@@ -81,7 +70,7 @@ def test_margin_is_the_worst_frame(tmp_path, capsys, tight):
         rival = int(np.argsort(delays[frame])[-2])
         delays[frame][rival] = delays[frame][winner] - gap
     write_array(tmp_path, delays)
-    code, figures, _ = run_post(capsys, tmp_path)
+    code, figures, _ = run_post(capsys, "array_proof", tmp_path)
     assert code == 0
     assert figures["correct_frames"] == 10
     assert figures["order_margin_ns"] == pytest.approx(1.0, abs=0.03)
@@ -89,7 +78,7 @@ def test_margin_is_the_worst_frame(tmp_path, capsys, tight):
 
 def test_missing_flag_vector_fails(tmp_path, capsys):
     write_array(tmp_path, crossing_times(), drop=5)
-    code, figures, err = run_post(capsys, tmp_path)
+    code, figures, err = run_post(capsys, "array_proof", tmp_path)
     assert code == 1 and not figures and "flag5" in err
 
 
@@ -97,16 +86,16 @@ def test_flag_that_never_rises_fails(tmp_path, capsys):
     delays = crossing_times()
     delays[4][3] = 1.0                  # after the frame ends
     write_array(tmp_path, delays)
-    code, figures, err = run_post(capsys, tmp_path)
+    code, figures, err = run_post(capsys, "array_proof", tmp_path)
     assert code == 1 and not figures and "frame 4" in err
 
 
 def test_short_run_fails(tmp_path, capsys):
     write_array(tmp_path, crossing_times(), frames=9)
-    code, figures, _ = run_post(capsys, tmp_path)
+    code, figures, _ = run_post(capsys, "array_proof", tmp_path)
     assert code == 1 and not figures
 
 
 def test_missing_raw_fails(tmp_path, capsys):
-    code, figures, err = run_post(capsys, tmp_path)
+    code, figures, err = run_post(capsys, "array_proof", tmp_path)
     assert code == 1 and not figures and "no such raw file" in err

@@ -5,21 +5,10 @@ import numpy as np
 import pytest
 
 import rawfile
+from postrun import run_post
 from macro_waves import VDD, macro_run
-from mintree import post
 from mintree.frames import bad_input_frames
 from mintree.stimulus import deck_text, reference_lines
-
-
-def run_post(capsys, bench, folder):
-    code = post.main([bench, str(folder)])
-    out = capsys.readouterr()
-    figures = {}
-    for line in out.out.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep:
-            figures[name] = float(value)
-    return code, figures, out.out + out.err
 
 
 # ---------------------------------------------------------------------------

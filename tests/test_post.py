@@ -2,20 +2,9 @@ import numpy as np
 import pytest
 
 import rawfile
+from postrun import run_post
 from macro_waves import VDD, macro_run
-from mintree import post
 from mintree.frames import expected_addresses
-
-
-def run_post(capsys, bench, folder):
-    code = post.main([bench, str(folder)])
-    out = capsys.readouterr()
-    figures = {}
-    for line in out.out.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep:
-            figures[name] = float(value)
-    return code, figures, out.err
 
 
 def write_macro(folder, bench, results, supply=-60e-6, bench_current=22e-6):
