@@ -104,24 +104,29 @@ sequencer-sim:
 # ---------------------------------------------------------------------------
 # Long runs outside CI
 # ---------------------------------------------------------------------------
-# Both keep to two ngspice processes. Their results are recorded in
-# doc/offset.rst and doc/crossings.rst.
+# Both keep to two ngspice processes unless OFFSET_JOBS says otherwise.
+# Their results are recorded in doc/offset.rst and doc/crossings.rst.
 
 OFFSET_CONFIG  := signoff/mintree.toml
 OFFSET_SAMPLES := 300
+OFFSET_JOBS    := 2
 OFFSET_DIR     := $(BUILD)/offset300
 
 # The summary is written after a missed row too, and the target then fails.
 offset300: $(BUILD)/python.stamp
-	signoff sim $(OFFSET_CONFIG) offset --corner tt --samples $(OFFSET_SAMPLES) -j 2 --out $(OFFSET_DIR); \
+	signoff sim $(OFFSET_CONFIG) offset --corner tt --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) --out $(OFFSET_DIR); \
 	status=$$?; \
 	python3 -m mintree.post samples $(OFFSET_DIR)/spec/offset offset_pct $(OFFSET_SAMPLES) \
 	    > $(OFFSET_DIR)/summary.txt || exit 1; \
 	cat $(OFFSET_DIR)/summary.txt; exit $$status
 
+# after make offset300; the PNG is committed
+offset300-plot:
+	python3 -m mintree.plots offset $(OFFSET_DIR)/spec/offset doc/plots $(OFFSET_SAMPLES)
+
 CROSSINGS_CONFIG  := crossings/mintree_crossings.toml
 CROSSINGS_DIR     := $(BUILD)/crossings
-CROSSINGS_BENCHES := mirror_loop mirror_step detector tree_tie bias_guard bias_startup
+CROSSINGS_BENCHES := mirror_loop mirror_step detector tree_tie bias_guard bias_startup assist_step bad_inputs
 
 # A missed row still leaves its figures, so the table is written after a
 # failing simulation too and judges every point itself.
@@ -130,4 +135,43 @@ crossings: $(BUILD)/python.stamp
 	python3 crossings/table.py $(CROSSINGS_CONFIG) $(CROSSINGS_DIR)/spec/values.csv \
 	    > $(CROSSINGS_DIR)/table.rst; status=$$?; cat $(CROSSINGS_DIR)/table.rst; exit $$status
 
-.PHONY: offset300 crossings
+.PHONY: offset300 offset300-plot crossings
+
+# ---------------------------------------------------------------------------
+# Sequencer flow
+# ---------------------------------------------------------------------------
+# The stock OpenROAD flow works under build/flow, and the target prints the
+# routed design's slack, route violations and supply current.
+
+sequencer-flow:
+	@flow/run_flow.sh
+
+.PHONY: sequencer-flow
+
+# ---------------------------------------------------------------------------
+# Model
+# ---------------------------------------------------------------------------
+# The model bench runs in CI. The wrong-winner sweep reruns its block runs
+# and the comparator_skew bench at each corner, then runs the model over
+# random records; the record bench runs the whole macro on random close
+# pairs at typical. Both are recorded in doc/model.rst.
+
+MODEL_CONFIG       := signoff/mintree.toml
+WRONG_WINNER_DIR   := $(BUILD)/wrong_winner
+MODEL_RECORD_DIR   := $(BUILD)/model_record
+MODEL_CORNERS      := tt ss_cold ff_hot
+
+wrong-winner: layout $(BUILD)/python.stamp
+	for corner in $(MODEL_CORNERS); do \
+	    signoff sim $(MODEL_CONFIG) model comparator_skew --corner $$corner -j 2 \
+	        --out $(WRONG_WINNER_DIR)/$$corner || exit 1; \
+	done
+	python3 -m mintree.wrong_winner $(WRONG_WINNER_DIR) doc/plots/wrong_winner.png
+
+# after make wrong-winner, whose typical run gives the model's parameters
+model-record: cosim layout $(BUILD)/python.stamp
+	signoff sim bench/model_record.toml model_record --corner tt --out $(MODEL_RECORD_DIR)
+	python3 -m mintree.model_record \
+	    $(MODEL_RECORD_DIR)/spec/model_record/tt/post.log $(WRONG_WINNER_DIR)
+
+.PHONY: wrong-winner model-record

@@ -18,7 +18,7 @@ VBENCH ibench 0 0
 IBIAS  ibias  ibench 2u
 RBIAS  ibias  ibench 100meg
 CBIAS  ibias  ibench 100f
-XBIAS  ibias vbpc vbn vdd 0 lta_bias
+XBIAS  ibias vbpc vbn bias_ok vdd 0 lta_bias
 
 * ---------------------------------------------------------------------------
 * Frame controls

@@ -17,7 +17,7 @@ IBIAS  ibias_source 0 2u
 RBIAS  ibias_source 0 100meg
 CBIAS  ibias_source 0 100f
 
-XBIAS  ibias vbpc vbn vdd 0 lta_bias
+XBIAS  ibias vbpc vbn bias_ok vdd 0 lta_bias
 
 .control
 set num_threads=1

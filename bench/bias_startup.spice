@@ -33,7 +33,7 @@ CSRC   OUT  VSS 100f
 .subckt startup_case VDD VSS tref=1n early=0
 VPIN   ibias ibias_sink 0
 XREF   ibias_sink VSS bench_sink ton={tref} early={early}
-XBIAS  ibias vbpc vbn VDD VSS lta_bias
+XBIAS  ibias vbpc vbn bias_ok VDD VSS lta_bias
 
 RRST   VDD rst 50
 VEQ    eq_src VSS 0

@@ -27,7 +27,7 @@ VCLR   clr_src 0 pulse(0 {vdd} {2*clock} 200p 200p {clock-200p} {frame})
 RCLR   clr_src clear 50
 
 * channel with its bias, flag loaded by the tree
-XBIAS    ibias vbpc vbn vdd 0 lta_bias
+XBIAS    ibias vbpc vbn bias_ok vdd 0 lta_bias
 XCHANNEL iin flag rst vbpc vbn eq eqbus vdd 0 itc_channel
 
 * estimated wire loads of the schematic channel

@@ -15,7 +15,7 @@ VDD    vdd    0 {vdd}
 IBIAS  ibias  0 2u
 RBIAS  ibias  0 100meg
 CBIAS  ibias  0 100f
-XBIAS  ibias vbpc vbn vdd 0 lta_bias
+XBIAS  ibias vbpc vbn bias_ok vdd 0 lta_bias
 
 * frame controls through 50 Ohm, as the sequencer gives them
 VRR    rr_src  0 pulse(0 {vdd} 0 200p 200p {4*clock-200p} {frame})

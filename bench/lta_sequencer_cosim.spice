@@ -11,7 +11,7 @@
 * include turns a missing build into an ngspice error.
 .include $ROOT/build/cosim/lta_sequencer_cosim_built.spice
 
-.subckt lta_sequencer_ng CLK RST_N ENABLE VALID ADDR_Q2 ADDR_Q1 ADDR_Q0
+.subckt lta_sequencer_ng CLK RST_N ENABLE BIAS_OK VALID ADDR_Q2 ADDR_Q1 ADDR_Q0
 + RAMP_RESET EQUALISE CLEAR ADDRESS2 ADDRESS1 ADDRESS0 READY TIMEOUT FRAME
 + VDD VSS
 
@@ -24,9 +24,9 @@
 + rise_delay = 1p
 + fall_delay = 1p
 
-ainput [%vd(CLK VSS) %vd(RST_N VSS) %vd(ENABLE VSS) %vd(VALID VSS)
-+       %vd(ADDR_Q2 VSS) %vd(ADDR_Q1 VSS) %vd(ADDR_Q0 VSS)]
-+      [d_clk d_rst_n d_enable d_valid d_addr_q2 d_addr_q1 d_addr_q0]
+ainput [%vd(CLK VSS) %vd(RST_N VSS) %vd(ENABLE VSS) %vd(BIAS_OK VSS)
++       %vd(VALID VSS) %vd(ADDR_Q2 VSS) %vd(ADDR_Q1 VSS) %vd(ADDR_Q0 VSS)]
++      [d_clk d_rst_n d_enable d_bias_ok d_valid d_addr_q2 d_addr_q1 d_addr_q0]
 +      lta_sequencer_input
 
 * Sequencer
@@ -36,7 +36,7 @@ ainput [%vd(CLK VSS) %vd(RST_N VSS) %vd(ENABLE VSS) %vd(VALID VSS)
 + simulation = "$ROOT/build/cosim/lta_sequencer_cosim.so"
 + delay      = 500p
 
-alogic [d_clk d_rst_n d_enable d_valid d_addr_q2 d_addr_q1 d_addr_q0]
+alogic [d_clk d_rst_n d_enable d_bias_ok d_valid d_addr_q2 d_addr_q1 d_addr_q0]
 +      [d_ramp_reset d_equalise d_clear d_address2 d_address1 d_address0
 +       d_ready d_timeout d_frame]
 +      lta_sequencer_logic

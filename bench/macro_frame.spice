@@ -28,8 +28,8 @@ RRST    rst_src rst_n 50
 VEN     en_src 0 {vdd}
 REN     en_src enable 50
 
-XSEQ    clk rst_n enable valid addr_q2 addr_q1 addr_q0 ramp_reset equalise clear
+XSEQ    clk rst_n enable bias_ok valid addr_q2 addr_q1 addr_q0 ramp_reset equalise clear
 +       address2 address1 address0 ready timeout frame vdd 0 lta_sequencer_ng
 
 XMACRO  iin0 iin1 iin2 iin3 iin4 iin5 iin6 iin7 ibias ramp_reset equalise clear
-+       done valid addr_q2 addr_q1 addr_q0 vdd 0 mintree
++       done valid addr_q2 addr_q1 addr_q0 bias_ok vdd 0 mintree

@@ -15,7 +15,7 @@ VDD    vdd    0 {vdd}
 IBIAS  ibias  0 2u
 RBIAS  ibias  0 100meg
 CBIAS  ibias  0 100f
-XBIAS  ibias vbpc vbn vdd 0 lta_bias
+XBIAS  ibias vbpc vbn bias_ok vdd 0 lta_bias
 
 * equalise and reset held off
 VEQ    eq  0 0

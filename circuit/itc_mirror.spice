@@ -35,8 +35,11 @@ XS  GATE VBN  VSS  VSS sky130_fd_pr__nfet_01v8 w=13.5 l=3 ad=3.92 as=3.92 pd=27.
 * rising input or an equalised input node), SENSE falls and the limited
 * pull-down (about 15 uA) takes the gates down until the follower conducts
 * again. It is idle in steady state and draws nothing without VBN.
-XPD DF    DF    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPS SENSE DF    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* XPD and XPS are 2 um long, because at 0.5 um their mismatch alone put the
+* copy below the reference in 4 of 30 samples at ss_cold, so the assist ran
+* in steady state. The copy is now about twice the reference.
+XPD DF    DF    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPS SENSE DF    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNR SENSE VBN   VSS  VSS sky130_fd_pr__nfet_01v8 w=2.2 l=3 ad=0.638 as=0.638 pd=4.98 ps=4.98
 XAP PULL  SENSE VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XAN PULL  SENSE VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -2,7 +2,7 @@
 * lta_bias.spice    cascode and sink bias from the 2 uA reference
 * ---------------------------------------------------------------------------
 
-.subckt lta_bias IBIAS VBPC VBN VDD VSS
+.subckt lta_bias IBIAS VBPC VBN BIAS_OK VDD VSS
 
 * reference diode
 * Carries the 2 uA drawn out of IBIAS. Every gate on the pin is kept short
@@ -87,6 +87,13 @@ XTN  BIASN  DET   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 XOP  BIASOK BIASN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XON  BIASOK BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPU  VBPC   BIASOK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* guard state to the sequencer
+* A separate inverter drives the pin, so its wiring never loads BIASOK. The
+* sequencer holds the ramps in reset while the bias is lost and for one
+* whole frame after it returns.
+XKP  BIAS_OK BIASN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
+XKN  BIAS_OK BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * decoupling
 * MOS gate capacitors of about 1.5 pF steady the two lines against the

@@ -6,9 +6,9 @@
 .include lta_tree.spice
 
 .subckt mintree IIN0 IIN1 IIN2 IIN3 IIN4 IIN5 IIN6 IIN7 IBIAS
-+ RAMP_RESET EQUALISE CLEAR DONE VALID ADDR_Q2 ADDR_Q1 ADDR_Q0 VDD VSS
++ RAMP_RESET EQUALISE CLEAR DONE VALID ADDR_Q2 ADDR_Q1 ADDR_Q0 BIAS_OK VDD VSS
 
-XBIAS  IBIAS VBPC VBN VDD VSS lta_bias
+XBIAS  IBIAS VBPC VBN BIAS_OK VDD VSS lta_bias
 
 XARRAY IIN0 IIN1 IIN2 IIN3 IIN4 IIN5 IIN6 IIN7
 +      FLAG0 FLAG1 FLAG2 FLAG3 FLAG4 FLAG5 FLAG6 FLAG7
@@ -17,10 +17,5 @@ XARRAY IIN0 IIN1 IIN2 IIN3 IIN4 IIN5 IIN6 IIN7
 XTREE  FLAG0 FLAG1 FLAG2 FLAG3 FLAG4 FLAG5 FLAG6 FLAG7
 +      RAMP_RESET EQUALISE CLEAR RST EQ DONE VALID ADDR_Q2 ADDR_Q1 ADDR_Q0
 +      VDD VSS lta_tree
-
-* estimated wire loads
-* bias lines run the length of the array
-CVBPC_WIRE VBPC VSS 30f
-CVBN_WIRE  VBN  VSS 30f
 
 .ends mintree

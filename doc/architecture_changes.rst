@@ -38,7 +38,20 @@ the follower conducts again, so it leaves no step in the follower's
 operating point. Its pull-down is off in steady state, and it draws nothing
 without VBN.
 
-1.2 Follower current and compensation
+1.2 Sense devices of the slew assist
+------------------------------------
+The diode and its copy (XPD, XPS) were drawn 0.5 um long. Thirty mismatch
+samples at ss_cold and a steady 5.5 uA (assist_margin bench, schematic) put
+the copy between 0.83 and 1.97 times the 0.55 uA reference, so in four
+samples the assist was on in steady state and fired at every ramp reset
+(up to three pulses in the steady frames of assist_step). Both devices are
+now 2 um long at the same W/L (8/2 and 2/2), which leaves the copy 1.91 to
+2.44 times the reference over the same samples. With the copy about twice
+the reference the assist trips when the follower current falls to about
+half its steady value instead of three quarters of it. The drawn channel
+keeps its size.
+
+1.3 Follower current and compensation
 -------------------------------------
 The plan's follower runs at about 3 uA with a 0.4 pF capacitor on the input
 node. The 110 um2 input device adds a right-half-plane zero through its
@@ -51,7 +64,7 @@ stable at 5.5 uA. The matched pair is W/L 1.0 rather than 1.5, because the
 models give gm/I of 11.8 at W/L 1.5 and the headroom at ss_cold stops it
 going lower.
 
-1.3 Equalising switch
+1.4 Equalising switch
 ---------------------
 The plan names an NMOS switch. The input node sits between about 0.6 and
 1.6 V over corners and currents, where a standard NMOS at 1.62 V and 0 C is
@@ -123,6 +136,64 @@ flag cleared.
 Enable is sampled at frame boundaries and is taken as synchronous to the
 clock, so a dip inside a frame has no effect.
 
+4.2 Hold after the bias returns
+-------------------------------
+The plan has the macro report a timeout while IBIAS is lost and lets the
+first frame after its return convert. In that frame the input pins, which
+the input sources had pulled to about -0.5 V while the cascodes were cut,
+recharge through the mirrors, and every flag rises within about 15 ns of
+the ramp start, so one wrong address was reported at every corner. The
+bias generator now drives a pin BIAS_OK from the guard's state, through an
+inverter of its own. The sequencer passes it through two flip-flops and
+takes it at every frame start. The ramps stay in reset in any frame whose
+start, or the previous frame's start, saw the bias lost, and such a frame
+reports a timeout. The mirrors therefore get at least one whole frame with
+the cascodes on before a conversion counts. The frame timing is otherwise
+unchanged, and the synchroniser leaves reset in the present state, so
+frame 0 after reset converts as before.
+
+The macro gains one output and the sequencer one input.
+
+.. table:: Added pins
+
+   =========  ====================  =========  ==========================================
+   pin        block                 direction  description
+   =========  ====================  =========  ==========================================
+   BIAS_OK    mintree, lta_bias     output     high while the reference current is present
+   bias_ok    lta_sequencer         input      from BIAS_OK, asynchronous to clk
+   =========  ====================  =========  ==========================================
+
+4.3 Clock gating
+----------------
+The sequencer clocks its registers through sky130_fd_sc_hd__dlclkp_1
+clock gates. The RTL instantiates the cell when SYNTHESIS is defined, and
+Icarus and Verilator run a latch-and-AND model of it. The registers fall
+into groups by the clocks at which they can change in a running frame.
+
+.. table:: Clock groups of the sequencer
+
+   =========  ==================================================  ===================
+   group      registers                                           clocked at
+   =========  ==================================================  ===================
+   counter    count                                               every clock
+   start      mode, armed, VALID synchroniser, bias_lost,         0, 1 and 4
+              ramp_reset, frame strobe (also equalise)
+   read       clear, ready, timeout, address                      2 and 3
+   bias       bias_ok synchroniser                                14 and 15
+   =========  ==================================================  ===================
+
+The counter is clocked through a gate held open, so its clock arrives with
+the gated registers' clocks and its paths to them need no hold cells. Every
+register is clocked while frames are stopped or flushing. Each register is
+clocked at every edge at which the ungated design could change it, so
+every frame event at the pins keeps its clock-exact timing. The
+self-checking testbench and the reset test pass, and a d_cosim run of the
+ungated and the gated sequencer in one deck gave the same times for all
+150 output edges (a scratch run, not kept). The routed sequencer draws
+28.8 uA at typical against 62.3 uA ungated (sequencer_flow, routed netlist
+with OpenROAD's RC, 64 MHz, activity of a 40-frame run), so the 15 uA
+share of the plan is not met. The counter and its gate alone draw 12.4 uA.
+
 5. Project rows
 ===============
 
@@ -146,6 +217,12 @@ shows. Each holds at every corner unless the table names one.
    bias_guard_*      bias_guard.present_margin, lost_margin       3
    bias_startup      bias_startup.started                         2
    bad_inputs        bad_inputs.wrong_reports                     0
+   assist_margin     assist_margin.trip_ratio, 30 samples,        1.1
+                     ss_cold, 5.5 uA
+   assist_settle     assist_step.pulses_rise                      1
+   assist_idle       assist_step.pulses_steady                    0
+   sequencer_supply  sequencer_flow.sequencer_ua, tt only         15 uA
+   macro_supply_ua   goal: supply_budget plus sequencer_supply    80 uA
    ================  ===========================================  ==========
 
 6. Converter array layout
@@ -161,6 +238,18 @@ column where the IIN and bias tracks cross it. The estimated wire loads of
 the schematic benches are lower than the extracted wiring (8 against
 20.7 fF on the ramp, 20 against 39.5 fF on the input node, 10 against
 50.7 fF on the gate).
+
+signoff/mintree.toml lists the drawn itc_array with its layout in place of
+the mirror, integrator and detector, so every bench that includes
+circuit/itc_array.spice (proof, pair, slew, bad_inputs, history,
+bias_startup, the model's delay and gain runs) simulates its
+capacitance-only extraction. The rail estimates of circuit/mintree.spice
+are gone. The benches that hold a single mirror or build the array from
+channel instances (mirror_loop, mirror_step, detector, offset,
+offset_spread, assist_margin, assist_step) stay on the schematic with
+their estimated wire loads, because the offset must keep its fixed-seed
+samples and a single mirror has no drawn cell of its own. One extracted
+proof run took 1.16 times the CPU time of the schematic run at tt.
 
 7. History bench
 ================

@@ -57,13 +57,15 @@ tree                     tree_tie      tie_address         0 frames max
 bias generator           bias_guard    bias_guard_present  3 min
 bias generator           bias_guard    bias_guard_lost     3 min
 bias generator           bias_startup  bias_startup        2 cases min
+mirror slew assist       assist_step   assist_settle       1 pulse max
+mirror slew assist       assist_step   assist_idle         0 pulses max
+whole macro              bad_inputs    bad_inputs          0 frames max
 =======================  ============  ==================  ==============
 
 The configuration is crossings/mintree_crossings.toml. It lies outside
 signoff/, so CI does not run it, and it does not include the locked limits
-file, whose corners would add to its own. The history testbench is not yet
-part of the crossings, because it had no entry in signoff/mintree.toml when
-the configuration was written.
+file, whose corners would add to its own. The history testbench is not part of the
+crossings, because its row is not met at the sign-off corners.
 
 `make crossings` runs every testbench at every crossing with `signoff sim`,
 two ngspice processes at a time, into build/crossings. crossings/table.py
@@ -74,133 +76,179 @@ is listed and fails the target, as does a missed limit.
 3. Results
 ==========
 
-The table below was written by crossings/table.py from one run of the
-crossings configuration on the schematic (`signoff sim` with the benches of
-`make crossings`), with the mirror of Release 1 and the final bias
-generator of this release. No figure comes from an extracted layout. An
-earlier run with two processes took 27 CPU-minutes.
+The table below was written by crossings/table.py from one run of `make
+crossings` (55 minutes, two ngspice processes) after the bias hold and the
+longer assist sense devices went in. The converter array is listed with its
+layout in the crossings configuration, so bad_inputs simulates the
+extracted array. The other benches hold the mirror, channel or tree as
+schematics.
 
 ===================  ============  =========================  =========  ================  ======
 corner               bench         figure                     value      limit             status
 ===================  ============  =========================  =========  ================  ======
-ss_1v62_0c           mirror_loop   phase_margin_deg iin=1u    53.95 deg  at least 45 deg   met
-ss_1v62_0c           mirror_loop   phase_margin_deg iin=5.5u  50.73 deg  at least 45 deg   met
-ss_1v62_0c           mirror_step   order_margin_pct           37.76 %    at least 0 %      met
+ss_1v62_0c           mirror_loop   phase_margin_deg iin=1u    54.08 deg  at least 45 deg   met
+ss_1v62_0c           mirror_loop   phase_margin_deg iin=5.5u  50.88 deg  at least 45 deg   met
+ss_1v62_0c           mirror_step   order_margin_pct           78.57 %    at least 0 %      met
 ss_1v62_0c           detector      crossing_1u_ns             151.2 ns   at most 180 ns    met
 ss_1v62_0c           tree_tie      wrong_frames               0 frames   at most 0 frames  met
 ss_1v62_0c           bias_guard    present_margin             9.095      at least 3        met
 ss_1v62_0c           bias_guard    lost_margin                30.84      at least 3        met
 ss_1v62_0c           bias_startup  started                    2 cases    at least 2 cases  met
-ff_1v62_70c          mirror_loop   phase_margin_deg iin=1u    64.07 deg  at least 45 deg   met
-ff_1v62_70c          mirror_loop   phase_margin_deg iin=5.5u  54.46 deg  at least 45 deg   met
-ff_1v62_70c          mirror_step   order_margin_pct           26.55 %    at least 0 %      met
+ss_1v62_0c           bad_inputs    wrong_reports              0 frames   at most 0 frames  met
+ss_1v62_0c           assist_step   pulses_rise                1 pulses   at most 1 pulses  met
+ss_1v62_0c           assist_step   pulses_steady              0 pulses   at most 0 pulses  met
+ff_1v62_70c          mirror_loop   phase_margin_deg iin=1u    64.09 deg  at least 45 deg   met
+ff_1v62_70c          mirror_loop   phase_margin_deg iin=5.5u  54.54 deg  at least 45 deg   met
+ff_1v62_70c          mirror_step   order_margin_pct           46.23 %    at least 0 %      met
 ff_1v62_70c          detector      crossing_1u_ns             117.9 ns   at most 180 ns    met
 ff_1v62_70c          tree_tie      wrong_frames               0 frames   at most 0 frames  met
 ff_1v62_70c          bias_guard    present_margin             8.748      at least 3        met
 ff_1v62_70c          bias_guard    lost_margin                26.18      at least 3        met
 ff_1v62_70c          bias_startup  started                    2 cases    at least 2 cases  met
-ss_1v98_70c          mirror_loop   phase_margin_deg iin=1u    57.57 deg  at least 45 deg   met
-ss_1v98_70c          mirror_loop   phase_margin_deg iin=5.5u  50.31 deg  at least 45 deg   met
-ss_1v98_70c          mirror_step   order_margin_pct           40.62 %    at least 0 %      met
+ff_1v62_70c          bad_inputs    wrong_reports              2 frames   at most 0 frames  missed
+ff_1v62_70c          assist_step   pulses_rise                1 pulses   at most 1 pulses  met
+ff_1v62_70c          assist_step   pulses_steady              0 pulses   at most 0 pulses  met
+ss_1v98_70c          mirror_loop   phase_margin_deg iin=1u    57.66 deg  at least 45 deg   met
+ss_1v98_70c          mirror_loop   phase_margin_deg iin=5.5u  50.44 deg  at least 45 deg   met
+ss_1v98_70c          mirror_step   order_margin_pct           85.47 %    at least 0 %      met
 ss_1v98_70c          detector      crossing_1u_ns             166.4 ns   at most 180 ns    met
 ss_1v98_70c          tree_tie      wrong_frames               0 frames   at most 0 frames  met
 ss_1v98_70c          bias_guard    present_margin             7.148      at least 3        met
 ss_1v98_70c          bias_guard    lost_margin                23.56      at least 3        met
 ss_1v98_70c          bias_startup  started                    2 cases    at least 2 cases  met
-sf_1v62_0c           mirror_loop   phase_margin_deg iin=1u    51.67 deg  at least 45 deg   met
-sf_1v62_0c           mirror_loop   phase_margin_deg iin=5.5u  50.26 deg  at least 45 deg   met
-sf_1v62_0c           mirror_step   order_margin_pct           22.91 %    at least 0 %      met
+ss_1v98_70c          bad_inputs    wrong_reports              0 frames   at most 0 frames  met
+ss_1v98_70c          assist_step   pulses_rise                1 pulses   at most 1 pulses  met
+ss_1v98_70c          assist_step   pulses_steady              0 pulses   at most 0 pulses  met
+sf_1v62_0c           mirror_loop   phase_margin_deg iin=1u    51.99 deg  at least 45 deg   met
+sf_1v62_0c           mirror_loop   phase_margin_deg iin=5.5u  50.66 deg  at least 45 deg   met
+sf_1v62_0c           mirror_step   order_margin_pct           56.71 %    at least 0 %      met
 sf_1v62_0c           detector      crossing_1u_ns             128.7 ns   at most 180 ns    met
 sf_1v62_0c           tree_tie      wrong_frames               0 frames   at most 0 frames  met
 sf_1v62_0c           bias_guard    present_margin             7.829      at least 3        met
 sf_1v62_0c           bias_guard    lost_margin                37.31      at least 3        met
 sf_1v62_0c           bias_startup  started                    2 cases    at least 2 cases  met
-sf_1v62_70c          mirror_loop   phase_margin_deg iin=1u    57.32 deg  at least 45 deg   met
-sf_1v62_70c          mirror_loop   phase_margin_deg iin=5.5u  51.89 deg  at least 45 deg   met
-sf_1v62_70c          mirror_step   order_margin_pct           30.95 %    at least 0 %      met
+sf_1v62_0c           bad_inputs    wrong_reports              0 frames   at most 0 frames  met
+sf_1v62_0c           assist_step   pulses_rise                1 pulses   at most 1 pulses  met
+sf_1v62_0c           assist_step   pulses_steady              0 pulses   at most 0 pulses  met
+sf_1v62_70c          mirror_loop   phase_margin_deg iin=1u    57.47 deg  at least 45 deg   met
+sf_1v62_70c          mirror_loop   phase_margin_deg iin=5.5u  52.14 deg  at least 45 deg   met
+sf_1v62_70c          mirror_step   order_margin_pct           69.71 %    at least 0 %      met
 sf_1v62_70c          detector      crossing_1u_ns             124.8 ns   at most 180 ns    met
 sf_1v62_70c          tree_tie      wrong_frames               0 frames   at most 0 frames  met
 sf_1v62_70c          bias_guard    present_margin             10.06      at least 3        met
 sf_1v62_70c          bias_guard    lost_margin                24.19      at least 3        met
 sf_1v62_70c          bias_startup  started                    2 cases    at least 2 cases  met
-sf_1v98_0c           mirror_loop   phase_margin_deg iin=1u    50.33 deg  at least 45 deg   met
-sf_1v98_0c           mirror_loop   phase_margin_deg iin=5.5u  44.6 deg   at least 45 deg   missed
-sf_1v98_0c           mirror_step   order_margin_pct           19.66 %    at least 0 %      met
+sf_1v62_70c          bad_inputs    wrong_reports              1 frames   at most 0 frames  missed
+sf_1v62_70c          assist_step   pulses_rise                1 pulses   at most 1 pulses  met
+sf_1v62_70c          assist_step   pulses_steady              0 pulses   at most 0 pulses  met
+sf_1v98_0c           mirror_loop   phase_margin_deg iin=1u    50.66 deg  at least 45 deg   met
+sf_1v98_0c           mirror_loop   phase_margin_deg iin=5.5u  44.97 deg  at least 45 deg   missed
+sf_1v98_0c           mirror_step   order_margin_pct           57.78 %    at least 0 %      met
 sf_1v98_0c           detector      crossing_1u_ns             144.2 ns   at most 180 ns    met
 sf_1v98_0c           tree_tie      wrong_frames               0 frames   at most 0 frames  met
 sf_1v98_0c           bias_guard    present_margin             4.884      at least 3        met
 sf_1v98_0c           bias_guard    lost_margin                40.12      at least 3        met
 sf_1v98_0c           bias_startup  started                    2 cases    at least 2 cases  met
-sf_1v98_70c          mirror_loop   phase_margin_deg iin=1u    55.74 deg  at least 45 deg   met
-sf_1v98_70c          mirror_loop   phase_margin_deg iin=5.5u  49.19 deg  at least 45 deg   met
-sf_1v98_70c          mirror_step   order_margin_pct           33.27 %    at least 0 %      met
+sf_1v98_0c           bad_inputs    wrong_reports              0 frames   at most 0 frames  met
+sf_1v98_0c           assist_step   pulses_rise                1 pulses   at most 1 pulses  met
+sf_1v98_0c           assist_step   pulses_steady              0 pulses   at most 0 pulses  met
+sf_1v98_70c          mirror_loop   phase_margin_deg iin=1u    55.9 deg   at least 45 deg   met
+sf_1v98_70c          mirror_loop   phase_margin_deg iin=5.5u  49.43 deg  at least 45 deg   met
+sf_1v98_70c          mirror_step   order_margin_pct           75.68 %    at least 0 %      met
 sf_1v98_70c          detector      crossing_1u_ns             143.6 ns   at most 180 ns    met
 sf_1v98_70c          tree_tie      wrong_frames               0 frames   at most 0 frames  met
 sf_1v98_70c          bias_guard    present_margin             6.463      at least 3        met
 sf_1v98_70c          bias_guard    lost_margin                26.71      at least 3        met
 sf_1v98_70c          bias_startup  started                    2 cases    at least 2 cases  met
-fs_1v62_0c           mirror_loop   phase_margin_deg iin=1u    60.69 deg  at least 45 deg   met
-fs_1v62_0c           mirror_loop   phase_margin_deg iin=5.5u  55.33 deg  at least 45 deg   met
-fs_1v62_0c           mirror_step   order_margin_pct           27.65 %    at least 0 %      met
+sf_1v98_70c          bad_inputs    wrong_reports              1 frames   at most 0 frames  missed
+sf_1v98_70c          assist_step   pulses_rise                1 pulses   at most 1 pulses  met
+sf_1v98_70c          assist_step   pulses_steady              0 pulses   at most 0 pulses  met
+fs_1v62_0c           mirror_loop   phase_margin_deg iin=1u    60.72 deg  at least 45 deg   met
+fs_1v62_0c           mirror_loop   phase_margin_deg iin=5.5u  55.42 deg  at least 45 deg   met
+fs_1v62_0c           mirror_step   order_margin_pct           45.26 %    at least 0 %      met
 fs_1v62_0c           detector      crossing_1u_ns             141.3 ns   at most 180 ns    met
 fs_1v62_0c           tree_tie      wrong_frames               0 frames   at most 0 frames  met
 fs_1v62_0c           bias_guard    present_margin             8.255      at least 3        met
 fs_1v62_0c           bias_guard    lost_margin                31.72      at least 3        met
 fs_1v62_0c           bias_startup  started                    2 cases    at least 2 cases  met
-fs_1v62_70c          mirror_loop   phase_margin_deg iin=1u    64.59 deg  at least 45 deg   met
-fs_1v62_70c          mirror_loop   phase_margin_deg iin=5.5u  55.69 deg  at least 45 deg   met
-fs_1v62_70c          mirror_step   order_margin_pct           32.81 %    at least 0 %      met
+fs_1v62_0c           bad_inputs    wrong_reports              0 frames   at most 0 frames  met
+fs_1v62_0c           assist_step   pulses_rise                1 pulses   at most 1 pulses  met
+fs_1v62_0c           assist_step   pulses_steady              0 pulses   at most 0 pulses  met
+fs_1v62_70c          mirror_loop   phase_margin_deg iin=1u    64.62 deg  at least 45 deg   met
+fs_1v62_70c          mirror_loop   phase_margin_deg iin=5.5u  55.78 deg  at least 45 deg   met
+fs_1v62_70c          mirror_step   order_margin_pct           54.1 %     at least 0 %      met
 fs_1v62_70c          detector      crossing_1u_ns             137.8 ns   at most 180 ns    met
 fs_1v62_70c          tree_tie      wrong_frames               0 frames   at most 0 frames  met
 fs_1v62_70c          bias_guard    present_margin             10.44      at least 3        met
 fs_1v62_70c          bias_guard    lost_margin                21.25      at least 3        met
 fs_1v62_70c          bias_startup  started                    2 cases    at least 2 cases  met
-fs_1v98_0c           mirror_loop   phase_margin_deg iin=1u    57.4 deg   at least 45 deg   met
-fs_1v98_0c           mirror_loop   phase_margin_deg iin=5.5u  53.77 deg  at least 45 deg   met
-fs_1v98_0c           mirror_step   order_margin_pct           25.35 %    at least 0 %      met
+fs_1v62_70c          bad_inputs    wrong_reports              0 frames   at most 0 frames  met
+fs_1v62_70c          assist_step   pulses_rise                1 pulses   at most 1 pulses  met
+fs_1v62_70c          assist_step   pulses_steady              0 pulses   at most 0 pulses  met
+fs_1v98_0c           mirror_loop   phase_margin_deg iin=1u    57.45 deg  at least 45 deg   met
+fs_1v98_0c           mirror_loop   phase_margin_deg iin=5.5u  53.86 deg  at least 45 deg   met
+fs_1v98_0c           mirror_step   order_margin_pct           41.88 %    at least 0 %      met
 fs_1v98_0c           detector      crossing_1u_ns             157.8 ns   at most 180 ns    met
 fs_1v98_0c           tree_tie      wrong_frames               0 frames   at most 0 frames  met
 fs_1v98_0c           bias_guard    present_margin             4.848      at least 3        met
 fs_1v98_0c           bias_guard    lost_margin                37.46      at least 3        met
 fs_1v98_0c           bias_startup  started                    2 cases    at least 2 cases  met
-fs_1v98_70c          mirror_loop   phase_margin_deg iin=1u    62.25 deg  at least 45 deg   met
-fs_1v98_70c          mirror_loop   phase_margin_deg iin=5.5u  55.13 deg  at least 45 deg   met
-fs_1v98_70c          mirror_step   order_margin_pct           31.21 %    at least 0 %      met
+fs_1v98_0c           bad_inputs    wrong_reports              0 frames   at most 0 frames  met
+fs_1v98_0c           assist_step   pulses_rise                1 pulses   at most 1 pulses  met
+fs_1v98_0c           assist_step   pulses_steady              0 pulses   at most 0 pulses  met
+fs_1v98_70c          mirror_loop   phase_margin_deg iin=1u    62.29 deg  at least 45 deg   met
+fs_1v98_70c          mirror_loop   phase_margin_deg iin=5.5u  55.22 deg  at least 45 deg   met
+fs_1v98_70c          mirror_step   order_margin_pct           52.56 %    at least 0 %      met
 fs_1v98_70c          detector      crossing_1u_ns             156.8 ns   at most 180 ns    met
 fs_1v98_70c          tree_tie      wrong_frames               0 frames   at most 0 frames  met
 fs_1v98_70c          bias_guard    present_margin             6.354      at least 3        met
 fs_1v98_70c          bias_guard    lost_margin                25.4       at least 3        met
 fs_1v98_70c          bias_startup  started                    2 cases    at least 2 cases  met
-ff_caphigh_1v98_70c  mirror_loop   phase_margin_deg iin=1u    63.18 deg  at least 45 deg   met
-ff_caphigh_1v98_70c  mirror_loop   phase_margin_deg iin=5.5u  55.04 deg  at least 45 deg   met
-ff_caphigh_1v98_70c  mirror_step   order_margin_pct           26.97 %    at least 0 %      met
+fs_1v98_70c          bad_inputs    wrong_reports              0 frames   at most 0 frames  met
+fs_1v98_70c          assist_step   pulses_rise                1 pulses   at most 1 pulses  met
+fs_1v98_70c          assist_step   pulses_steady              0 pulses   at most 0 pulses  met
+ff_caphigh_1v98_70c  mirror_loop   phase_margin_deg iin=1u    63.2 deg   at least 45 deg   met
+ff_caphigh_1v98_70c  mirror_loop   phase_margin_deg iin=5.5u  55.11 deg  at least 45 deg   met
+ff_caphigh_1v98_70c  mirror_step   order_margin_pct           46.5 %     at least 0 %      met
 ff_caphigh_1v98_70c  detector      crossing_1u_ns             161.9 ns   at most 180 ns    met
 ff_caphigh_1v98_70c  tree_tie      wrong_frames               0 frames   at most 0 frames  met
 ff_caphigh_1v98_70c  bias_guard    present_margin             5.595      at least 3        met
 ff_caphigh_1v98_70c  bias_guard    lost_margin                29.52      at least 3        met
 ff_caphigh_1v98_70c  bias_startup  started                    2 cases    at least 2 cases  met
-ss_caplow_1v62_0c    mirror_loop   phase_margin_deg iin=1u    51.08 deg  at least 45 deg   met
-ss_caplow_1v62_0c    mirror_loop   phase_margin_deg iin=5.5u  48.89 deg  at least 45 deg   met
-ss_caplow_1v62_0c    mirror_step   order_margin_pct           36.85 %    at least 0 %      met
+ff_caphigh_1v98_70c  bad_inputs    wrong_reports              0 frames   at most 0 frames  met
+ff_caphigh_1v98_70c  assist_step   pulses_rise                1 pulses   at most 1 pulses  met
+ff_caphigh_1v98_70c  assist_step   pulses_steady              0 pulses   at most 0 pulses  met
+ss_caplow_1v62_0c    mirror_loop   phase_margin_deg iin=1u    51.22 deg  at least 45 deg   met
+ss_caplow_1v62_0c    mirror_loop   phase_margin_deg iin=5.5u  49.05 deg  at least 45 deg   met
+ss_caplow_1v62_0c    mirror_step   order_margin_pct           80.53 %    at least 0 %      met
 ss_caplow_1v62_0c    detector      crossing_1u_ns             126.5 ns   at most 180 ns    met
 ss_caplow_1v62_0c    tree_tie      wrong_frames               0 frames   at most 0 frames  met
 ss_caplow_1v62_0c    bias_guard    present_margin             9.095      at least 3        met
 ss_caplow_1v62_0c    bias_guard    lost_margin                30.84      at least 3        met
 ss_caplow_1v62_0c    bias_startup  started                    2 cases    at least 2 cases  met
-sf_caphigh_1v98_0c   mirror_loop   phase_margin_deg iin=1u    51.89 deg  at least 45 deg   met
-sf_caphigh_1v98_0c   mirror_loop   phase_margin_deg iin=5.5u  45.72 deg  at least 45 deg   met
-sf_caphigh_1v98_0c   mirror_step   order_margin_pct           21.02 %    at least 0 %      met
+ss_caplow_1v62_0c    bad_inputs    wrong_reports              0 frames   at most 0 frames  met
+ss_caplow_1v62_0c    assist_step   pulses_rise                1 pulses   at most 1 pulses  met
+ss_caplow_1v62_0c    assist_step   pulses_steady              0 pulses   at most 0 pulses  met
+sf_caphigh_1v98_0c   mirror_loop   phase_margin_deg iin=1u    52.21 deg  at least 45 deg   met
+sf_caphigh_1v98_0c   mirror_loop   phase_margin_deg iin=5.5u  46.09 deg  at least 45 deg   met
+sf_caphigh_1v98_0c   mirror_step   order_margin_pct           57.85 %    at least 0 %      met
 sf_caphigh_1v98_0c   detector      crossing_1u_ns             157.5 ns   at most 180 ns    met
 sf_caphigh_1v98_0c   tree_tie      wrong_frames               0 frames   at most 0 frames  met
 sf_caphigh_1v98_0c   bias_guard    present_margin             4.884      at least 3        met
 sf_caphigh_1v98_0c   bias_guard    lost_margin                40.12      at least 3        met
 sf_caphigh_1v98_0c   bias_startup  started                    2 cases    at least 2 cases  met
+sf_caphigh_1v98_0c   bad_inputs    wrong_reports              0 frames   at most 0 frames  met
+sf_caphigh_1v98_0c   assist_step   pulses_rise                1 pulses   at most 1 pulses  met
+sf_caphigh_1v98_0c   assist_step   pulses_steady              0 pulses   at most 0 pulses  met
 ===================  ============  =========================  =========  ================  ======
 
-Every row is met at every crossing except mirror_stability at sf_1v98_0c,
-where the follower loop keeps 44.6 deg of phase margin at 5.5 uA. The margin
-falls with a fast PMOS, a slow NMOS, high supply and low temperature, and
-sf_caphigh_1v98_0c keeps only 45.7 deg. The latest 1 uA crossing is
-166.4 ns at ss_1v98_70c, 14 ns inside the limit, and not at
-sf_caphigh_1v98_0c (157.5 ns), because at 1.98 V the detector trips higher
-at ss than at sf (0.705 V against 0.672 V).
+Every row is met at every crossing except three. mirror_stability keeps
+44.97 deg at 5.5 uA at sf_1v98_0c, where the margin falls with a fast PMOS,
+a slow NMOS, high supply and low temperature. bad_inputs gives wrong
+reports at three hot crossings. At ff_1v62_70c the ramp is fastest, so a
+0.5 uA input converts inside the window and reports its own address
+instead of a timeout. At ff_1v62_70c, sf_1v62_70c and sf_1v98_70c the frame
+in which IBIAS is removed still converts and reports the right address,
+because the guard needs up to 191 ns to see the loss. Every frame after the
+reference returns is right or a timeout at every crossing, with a recovery
+of 2 frames. These cases stand in signoff/pending.

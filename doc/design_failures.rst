@@ -245,6 +245,55 @@ hold. Every residual current then drove the node towards a rail, and the
 next tracking window started from far outside the loop's range, so no
 frame settled. The input side must stay regulated in every phase.
 
+5.6 The held-gate mirror did not carry over corners
+---------------------------------------------------
+The mirror of 5.3 (no equalisation, output gates held from the crossing to
+the reset, a stop in the output path) was rebuilt on a copy of the project
+and run at every corner. Its worst history error was 4.2% at tt, 8.0% at
+ss_cold and 15.0% at ff_hot (scratch history deck with three stepped
+channels, schematic), with the proof at tt right on 10 of 10 frames from
+both bases and 58.0 and 65.5 uA of supply. The low-VT MOS compensation is
+near threshold at 1 uA, so the 1 uA loop crossed over at 2.98 MHz at
+ss_cold but at 2.17 MHz at ff_hot. Falls overshot at ss_cold (-7.8%, 2.0 uA
+after 5.5 uA) and were still 41 mV short at the ramp start at ff_hot
+(+14.8%, 1.03 uA after 5.5 uA).
+
+5.7 Stopping the copy in reset dumped charge onto the ramp
+----------------------------------------------------------
+A stop in the output path gated by the inverted RST left the cascode and
+finger drains at VDD through the reset, and they discharged onto the ramp
+at its start. The held 1 uA crossing moved from 136 to 55 ns at tt and the
+history error reached 63% at tt and 215% at ff_hot. The variant was dropped.
+
+5.8 A stronger follower and current limit left ff_hot alone
+-----------------------------------------------------------
+A sink of 17 um (about 4.5 uA) and a limiter of 40 um gave 6.2%, 6.2% and
+15.2% at tt, ss_cold and ff_hot. The limiter width changed nothing.
+
+5.9 Compensation by the MIM alone
+---------------------------------
+A 14 x 14 um MIM without the MOS capacitor made the 1.03 uA point nearly
+the same at every corner (+4.6%, +7.7%, +2.1%), but the phase margin at
+5.5 uA fell to 45.6 deg at ff_hot and rises overshot by 15.5% (5.0 uA after
+2.0 uA, ff_hot). 16 x 16 um was too slow (+18%, +22%, +15.5%), and 12 x
+12 um left 38 deg at ff_hot.
+
+5.10 Mostly-MIM compensation, the best of the attempts
+------------------------------------------------------
+A 13 x 13 um MIM with a 3/8 um low-VT MOS capacitor held the 1 uA phase
+margin at 62.5 to 62.9 deg over the corners. The history bench gave 8.2%
+at tt, 7.8% at ss_cold and 11.3% at ff_hot, every time from a fall that had
+not settled, and the proof from 1.00 uA at ff_hot was right on 2 of 10
+frames, because a winner that fell by 23% crossed early by more than the
+3% step. The 1 uA approach would have to be about three times faster, which
+the loop's margin at 5.5 uA does not allow. The variant was not built in.
+
+5.11 Resetting the mirror to a fixed state
+------------------------------------------
+Charging the eight gates to a fixed state every frame, or forcing the
+follower's gate while it conducts, was estimated at 8 to 33 uA of average
+supply and was not built.
+
 6. Bias guard and bad inputs
 ============================
 
@@ -270,32 +319,95 @@ BIASOK, pulls VBPC down while its diode is starved.
 VBN went 40 mV high and VBPC 120 mV low, settling in 1 us. The boost copy
 was cut from 3/0.5 to 1/0.5.
 
-6.5 The first frame after the reference returns is still wrong
---------------------------------------------------------------
+6.5 The first frame after the reference returned was wrong
+----------------------------------------------------------
 While the cascodes are cut, the input sources pull the mirror input pins
 to about -0.5 V. When IBIAS returns, the pins recharge through the mirrors,
 the output copies carry that surge, and every flag rises within about
 15 ns of the ramp start, so one address is reported in that frame at tt,
-ss_cold and ff_hot. Nothing in lta_bias can fix it. It needs the ramps held
-in reset for a frame after the guard releases, or the mirror inputs held
-up while the bias is lost, and it stands pending.
+ss_cold and ff_hot. Nothing in lta_bias alone can fix it. The guard's state
+now reaches the sequencer as BIAS_OK, and the ramps stay in reset for one
+whole frame after the bias returns (doc/architecture_changes.rst, 4.2). The
+bad_inputs bench on the extracted array then reports a timeout in the
+frame in which the reference returns and in the next, and the right
+address from then on, with no wrong report at tt, ss_cold or ff_hot
+(signoff sim, one run a corner, before the clock gating of 7).
 
-7. Layout and benches
+6.6 The slew assist ran in steady state in some samples
+-------------------------------------------------------
+The assist's sense copy (0.5/0.5 um) fell below its reference in 4 of 30
+mismatch samples at ss_cold and 5.5 uA, so the pull-down stayed on and
+fired at every ramp reset. Longer sense devices fixed it
+(doc/architecture_changes.rst, 1.2).
+
+7. Sequencer flow and supply
+============================
+
+Each figure below is the sequencer's supply current at typical from the
+routed netlist (sequencer_flow, 64 MHz, activity of a 40-frame run).
+
+.. table:: Sequencer supply by design
+
+   ==================================================================  =======
+   design                                                              uA
+   ==================================================================  =======
+   ungated, 22 flip-flops, stock clock tree                            62.3
+   start gate (clocks 0 to 4) and bias gate (14, 15), stock tree       73.6
+   the same with small clock buffers and no latency balancing          42.2
+   clock buffers removed after the tree is built, two-bit state        31.1
+   counter clocked through a gate held open                            31.1
+   gates split into clocks 0, 1 and 4 and clocks 2 and 3 (built)       28.8
+   Gray counter, each bit gated only when it toggles (reverted)        31.0
+   ==================================================================  =======
+
+7.1 Gating first raised the supply current
+------------------------------------------
+The stock clock tree balanced the latency through the gates with ten
+clkbuf_8 and delay buffers, 84.5 uW in the tree alone. The flow now builds
+the tree with small buffers and no latency balancing, and post_cts.tcl
+removes them, so the clock pin and the gates drive their loads directly.
+
+7.2 Hold cells on the counter paths
+-----------------------------------
+Without buffers the ungated counter was clocked ahead of the registers
+behind the gates, and 29 hold delay cells (about 7 uW) appeared. The
+counter is now clocked through a gate held open, and three hold cells are
+left.
+
+7.3 remove_buffers took every buffer
+------------------------------------
+Given one Tcl list, remove_buffers found no buffer of that name and fell
+back to every buffer in the design, the port buffers included. The list is
+now expanded into separate arguments.
+
+7.4 Synthesis recoded the state to one-hot
+------------------------------------------
+Yosys recoded the two-bit mode register to one-hot, adding a flip-flop.
+The register carries ``fsm_encoding = "none"``.
+
+7.5 A Gray counter cost more than it saved
+------------------------------------------
+Four more clock gates and the Gray-to-binary decode drew more than the
+clocking they saved (31.0 against 28.8 uA). The binary counter was kept.
+A ripple counter is estimated at about 19 uA, so gating alone cannot reach
+15 uA at 64 MHz, and the row stands pending.
+
+8. Layout and benches
 =====================
 
-7.1 EQ coupled onto every input node
+8.1 EQ coupled onto every input node
 ------------------------------------
 The EQ and IIN tracks were neighbours, which put 7.8 fF between them. The
 tracks are now ordered analog nodes, bias lines, switching nets, with
 supplies facing the next cell (0.8 fF).
 
-7.2 The ramp wiring was 33 fF
+8.2 The ramp wiring was 33 fF
 -----------------------------
 The reset switch and detector sat at the far end of the rows from the ramp
 capacitor. The output cascode, detector and reset switch now sit beside
 the capacitor (20.7 fF).
 
-7.3 Switching wiring raised the supply current
+8.3 Switching wiring raised the supply current
 ----------------------------------------------
 Closely packed buses and long switching tracks added 6.5 uA to the
 extracted proof and 36 fF from EQ onto VBN. The bus order is now RST, EQ,
@@ -303,7 +415,7 @@ EQBUS, VDD, VBN, VBPC, VSS with 1 um gaps, and the equalising devices sit
 next to the buses (550 fF of switching wiring, 3.1 fF from EQ to VBN,
 4.5 uA above the schematic).
 
-7.4 The offset deck's channels took their ports in the wrong order
+8.4 The offset deck's channels took their ports in the wrong order
 ------------------------------------------------------------------
 The first deck built from channel instances passed RST EQ VBPC VBN to a
 cell that takes RST VBPC VBN EQ, and one sample read 15.6%. With the right

@@ -47,8 +47,8 @@ DEVICES = [
     ("CI",     "pfet_lvt", 4.0,      1.0,      "IIN",    "VBPC",   "SRCI",  True),
     ("CV",     "pfet_lvt", 8.0,      8.0,      "VDD",    "IIN",    "VDD",   False),
     # slew assist
-    ("PD",     "pfet_lvt", 2.0,      0.5,      "DF",     "DF",     "VDD",   True),
-    ("PS",     "pfet_lvt", 0.5,      0.5,      "SENSE",  "DF",     "VDD",   True),
+    ("PD",     "pfet_lvt", 8.0,      2.0,      "DF",     "DF",     "VDD",   True),
+    ("PS",     "pfet_lvt", 2.0,      2.0,      "SENSE",  "DF",     "VDD",   True),
     ("AP",     "pfet_lvt", 1.0,      0.35,     "PULL",   "SENSE",  "VDD",   True),
     # equalising gate, follower and sink, reset and detector, limiter, slew assist
     ("EN",     "nfet_lvt", 2.0,      0.15,     "IIN",    "EQ",     "EQBUS", False),

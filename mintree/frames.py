@@ -124,8 +124,46 @@ def bad_input_frames():
     return frames
 
 
+# ---------------------------------------------------------------------------
+# Model record
+# ---------------------------------------------------------------------------
+
+RECORD_SEED = 7
+RECORD_FRAMES = 16
+
+
+def _spice_current(value):
+    """The current as the stimulus writes it, so that the model reads the
+    same number as the deck."""
+    return float(f"{value:.4e}")
+
+
+def model_record_frames():
+    """Random frames whose two smallest inputs lie 1 to 3% apart.
+
+    An unscored entry frame comes first. Every input is uniform in 1 to
+    5 uA apart from the runner-up, which sits the frame's gap above the
+    smallest, and the frames are drawn with a fixed seed.
+    """
+    import numpy as np
+
+    rng = np.random.default_rng(RECORD_SEED)
+    frames = [Frame(tuple(_spice_current(value) for value in rng.uniform(1e-6, 5e-6, 8)),
+                    scored=False)]
+    for _ in range(RECORD_FRAMES):
+        gap = rng.uniform(0.01, 0.03)
+        smallest = rng.uniform(1e-6, 5e-6 / (1.0 + gap))
+        currents = rng.uniform(smallest * (1.0 + gap), 5e-6, 8)
+        places = rng.permutation(8)
+        currents[places[0]] = smallest
+        currents[places[1]] = smallest * (1.0 + gap)
+        frames.append(Frame(tuple(_spice_current(value) for value in currents)))
+    return frames
+
+
 FRAMES = {"proof": proof_frames, "pair": pair_frames, "slew": slew_frames,
-          "bad_inputs": bad_input_frames}
+          "bad_inputs": bad_input_frames,
+          "model_record": model_record_frames}
 
 
 def expected_addresses(bench, base=1.0):

@@ -2,9 +2,11 @@
 # plots.py    datasheet plots from sign-off run folders
 # ---------------------------------------------------------------------------
 """python3 -m mintree.plots RUNS OUT
+python3 -m mintree.plots offset FOLDER OUT SAMPLES
 
 RUNS is a sign-off spec folder (build/signoff/mintree/spec); the plots are
-written to OUT as PNG files.
+written to OUT as PNG files. The second form plots the offset samples in
+FOLDER (build/offset300/spec/offset).
 """
 
 import sys
@@ -16,7 +18,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from mintree import raw
+from mintree import post, raw
 
 
 def proof(runs, out):
@@ -55,7 +57,29 @@ def mirror_loop(runs, out):
     figure.savefig(out / "mirror_loop_tt.png", dpi=90)
 
 
+def offset_histogram(folder, out, samples):
+    """Histogram of the 300-sample offset run at 1 uA and 5 uA."""
+    values = post.sample_values(folder, "offset_pct")
+    figure, axes = plt.subplots(1, 2, figsize=(7, 2.8), sharey=True)
+    for axis, point in zip(axes, ("tt_iin_1u", "tt_iin_5u")):
+        numbers = np.asarray(values.get(point, []))
+        if numbers.size != samples:
+            raise post.MeasureError(f"{point} has {numbers.size} samples, {samples} expected")
+        axis.hist(numbers, bins=30, color="steelblue")
+        axis.set_title(f"{point.rpartition('_')[2]}A: sigma {numbers.std(ddof=1):.2f}%")
+        axis.set_xlabel("offset (%)")
+    axes[0].set_ylabel("samples")
+    figure.suptitle(f"channel 0 against 7, {samples} samples, tt, schematic", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "offset_300.png", dpi=90)
+
+
 def main(argv):
+    if len(argv) == 4 and argv[0] == "offset":
+        out = Path(argv[2])
+        out.mkdir(parents=True, exist_ok=True)
+        offset_histogram(Path(argv[1]), out, int(argv[3]))
+        return 0
     if len(argv) != 2:
         print(__doc__.strip(), file=sys.stderr)
         return 2

@@ -366,6 +366,47 @@ def bad_inputs(plot):
 
 
 # ---------------------------------------------------------------------------
+# Slew assist
+# ---------------------------------------------------------------------------
+
+def assist_margin(plot):
+    """Copy of the follower current in XPS over the reference of XNR.
+
+    SENSE is held with XPS saturated (both) and at VDD (reference alone).
+    The current into the holding source is the copy less the reference.
+    The input pin's voltage is a datasheet figure.
+    """
+    both = float(plot["i(both)"][0])
+    reference = -float(plot["i(reference)"][0])
+    if reference <= 0:
+        raise MeasureError(f"assist reference current {reference:.3g} A is not positive")
+    return {"trip_ratio": (both + reference) / reference,
+            "reference_ua": 1e6 * reference,
+            "pin_v": float(plot["v(iin)"][0])}
+
+
+def assist_step(plot):
+    """Pulses of the assist's pull-down in each frame after the input steps.
+
+    Frames start at each rise of RST. The input rises at the start of frame
+    2 and falls at the start of frame 5, so frames 4 and 7 are steady.
+    """
+    time = plot.scale
+    vdd = _vdd(plot)
+    starts = crossings(time, plot["v(rst)"], vdd / 2, "rise")
+    if starts.size < 8:
+        raise MeasureError(f"{starts.size} frame starts, 8 needed")
+    edges = crossings(time, plot["v(xmirror.pull)"], vdd / 2, "rise")
+
+    def pulses(frame):
+        stop = starts[frame + 1] if frame + 1 < starts.size else time[-1]
+        return int(np.count_nonzero((edges >= starts[frame]) & (edges < stop)))
+
+    return {"pulses_rise": pulses(2), "pulses_fall": pulses(5),
+            "pulses_steady": pulses(4) + pulses(7)}
+
+
+# ---------------------------------------------------------------------------
 # Drawn array
 # ---------------------------------------------------------------------------
 
@@ -414,11 +455,11 @@ def array_proof(plot):
 # Mismatch samples
 # ---------------------------------------------------------------------------
 
-def sample_summary(folder, figure, count):
-    """Count, mean and sigma of one figure over each point's sample runs.
+def sample_values(folder, figure):
+    """One figure of every sample run, by point.
 
     Each run folder is named POINT_sample_N and holds the post.log that its
-    post script wrote. Every point must hold exactly count samples.
+    post script wrote.
     """
     folder = Path(folder)
     if not folder.is_dir():
@@ -444,8 +485,16 @@ def sample_summary(folder, figure, count):
         values.setdefault(point, []).append(value)
     if not values:
         raise MeasureError(f"{folder} holds no sample runs")
+    return values
+
+
+def sample_summary(folder, figure, count):
+    """Count, mean and sigma of one figure over each point's sample runs.
+
+    Every point must hold exactly count samples.
+    """
     summary = {}
-    for point, numbers in values.items():
+    for point, numbers in sample_values(folder, figure).items():
         if len(numbers) != count:
             raise MeasureError(f"{point} has {len(numbers)} samples, {count} expected")
         numbers = np.asarray(numbers)
@@ -515,6 +564,8 @@ def history(plot):
 
 
 BENCHES = {
+    "assist_margin": assist_margin,
+    "assist_step": assist_step,
     "history": history,
     "array_proof": array_proof,
     "mirror_step": mirror_step,

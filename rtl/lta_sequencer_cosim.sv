@@ -5,19 +5,20 @@
 // vlnggen reorders top-level ports, so all pins travel in one vector each
 // way. d_cosim maps the first node of an instance list to the MSB.
 //
-//   d_in   6 clk  5 rst_n  4 enable  3 valid  2:0 addr_q
+//   d_in   7 clk  6 rst_n  5 enable  4 bias_ok  3 valid  2:0 addr_q
 //   d_out  8 ramp_reset  7 equalise  6 clear  5:3 address  2 ready
 //          1 timeout  0 frame
 
 module lta_sequencer_cosim (
-    input  logic [6:0] d_in,
+    input  logic [7:0] d_in,
     output logic [8:0] d_out
 );
 
     lta_sequencer sequencer (
-        .clk        (d_in[6]),
-        .rst_n      (d_in[5]),
-        .enable     (d_in[4]),
+        .clk        (d_in[7]),
+        .rst_n      (d_in[6]),
+        .enable     (d_in[5]),
+        .bias_ok    (d_in[4]),
         .valid      (d_in[3]),
         .addr_q     (d_in[2:0]),
         .ramp_reset (d_out[8]),

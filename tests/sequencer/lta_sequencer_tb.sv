@@ -17,6 +17,7 @@ module lta_sequencer_tb;
     logic       clk    = 1'b0;
     logic       rst_n  = 1'b1;
     logic       enable = 1'b0;
+    logic       bias_ok = 1'b1;
     logic       valid;
     logic [2:0] addr_q;
     logic       ramp_reset;
@@ -36,6 +37,7 @@ module lta_sequencer_tb;
         .clk        (clk),
         .rst_n      (rst_n),
         .enable     (enable),
+        .bias_ok    (bias_ok),
         .valid      (valid),
         .addr_q     (addr_q),
         .ramp_reset (ramp_reset),
@@ -113,6 +115,27 @@ module lta_sequencer_tb;
     always @(posedge clk)
         enable_at_edge = enable;
 
+    // Bias hold reference
+    // The guard's state passes two flip-flops and is taken at each frame
+    // start; the ramps stay in reset while it was lost at this frame's start
+    // or the last one.
+    logic       bias_meta     = 1'b1;
+    logic       bias_sync     = 1'b1;
+    logic       bias_at_edge  = 1'b1;
+    logic [1:0] bias_lost     = 2'b00;
+    bit         held_open     = 1'b0;
+
+    always @(posedge clk) begin
+        bias_at_edge = bias_sync;
+        if (!rst_n) begin
+            bias_meta = 1'b1;
+            bias_sync = 1'b1;
+        end else begin
+            bias_sync = bias_meta;
+            bias_meta = bias_ok;
+        end
+    end
+
     always @(negedge clk) begin
         cycle = cycle + 1;
         if (watching) begin
@@ -120,6 +143,8 @@ module lta_sequencer_tb;
                 check_reset();
             else begin
                 advance_reference();
+                if (reference_mode == RUNNING && reference_count == 0)
+                    bias_lost = {bias_lost[0], !bias_at_edge};
                 check_frame_outputs();
                 check_reports();
             end
@@ -132,6 +157,8 @@ module lta_sequencer_tb;
         last_ramp_reset = 1'b1;
         conversion_open = 1'b0;
         held_address    = 3'd0;
+        bias_lost       = 2'b00;
+        held_open       = 1'b0;
         expected_due.delete();
         expected_value.delete();
 
@@ -174,7 +201,7 @@ module lta_sequencer_tb;
         logic expected_clear;
 
         starting            = (reference_mode == RUNNING) && (reference_count == 0);
-        expected_ramp_reset = !((reference_mode == RUNNING) && (reference_count >= 4));
+        expected_ramp_reset = !((reference_mode == RUNNING) && (reference_count >= 4)) || (|bias_lost);
         expected_clear      = (reference_mode == STOPPED) || (reference_count == 2);
 
         if (frame !== starting)
@@ -192,6 +219,16 @@ module lta_sequencer_tb;
 
         if (last_ramp_reset === 1'b1 && ramp_reset === 1'b0)
             conversion_open = 1'b1;
+
+        // A frame held by the bias reports a timeout where its ramps would
+        // have been reset again.
+        if (reference_mode == RUNNING && reference_count == 4 && (|bias_lost))
+            held_open = 1'b1;
+        if (held_open && reference_mode != STOPPED && reference_count == 0) begin
+            expected_due.push_back(cycle + 2);
+            expected_value.push_back(TIMED_OUT);
+            held_open = 1'b0;
+        end
         if (last_ramp_reset === 1'b0 && ramp_reset === 1'b1 && conversion_open) begin
             expected_due.push_back(cycle + 2);
             expected_value.push_back(valid ? int'(addr_q) : TIMED_OUT);
@@ -463,6 +500,49 @@ module lta_sequencer_tb;
             expected_reports = '{rise, 7 - rise, TIMED_OUT};
             expect_reports($sformatf("enable back at flush clock %0d", rise));
         end
+
+        // Bias lost within a frame and back within the next
+        reported.delete();
+        enable = 1'b1;
+        wait_frame();
+        plan(80.1, 3);
+        wait_frame();
+        plan(60.2, 5);
+        clocks(5);
+        bias_ok = 1'b0;
+        wait_frame();
+        plan(70.3, 6);
+        clocks(9);
+        bias_ok = 1'b1;
+        wait_frame();
+        plan(90.4, 2);
+        wait_frame();
+        plan(50.5, 4);
+        enable = 1'b0;
+        stop_and_settle();
+        expected_reports = '{3, 5, TIMED_OUT, TIMED_OUT, 4};
+        expect_reports("bias lost for one frame start");
+
+        // Bias back just after a frame start, so two frames are held
+        reported.delete();
+        enable = 1'b1;
+        wait_frame();
+        plan(80.1, 1);
+        clocks(3);
+        bias_ok = 1'b0;
+        wait_frame();
+        plan(70.3, 6);
+        wait_frame();
+        bias_ok = 1'b1;
+        plan(90.4, 2);
+        wait_frame();
+        plan(50.5, 0);
+        wait_frame();
+        plan(120.6, 7);
+        enable = 1'b0;
+        stop_and_settle();
+        expected_reports = '{1, TIMED_OUT, TIMED_OUT, TIMED_OUT, 7};
+        expect_reports("bias back after a frame start");
 
         // Random enable and plans
         for (int i = 0; i < 1200; i++) begin

@@ -1,0 +1,239 @@
+=====================================================
+ravel_mintree eight-input loser-take-all macro
+=====================================================
+
+ravel_mintree reports, every 250 ns, the 3-bit address of the smallest of
+eight input currents between 1 and 5 uA. It is built in SKY130 for a
+1.8 V supply and is specified from 1.62 to 1.98 V and 0 to 70 C. Each
+input is copied by a wide-swing cascoded PMOS mirror onto a 150 fF MIM
+ramp, so the smallest current crosses the detector's threshold last. Two
+inverters turn each crossing into a flag, and a three-layer tree of time
+comparators passes the later flag of each pair upward while a flip-flop
+arbiter records which flag came last. No analog signal is copied between
+layers. A SystemVerilog sequencer at 64 MHz frames the conversions and
+hands the address to the host.
+
+Every figure below names the run that made it and says whether it comes
+from the model, the schematic or the extracted array. The CI run is one
+`signoff run` of signoff/mintree.toml and signoff/itc_array.toml on a clean
+clone. In the macro's benches the converter array is its capacitance-only
+extraction and the bias generator, the tree and the sequencer (in d_cosim)
+are schematics or RTL.
+
+1. Block diagram
+================
+
+::
+
+            VBPC, VBN, BIAS_OK
+ IBIAS ──► lta_bias ──────┐
+                          ▼
+ IIN[k] ─────────────► itc_mirror ─────────► RAMP[k] ──► itc_detector ──► FLAG[k]   (k = 0..7)
+                                               │
+                                         itc_integrator ◄── RST
+                                         (MIM, NMOS reset)
+
+ FLAG[7:0] ──► lta_tree (4 + 2 + 1 time comparators, decision latch, encoder, drivers)
+                 │     ▲  RAMP_RESET, EQUALISE, CLEAR
+                 ▼     │
+ DONE, VALID, ADDR_Q[2:0], BIAS_OK ──► lta_sequencer (64 MHz) ──► address, ready, timeout, frame
+
+The mirror, integrator and detector of each channel are drawn as one
+channel cell, and eight of them with a dummy channel at each end form the
+drawn array itc_array.
+
+2. Pins
+=======
+
+The analog macro (mintree) has the pins in the table below.
+
+==============  =========  ===================================================================
+pin             direction  description
+==============  =========  ===================================================================
+IIN[7:0]        analog     input currents of 1.0 to 5.0 uA drawn out of the pin (5.5 uA converts)
+IBIAS           analog     2 uA reference drawn out of the pin
+RAMP_RESET      input      ramps in reset while high, from the sequencer
+EQUALISE        input      mirror input nodes shorted while high, from the sequencer
+CLEAR           input      decision latch cleared while high, from the sequencer
+DONE            output     the latest flag, through the tree's AND gates
+VALID           output     the decision latch holds a result
+ADDR_Q[2:0]     output     latched address of the latest flag
+BIAS_OK         output     high while the reference current is present
+VDD, VSS        supply     1.62 to 1.98 V
+==============  =========  ===================================================================
+
+The sequencer (lta_sequencer) has the ports in the table below.
+
+==========  =========  =====  ===================================================================
+port        direction  width  description
+==========  =========  =====  ===================================================================
+clk         input      1      64 MHz
+rst_n       input      1      asynchronous reset, active low
+enable      input      1      frames run while high, a frame in progress completes
+bias_ok     input      1      from BIAS_OK, asynchronous
+valid       input      1      from VALID, asynchronous
+addr_q      input      3      from ADDR_Q
+ramp_reset  output     1      to RAMP_RESET
+equalise    output     1      to EQUALISE
+clear       output     1      to CLEAR
+address     output     3      address of the previous frame
+ready       output     1      one-clock strobe, address holds a new result
+timeout     output     1      one-clock strobe, the previous frame reached no decision
+frame       output     1      one-clock strobe at the frame start, when the inputs may change
+==========  =========  =====  ===================================================================
+
+The input pin sits at the voltages in the table below (assist_margin bench,
+schematic mirror, steady input).
+
+=======  ============  ============
+corner   1 uA          5.5 uA
+=======  ============  ============
+tt       1.33 V        1.04 V
+ss_cold  1.10 V        0.81 V
+ff_hot   1.58 V        1.27 V
+=======  ============  ============
+
+3. Frame timing
+===============
+
+A frame is 16 clocks of 15.625 ns. The events of a frame are given in the
+table below.
+
+=====  ==================================================================================
+clock  event
+=====  ==================================================================================
+0      frame strobe, inputs may change, ramp_reset and equalise rise, the ramps discharge
+1      equalise falls and each mirror settles towards its own input
+2      the previous frame's VALID is read: ready and address, or timeout; clear pulses
+4      ramp_reset falls and the ramps start
+4-16   conversion window of 187.5 ns; DONE rises with the latest flag
+=====  ==================================================================================
+
+::
+
+   clk        _|‾|_|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_
+   clock        0   1   2   3   4        15   0
+   frame      _|‾‾‾|_________________________|‾‾‾
+   equalise   _|‾‾‾|_________________________|‾‾‾
+   ramp_reset ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|______________|‾‾‾
+   clear      _________|‾‾‾|____________________
+   DONE       ____________________|‾‾‾‾‾‾‾‾‾‾|__
+   ready      _________|‾‾‾|____________________   (result of the previous frame)
+
+The first frame after reset or after enable rises reports nothing. When
+enable falls, the frame in progress completes and its result is reported
+at clock 2 of a flush frame in which the ramps stay in reset. A frame whose
+start, or the previous frame's start, found BIAS_OK low keeps the ramps in
+reset and reports a timeout.
+
+4. Electrical characteristics
+=============================
+
+The figures below come from the CI run unless the table names another run.
+Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, passives high) and
+ff_hot (ff, 1.98 V, 70 C, passives low).
+
+.. include:: datasheet_figures.rst
+
+5. Supply current
+=================
+
+The supply current is the average current of VDD over the scored proof
+frames, less the eight input currents and the reference, at typical and
+4 MS/s. The sequencer runs in d_cosim during the macro's benches and draws
+nothing there, so its share comes from its routed netlist. The breakdown
+is given in the table below.
+
+.. include:: datasheet_supply.rst
+
+6. Matching
+===========
+
+The channel-to-channel offset of the 300-sample run (make offset300, tt,
+schematic) is 1.20% at 1 uA and 0.66% at 5 uA, against the specification's
+1.5% (doc/offset.rst). With the other six inputs at 5 uA the offset at
+1 uA is larger, because each channel recovers from the equalised mean of
+the inputs (row offset_spread).
+
+.. image:: plots/offset_300.png
+
+7. Wrong-winner probability
+===========================
+
+The model (doc/model.rst) predicts the probability that a frame reports
+another address than that of the smallest input, against the relative gap
+between the two smallest inputs, over random records of 10^5 frames a gap
+and corner. Its parameters come from block runs at each corner, and its
+conversion delay agrees with the extracted array within 1.7% at 1 uA and
+5 uA at every corner (model bench).
+
+.. include:: datasheet_wrong_winner.rst
+
+8. Layout
+=========
+
+The converter array is drawn by layout/itc_array.py. It measures 94.3 by
+356.8 um (33,636 um2), passes DRC in KLayout and Magic and matches its
+schematic in LVS (signoff run of signoff/itc_array.toml). Each channel's
+ramp carries 20.7 fF of extracted wiring, equal within 0.01 fF over the
+eight channels. The sequencer's routed block comes from the stock OpenROAD
+flow on sky130hd (sequencer_flow).
+
+.. image:: plots/itc_array_layout.png
+
+9. Behaviour on bad inputs
+==========================
+
+Inputs outside the range give the behaviour in the table below (bad_inputs
+bench, extracted array, tt, ss_cold and ff_hot).
+
+=======================================  ================================================================
+condition                                behaviour
+=======================================  ================================================================
+an input open or at 0.5 uA               no DONE in the window, timeout, address keeps its last value
+two smallest inputs equal                one of the tied addresses
+IBIAS removed                            mirrors off, timeout every frame
+IBIAS restored                           timeout in the frame of its return and the next, then normal reports (recovery 2 frames)
+enable low                               the frame completes and is reported, then ramps in reset and clear high
+rst_n low                                ramps in reset, clear high, outputs low, no report from the first frame after release
+=======================================  ================================================================
+
+At the crossings of the ranges (make crossings, doc/crossings.rst) the
+bench gave one or two wrong reports at ff, 1.62 V, 70 C and at sf, 70 C. A
+0.5 uA input converts inside the window at ff, 1.62 V, 70 C, where the
+ramp is fastest, and reports its own address. The frame in which the
+reference is removed still converts at the hot crossings, because the
+guard needs up to 191 ns to detect the loss, and it reports the right
+address instead of a timeout.
+
+10. Limits of use
+=================
+
+The macro remembers the previous frame. A channel whose input fell from
+5.5 to 1.03 uA reads low by up to 13.8% at typical (history bench), so a
+decision between inputs less than that far apart can go wrong after large
+input changes. The wrong-winner figures of section 7 include this history
+term as the model fits it. Inputs must change only at the frame strobe.
+The supply current of the analog part on the 4 uA ladder and that of the
+sequencer exceed the budgets of the plan, so the macro as a whole draws
+more than the specification's 80 uA.
+
+11. Not verified
+================
+
+The following were not run or are not met.
+
+- The history error (limit 1%), the analog supply budgets (60 and 65 uA),
+  the sequencer's supply share (15 uA), the macro's total (80 uA) and the
+  offset among unequal inputs (1.5%) are not met, and each stands in
+  signoff/pending with its figure.
+- The history bench and the pair bench were not run at the crossings of
+  the ranges. The mirror's phase margin at 5.5 uA is 44.97 deg at sf,
+  1.98 V, 0 C, against 45 deg.
+- Noise is an estimate from .noise at fixed bias points, because ngspice
+  has no periodic noise analysis and its devices are silent in transient.
+- The sequencer's timing and power come from OpenROAD's own RC extraction
+  of the routed block. The routed sequencer was not simulated with the
+  analog macro.
+- The mismatch runs are on the schematic. No mismatch run used the
+  extracted array.

@@ -1,0 +1,107 @@
+// ---------------------------------------------------------------------------
+// activity_tb.sv    frame run of the routed sequencer for power
+// ---------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module activity_tb;
+
+    localparam realtime CLOCK_PERIOD = 15.625ns;
+    localparam int      FRAME_CLOCKS = 16;
+    localparam int      WARM_FRAMES  = 2;
+    localparam int      FRAMES       = 40;
+
+    logic       clk     = 1'b0;
+    logic       rst_n   = 1'b0;
+    logic       enable  = 1'b0;
+    logic       bias_ok = 1'b1;
+    logic       valid;
+    logic [2:0] addr_q;
+    logic       ramp_reset;
+    logic       equalise;
+    logic       clear;
+    logic [2:0] address;
+    logic       ready;
+    logic       timeout;
+    logic       frame;
+
+    int seed     = 7321;
+    int reports  = 0;
+    int wrong    = 0;
+    int timeouts = 0;
+    int expected[$];
+
+    lta_sequencer dut (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .enable     (enable),
+        .bias_ok    (bias_ok),
+        .valid      (valid),
+        .addr_q     (addr_q),
+        .ramp_reset (ramp_reset),
+        .equalise   (equalise),
+        .clear      (clear),
+        .address    (address),
+        .ready      (ready),
+        .timeout    (timeout),
+        .frame      (frame)
+    );
+
+    converter_model model (
+        .ramp_reset (ramp_reset),
+        .clear      (clear),
+        .valid      (valid),
+        .addr_q     (addr_q)
+    );
+
+    always #(CLOCK_PERIOD / 2) clk = !clk;
+
+    // Report check
+    always @(negedge clk) begin
+        if (ready === 1'b1) begin
+            reports = reports + 1;
+            if (expected.size() == 0 || address !== expected.pop_front())
+                wrong = wrong + 1;
+        end
+        if (timeout === 1'b1)
+            timeouts = timeouts + 1;
+    end
+
+    // Frames
+    // Conversions end between 19 ns and 180 ns after the ramps start, as
+    // the converter gives them from 5.5 uA down to 1 uA.
+    initial begin
+        int winner;
+
+        #(3 * CLOCK_PERIOD + 1ns);
+        rst_n = 1'b1;
+        #(2 * CLOCK_PERIOD);
+        enable = 1'b1;
+
+        for (int i = 0; i < WARM_FRAMES + FRAMES; i++) begin
+            @(posedge frame);
+            @(negedge clk);
+            if (i == WARM_FRAMES) begin
+                $dumpfile("activity.vcd");
+                $dumpvars(0, activity_tb.dut);
+            end
+            winner = $unsigned($random(seed)) % 8;
+            model.winner   = winner[2:0];
+            model.delay_ns = 19.0 + ($unsigned($random(seed)) % 16100) / 100.0;
+            expected.push_back(winner);
+        end
+
+        @(posedge frame);
+        @(negedge clk);
+        $dumpoff;
+        #(4 * CLOCK_PERIOD);
+
+        $display("netlist_reports = %0d", reports);
+        $display("netlist_wrong = %0d", wrong);
+        $display("netlist_timeouts = %0d", timeouts);
+        if (wrong != 0 || timeouts != 0 || reports != WARM_FRAMES + FRAMES)
+            $fatal(1, "the netlist's reports differ from the frames' plan");
+        $finish;
+    end
+
+endmodule

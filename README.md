@@ -85,14 +85,19 @@ Longer runs are make targets outside CI, and their results are recorded in doc/.
 |---|---|
 | `make layout`, `make layout-plot` | writes build/gds/itc_array.gds from layout/itc_array.py, and the layout PNG in doc/plots |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges (crossings/mintree_crossings.toml) and writes the table of doc/crossings.rst |
-| `make offset300` | runs the offset bench with 300 mismatch samples at 1 uA and 5 uA |
+| `make offset300`, `make offset300-plot` | runs the offset bench with 300 mismatch samples at 1 uA and 5 uA (OFFSET_JOBS sets the parallel runs), and draws their histogram |
+| `make sequencer-flow` | runs the stock OpenROAD flow on the sequencer and prints its slack, route violations and supply current (also a CI bench) |
+| `make wrong-winner` | reruns the model's block runs at each corner and writes the wrong-winner curve of the model |
+| `make model-record` | runs the whole macro on 16 random close frames at typical and sets its reports beside the model's |
 
-The project needs the sign-off tool `signoff`, with ngspice 45 (d_cosim), Verilator 5, Icarus Verilog 13 and the sky130A PDK under $PDK_ROOT. Python 3.11 with numpy, pytest and matplotlib runs the measurements, and the klayout Python module draws the array. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is on the pending list in signoff/pending, which `make test` prints.
+The project needs the sign-off tool `signoff`, with ngspice 45 (d_cosim), Verilator 5, Icarus Verilog 13, OpenROAD-flow-scripts under $FLOW_HOME with OpenSTA, and the sky130A PDK under $PDK_ROOT. Python 3.11 with numpy, pytest and matplotlib runs the measurements, and the klayout Python module draws the array. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is on the pending list in signoff/pending, which `make test` prints.
 
 ## 4. Documents
 
 | document | contents |
 |---|---|
+| doc/datasheet.rst | the macro's datasheet, every figure with its run |
+| doc/model.rst | the model of errors and noise, its parameters and its comparison with the transistors |
 | doc/design_review.rst | the review findings with their fix and the test or run that covers each |
 | doc/architecture_changes.rst | where the design departs from the block plan, and why |
 | doc/design_failures.rst | design failures met on the way, with cause and fix |
