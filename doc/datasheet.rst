@@ -133,7 +133,27 @@ The figures below come from the CI run unless the table names another run.
 Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, passives high) and
 ff_hot (ff, 1.98 V, 70 C, passives low).
 
-.. include:: datasheet_figures.rst
+==============================================  ================  ==========  ==========  ==========  ========
+characteristic                                  bench             tt          ss_cold     ff_hot      limit
+==============================================  ================  ==========  ==========  ==========  ========
+correct frames, 3% ladders, 1.00 / 4.00 uA      proof             10 / 10     10 / 10     10 / 10     10
+correct frames, 2% pair at 5 uA                 pair              4           4           4           4 at tt
+latch delay after the decisive flag             proof             1.58 ns     2.73 ns     1.07 ns     6 ns
+1 uA conversion, ramp start to flag             model bench run   157.0 ns    169.2 ns    150.4 ns
+5 uA conversion, ramp start to flag             model bench run   37.7 ns     41.1 ns     35.4 ns
+model delay against the array, 1 / 5 uA         model             0.9 / 1.7%  1.4 / 1.1%  1.6 / 1.1%  3%
+arbiter decision point                          comparator_skew   7.5 ps      2.5 ps      7.5 ps      50 ps
+follower phase margin, 1 / 5.5 uA               mirror_loop       57 / 53°    54 / 51°    62 / 54°    45°
+jitter estimate at 1 / 5 uA (.noise)            model             156 / 23 ps 153 / 22 ps 159 / 24 ps
+history error, worst point                      history           156%        85%         277%        1%
+==============================================  ================  ==========  ==========  ==========  ========
+
+The proof, pair and history benches run the extracted array with the
+schematic bias generator and tree, and the conversion times come from the
+model bench's own run of the extracted array (doc/model.rst). The detector,
+arbiter and follower figures are schematic. The history error misses its
+limit by a wide margin on the extracted array, and one of its 18 points at
+ss_cold gave no value.
 
 5. Supply current
 =================
@@ -144,7 +164,21 @@ frames, less the eight input currents and the reference, at typical and
 nothing there, so its share comes from its routed netlist. The breakdown
 is given in the table below.
 
-.. include:: datasheet_supply.rst
+========================================  ===========  ===================================
+consumer                                  current      run
+========================================  ===========  ===================================
+analog macro, 1.00 uA ladder              62.6 uA      proof, CI, extracted array
+analog macro, 4.00 uA ladder              76.3 uA      proof, CI, extracted array
+analog macro, pair frames near 5 uA       78.7 uA      pair, CI, extracted array
+sequencer at 64 MHz                       28.8 uA      sequencer_flow, routed netlist
+macro, 4.00 uA ladder and sequencer       105.1 uA     sum of the two runs above
+========================================  ===========  ===================================
+
+The specification's 80 uA row (supply_current) judges the analog part and
+is met. The plan's budgets of 60 uA for the analog part on the 4 uA ladder,
+65 uA near 5 uA and 15 uA for the sequencer are all missed, so the macro as
+a whole draws 105 uA. The sequencer's figure leaves out the 27 fF clock pin
+net (about 3 uA), which the host's clock driver charges.
 
 6. Matching
 ===========
@@ -167,7 +201,20 @@ and corner. Its parameters come from block runs at each corner, and its
 conversion delay agrees with the extracted array within 1.7% at 1 uA and
 5 uA at every corner (model bench).
 
-.. include:: datasheet_wrong_winner.rst
+=======  ======  ======  ======
+corner   n = 1%  n = 2%  n = 3%
+=======  ======  ======  ======
+tt       44.4%   35.0%   27.1%
+ss_cold  32.9%   18.2%   8.3%
+ff_hot   51.8%   46.3%   41.2%
+=======  ======  ======  ======
+
+The history term, fitted to the history bench's worst point on the
+schematic array, dominates these figures. A short transistor record of 16
+close frames at typical on the extracted array was right on 10, and the
+model agreed with it on 14 of the 16 frames (make model-record).
+
+.. image:: plots/wrong_winner.png
 
 8. Layout
 =========
@@ -210,9 +257,9 @@ address instead of a timeout.
 =================
 
 The macro remembers the previous frame. A channel whose input fell from
-5.5 to 1.03 uA reads low by up to 13.8% at typical (history bench), so a
-decision between inputs less than that far apart can go wrong after large
-input changes. The wrong-winner figures of section 7 include this history
+5.5 to 1.03 uA among inputs at 5.5 uA reads low by 13.8% at typical on the
+schematic array and by far more on the extracted array (history bench), so
+a decision between close inputs can go wrong after large input changes. The wrong-winner figures of section 7 include this history
 term as the model fits it. Inputs must change only at the frame strobe.
 The supply current of the analog part on the 4 uA ladder and that of the
 sequencer exceed the budgets of the plan, so the macro as a whole draws
@@ -223,6 +270,9 @@ more than the specification's 80 uA.
 
 The following were not run or are not met.
 
+- The CI run takes 41.5 minutes on 8 cores, against an aim of 30.
+- The findings 21 to 26 of doc/design_review.rst on the bias hold and the
+  sequencer's reset release are open, and their cases were not simulated.
 - The history error (limit 1%), the analog supply budgets (60 and 65 uA),
   the sequencer's supply share (15 uA), the macro's total (80 uA) and the
   offset among unequal inputs (1.5%) are not met, and each stands in

@@ -366,9 +366,10 @@ findings.
        to recover, so the wrong report in the first frame after the
        reference returns is not a bench effect.
      - blocks bad_inputs
-     - Hold the ramps in reset for a frame after the guard releases, or
-       hold the mirror inputs up while the bias is lost.
-     - bad_inputs bench, pending
+     - The ramps are held in reset for one whole frame after the guard
+       releases (doc/architecture_changes.rst, 4.2).
+     - bad_inputs bench, no wrong report at tt, ss_cold and ff_hot; three
+       hot crossings still give one or two (doc/crossings.rst), pending
    * - 20
      - The ramp and input risers on met4 cross about 1 um2 of two input
        fingers' gates outside the VSS plate.
@@ -376,3 +377,83 @@ findings.
      - None. Every channel is drawn the same way, so it adds no offset
        between channels.
      - LVS and extraction of itc_array
+
+6. Findings on the bias hold, the assist and the clock gating
+=============================================================
+
+The changes of doc/architecture_changes.rst 1.2 (longer assist sense
+devices), 4.2 (hold after the bias returns) and 4.3 (clock gating) were
+given, with the specification and the plan, to a reviewer who had no part
+in them. It read the sequencer, its testbench, the bias generator, the
+mirror and the flow's constraints and ran no simulation. The sixth table
+holds its findings. None of the fixes is built yet.
+
+.. list-table:: Findings on the bias hold, the assist and the clock gating
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, result
+   * - 21
+     - A start from reset or from a stop ignores a bias loss that ended just
+       before it, because the synchroniser leaves reset as present and
+       bias_lost is not updated while stopped. With IBIAS restored at
+       100 ns and rst_n released at 101 ns, frame 0's ramps start about
+       72 ns after the return, while the pins still recover.
+     - blocks bad_inputs in a case no bench holds
+     - Reset the synchroniser to lost, and keep a flag of any loss seen
+       while frames are stopped, loaded into bias_lost at the first start.
+     - none yet, pending (review_bias_start)
+   * - 22
+     - A loss of BIAS_OK shorter than one frame that falls between two
+       clock-14 samples is never seen, so that frame and the next convert
+       with a disturbed bias.
+     - blocks bad_inputs in a case no bench holds
+     - A loss flag set asynchronously by BIAS_OK low and cleared only at a
+       frame start that finds the bias present.
+     - none yet, pending (review_bias_short_loss)
+   * - 23
+     - bad_inputs restores IBIAS at one phase, which leaves about 530 ns
+       before the first counted ramp. The worst phase leaves 344 ns,
+       against a bias recovery of 0.2 to 0.75 us.
+     - degrades margin
+     - Add the early return phase to bad_inputs. If it fails, raise BIAS_OK
+       only once the VBN boost and the VBPC catch are off.
+     - none yet, pending (review_bias_return_phase)
+   * - 24
+     - No row showed that the slew assist fires. An assist that never fires
+       gives 0 pulses, which met a lone maximum of 1.
+     - degrades coverage
+     - assist_settle now needs exactly one pulse after the rise (min 1,
+       max 1). A delay figure and a planted fault of the assist are not
+       built.
+     - assist_step at every corner and crossing, 1 pulse
+   * - 25
+     - rst_n is released without synchronisation into three clock groups
+       of different loads, so at a release within the recovery window the
+       mode register can leave reset while the frame strobe does not. The
+       flow times rst_n as a plain input.
+     - degrades margin
+     - A two-flop reset synchroniser clocked from the open counter gate, and
+       recovery and removal checks in the flow.
+     - none yet, pending (review_reset_release)
+   * - 26
+     - A bias loss at the start of the last frame before a stop leaves
+       bias_lost set, so the first frame after the next start is held and
+       reports a false timeout.
+     - cosmetic
+     - As 21.
+     - none yet
+
+The reviewer found the following sound: no register changes at an edge at
+which its gate is closed, in running, flushing and stopped modes; the
+synchronisers sample at the same instants as in the ungated design; the
+latch-and-AND gate models cannot glitch; the bias synchroniser keeps a full
+clock period to resolve; held frames are armed and report a timeout as the
+table of section 7 of the plan requires; BIAS_OK is driven rail to rail at
+both supply ends against the bridge's half-supply threshold; and the
+assist's steady ratio of 1.91 to 2.44 at ss_cold leaves it off.
+

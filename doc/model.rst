@@ -102,8 +102,29 @@ CPU time (tt, on a shared machine).
 at tt, ss_cold and ff_hot, then runs the model over 10^5 random frames a
 gap and corner (fixed seeds, inputs and previous inputs uniform in 1 to
 5 uA, the two smallest set n apart). It writes doc/plots/wrong_winner.png
-and the table of the probability at n = 1%, 2% and 3%. The sweep has not
-been run yet, so no table is given here.
+and the table of the probability at n = 1%, 2% and 3%. One run of the
+target (21 minutes, model bench and comparator_skew at each corner, then
+the model) gave the probabilities in the table below.
+
+.. table:: Wrong-winner probability of the model
+
+   =======  ======  ======  ======
+   corner   n = 1%  n = 2%  n = 3%
+   =======  ======  ======  ======
+   tt       44.4%   35.0%   27.1%
+   ss_cold  32.9%   18.2%   8.3%
+   ff_hot   51.8%   46.3%   41.2%
+   =======  ======  ======  ======
+
+.. image:: plots/wrong_winner.png
+
+The history term dominates these figures. It is fitted to the history
+bench's worst point (13.8%, 7.2% and 26.6% at tt, ss_cold and ff_hot), so
+the ranking of the corners follows it, and at gaps below about 0.5% the
+systematic shift of the history makes a wrong winner more likely than a
+coin toss. With the history term at zero the model would be set by the
+offset (1.2% sigma at 1 uA) and the jitter estimate, and that case was not
+run.
 
 4. Transistor record
 ====================
@@ -144,13 +165,19 @@ frame's mean moves.
 5. Planted fault
 ================
 
-The fault detector_low_vt_pullup (tests/faults/detector_low_vt_pullup.patch)
-draws the pull-up of the detector's first inverter as a low-VT PMOS. The
-trip moves from 0.61 to 0.75 V at tt on the schematic, and the row
-detector_window still holds at 166.9 ns against 180 ns at ss_cold (detector
-bench on a patched copy, every corner). The model's trip and detector delay
-come from the schematic detector, while the delay run is the drawn array,
-so the row model_delay is the row named in its [[fault]] entry. On a
-patched copy the model bench stopped at every corner before any delay was
-compared (channel 0's held ramp drew no copy current), so the catch is not
-shown yet and the fault stands pending.
+The model's planted fault is arbiter_delay_load
+(tests/faults/arbiter_delay_load.patch). It draws the dummy gate that
+delays each arbiter's clock by the setup time five times too wide, which
+moves the arbiter's decision offset, a parameter of the model, from 7.5 ps
+to 57.5 ps at tt (comparator_skew on a patched copy, schematic tree). The
+row arbiter_decision (at most 50 ps) catches it. Twice the width gave
+22.5 ps and three times 37.5 ps at tt, which that row would not catch.
+
+A first fault, detector_low_vt_pullup, draws the pull-up of the detector's
+first inverter as a low-VT PMOS. The trip moves from 0.61 to 0.75 V at tt
+on the schematic, but detector_window still holds at 166.9 ns against
+180 ns at ss_cold (detector bench on a patched copy, every corner). Under
+it the model bench stops at every corner, because the drawn array no longer
+matches its schematic and the extraction loses the net names that the
+bench probes. That is no catch, so the patch is kept in tests/faults/ as a
+listed miss in signoff/pending and is not a [[fault]] entry.
