@@ -24,12 +24,10 @@ XBIAS  ibias vbpc vbn bias_ok vdd 0 lta_bias
 * Frame controls
 * ---------------------------------------------------------------------------
 * Sequencer timing through 50 Ohm: ramp_reset high until clock 4 of each
-* frame and throughout reset, equalise in clock 0, clear in clock 2.
+* frame and throughout reset, clear in clock 2.
 
 VRR    rr_src  0 pulse({vdd} 0 {tf0+4*clock} 200p 200p {12*clock-200p} {frame})
 RRR    rr_src  ramp_reset 50
-VEQ    eq_src  0 pulse(0 {vdd} {tf0} 200p 200p {clock-200p} {frame})
-REQ    eq_src  equalise 50
 VCLR   clr_src 0 pulse(0 {vdd} {tf0+2*clock} 200p 200p {clock-200p} {frame})
 RCLR   clr_src clear 50
 
@@ -41,14 +39,14 @@ XSTIMULUS iin0 iin1 iin2 iin3 iin4 iin5 iin6 iin7 ibench stimulus_proof
 
 XARRAY iin0 iin1 iin2 iin3 iin4 iin5 iin6 iin7
 +      flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7
-+      rst eq vbpc vbn vdd 0 itc_array
-XTREE  flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 ramp_reset equalise clear
-+      rst eq done valid addr_q2 addr_q1 addr_q0 vdd 0 lta_tree
++      rst vbpc vbn vdd 0 itc_array
+XTREE  flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 ramp_reset clear
++      rst done valid addr_q2 addr_q1 addr_q0 vdd 0 lta_tree
 
 .control
 set num_threads=1
 save v(vdd) v(rst) v(flag0) v(flag1) v(flag2) v(flag3) v(flag4) v(flag5) v(flag6) v(flag7)
-tran 0.2n $&tstop
+tran 0.5n $&tstop
 set filetype=binary
 write array_proof.raw v(vdd) v(rst) v(flag0) v(flag1) v(flag2) v(flag3)
 + v(flag4) v(flag5) v(flag6) v(flag7)

@@ -18,15 +18,14 @@ RBIAS  ibias  0 100meg
 CBIAS  ibias  0 100f
 XBIAS  ibias vbpc vbn bias_ok vdd 0 lta_bias
 
-* equalise and reset held off
-VEQ    eq  0 0
+* reset held off
 VRST   rst 0 0
 
 * channel with its source
 IIN    iin 0 {iin}
 RSRC   iin 0 100meg
 CSRC   iin 0 100f
-XMIRROR iin ramp vbpc vbn eq eqbus vdd 0 itc_mirror
+XMIRROR iin ramp vbpc vbn vdd 0 itc_mirror
 XINTEGRATOR ramp rst 0 itc_integrator
 XDETECTOR   ramp flag vdd 0 itc_detector
 CRAMP_WIRE  ramp 0 8f

@@ -17,8 +17,7 @@ RBIAS  ibias  0 100meg
 CBIAS  ibias  0 100f
 XBIAS  ibias vbpc vbn bias_ok vdd 0 lta_bias
 
-* ramps reset in clocks 0 to 3 through 50 Ohm, equalisation off
-VEQ    eq      0 0
+* ramps reset in clocks 0 to 3 through 50 Ohm
 VRST   rst_src 0 pulse(0 {vdd} 0 200p 200p {4*clock-200p} {frame})
 RRST   rst_src rst 50
 
@@ -29,7 +28,7 @@ RSRC   src 0 100meg
 CSRC   src 0 100f
 VPIN   iin src 0
 
-XMIRROR iin ramp vbpc vbn eq eqbus vdd 0 itc_mirror
+XMIRROR iin ramp vbpc vbn vdd 0 itc_mirror
 XINTEGRATOR ramp rst 0 itc_integrator
 XDETECTOR   ramp flag vdd 0 itc_detector
 CRAMP_WIRE  ramp 0 8f

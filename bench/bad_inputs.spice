@@ -17,7 +17,7 @@ XSTIMULUS iin0 iin1 iin2 iin3 iin4 iin5 iin6 iin7 ibench ibias stimulus_bad_inpu
 set num_threads=1
 save v(vdd) v(frame) v(ready) v(timeout) v(address2) v(address1) v(address0)
 + v(ibias) v(xmacro.vbpc) v(xmacro.vbn) v(done) v(valid)
-tran 0.2n $&tstop
+tran 0.5n $&tstop
 set filetype=binary
 write bad_inputs.raw v(vdd) v(frame) v(ready) v(timeout) v(address2) v(address1) v(address0)
 + v(ibias) v(xmacro.vbpc) v(xmacro.vbn) v(done) v(valid)

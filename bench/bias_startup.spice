@@ -27,8 +27,8 @@ CSRC   OUT  VSS 100f
 * ---------------------------------------------------------------------------
 * Bias generator with the eight channels as its load
 * ---------------------------------------------------------------------------
-* Ramps held in reset and equalisation off, both through 50 Ohm. VPIN
-* measures the reference pin current.
+* Ramps held in reset through 50 Ohm. VPIN measures the reference pin
+* current.
 
 .subckt startup_case VDD VSS tref=1n early=0
 VPIN   ibias ibias_sink 0
@@ -36,11 +36,9 @@ XREF   ibias_sink VSS bench_sink ton={tref} early={early}
 XBIAS  ibias vbpc vbn bias_ok VDD VSS lta_bias
 
 RRST   VDD rst 50
-VEQ    eq_src VSS 0
-REQ    eq_src eq 50
 XARRAY iin0 iin1 iin2 iin3 iin4 iin5 iin6 iin7
 +      flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7
-+      rst eq vbpc vbn VDD VSS itc_array
++      rst vbpc vbn VDD VSS itc_array
 XIN0   iin0 VSS bench_sink early=1u value=1u
 XIN1   iin1 VSS bench_sink early=2u value=2u
 XIN2   iin2 VSS bench_sink early=3u value=3u

@@ -28,10 +28,8 @@ comparator_skew testbench
 VSUP vdd 0 {vdd}
 
 VRR ramp_reset_source 0 pulse(0 {vdd} 0 {edge} {edge} 1.3n {period})
-VEQ equalise_source   0 pulse(0 {vdd} 0 {edge} {edge} 0.6n {period})
 VCL clear_source      0 pulse(0 {vdd} 1n   {edge} {edge} 0.5n {period})
 RRR ramp_reset_source ramp_reset 50
-REQ equalise_source   equalise   50
 RCL clear_source      clear      50
 
 VFE early_source 0 pulse(0 {vdd} {early-edge/2} {edge} {edge} {period+fall-early-edge} {period})
@@ -51,11 +49,10 @@ RF7 early_source flag7 50
 * Tree and its loads
 * ---------------------------------------------------------------------------
 
-XDUT flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 ramp_reset equalise clear
-+ rst_gates eq_gates done valid addr_q2 addr_q1 addr_q0 vdd 0 lta_tree
+XDUT flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 ramp_reset clear
++ rst_gates done valid addr_q2 addr_q1 addr_q0 vdd 0 lta_tree
 
 CRST  rst_gates 0 16f
-CEQ   eq_gates  0 48f
 CDONE done      0 10f
 CVAL  valid     0 10f
 CQ2   addr_q2   0 10f

@@ -20,28 +20,29 @@ XBIAS  ibias vbpc vbn bias_ok vdd 0 lta_bias
 * frame controls through 50 Ohm, as the sequencer gives them
 VRR    rr_src  0 pulse(0 {vdd} 0 200p 200p {4*clock-200p} {frame})
 RRR    rr_src  ramp_reset 50
-VEQ    eq_src  0 pulse(0 {vdd} 0 200p 200p {clock-200p} {frame})
-REQ    eq_src  equalise 50
 VCLR   clr_src 0 pulse(0 {vdd} {2*clock} 200p 200p {clock-200p} {frame})
 RCLR   clr_src clear 50
 
 * ---------------------------------------------------------------------------
 * Inputs
 * ---------------------------------------------------------------------------
-* Channel 7 steps to the final current from 1.0, 2.0, 3.5 and 5.5 uA in
-* frames 1, 3, 5 and 7, holds it in frame 8, and steps by 2% in frame 9,
-* which frame 10 holds. The post-processing reads the frames in this order.
-* Channels 0 to 6 hold the background current.
+* Channel 7 starts at the final current, holds it in frame 1, steps by 2%
+* in frame 2 and holds that in frame 3. It then steps to the final current
+* from 1.0, 2.0, 3.5 and 5.5 uA in frames 5, 7, 9 and 11. The held frames
+* come first, so that the reference has no step of its own to recover from.
+* The post-processing reads the frames in this order. Channels 0 to 6 hold
+* the background current.
 
-IIN7   iin7 0 pwl(0 1.0u
-+ {1*frame} 1.0u  {1*frame+1n} {final}
-+ {2*frame} {final} {2*frame+1n} 2.0u
-+ {3*frame} 2.0u  {3*frame+1n} {final}
-+ {4*frame} {final} {4*frame+1n} 3.5u
-+ {5*frame} 3.5u  {5*frame+1n} {final}
-+ {6*frame} {final} {6*frame+1n} 5.5u
-+ {7*frame} 5.5u  {7*frame+1n} {final}
-+ {9*frame} {final} {9*frame+1n} {1.02*final})
+IIN7   iin7 0 pwl(0 {final}
++ {2*frame} {final} {2*frame+1n} {1.02*final}
++ {4*frame} {1.02*final} {4*frame+1n} 1.0u
++ {5*frame} 1.0u  {5*frame+1n} {final}
++ {6*frame} {final} {6*frame+1n} 2.0u
++ {7*frame} 2.0u  {7*frame+1n} {final}
++ {8*frame} {final} {8*frame+1n} 3.5u
++ {9*frame} 3.5u  {9*frame+1n} {final}
++ {10*frame} {final} {10*frame+1n} 5.5u
++ {11*frame} 5.5u  {11*frame+1n} {final})
 RSRC7  iin7 0 100meg
 CSRC7  iin7 0 100f
 
@@ -73,16 +74,16 @@ CSRC6  iin6 0 100f
 
 XARRAY iin0 iin1 iin2 iin3 iin4 iin5 iin6 iin7
 +      flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7
-+      rst eq_array vbpc vbn vdd 0 itc_array
-XTREE  flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 ramp_reset equalise clear
-+      rst eq_array done valid addr_q2 addr_q1 addr_q0 vdd 0 lta_tree
++      rst vbpc vbn vdd 0 itc_array
+XTREE  flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 ramp_reset clear
++      rst done valid addr_q2 addr_q1 addr_q0 vdd 0 lta_tree
 
-.csparam tstop={11*frame}
+.csparam tstop={12*frame}
 
 .control
 set num_threads=1
 save v(vdd) v(rst) v(flag7)
-tran 0.2n $&tstop
+tran 0.5n $&tstop
 set filetype=binary
 write history.raw v(vdd) v(rst) v(flag7)
 .endc

@@ -1,14 +1,15 @@
 * ---------------------------------------------------------------------------
 * macro_frame.spice    supply, clock, sequencer and macro for frame benches
 * ---------------------------------------------------------------------------
-* Frame 0 starts at the first clock edge after rst_n rises (tf0), and the
-* input stimulus steps at every frame start after it.
+* The sequencer releases its reset two clocks after rst_n rises, so frame 0
+* starts at the third clock edge after trst (tf0), and the input stimulus
+* steps at every frame start after it.
 
 .include $ROOT/circuit/mintree.spice
 .include $ROOT/bench/lta_sequencer_cosim.spice
 
 .param clock=15.625n frame={16*clock}
-.param trst=101n tf0={7*clock}
+.param trst=70n tf0={7*clock}
 
 * supply and bench returns
 VDD     vdd    0 {vdd}
@@ -28,8 +29,8 @@ RRST    rst_src rst_n 50
 VEN     en_src 0 {vdd}
 REN     en_src enable 50
 
-XSEQ    clk rst_n enable bias_ok valid addr_q2 addr_q1 addr_q0 ramp_reset equalise clear
+XSEQ    clk rst_n enable bias_ok valid addr_q2 addr_q1 addr_q0 ramp_reset clear
 +       address2 address1 address0 ready timeout frame vdd 0 lta_sequencer_ng
 
-XMACRO  iin0 iin1 iin2 iin3 iin4 iin5 iin6 iin7 ibias ramp_reset equalise clear
+XMACRO  iin0 iin1 iin2 iin3 iin4 iin5 iin6 iin7 ibias ramp_reset clear
 +       done valid addr_q2 addr_q1 addr_q0 bias_ok vdd 0 mintree

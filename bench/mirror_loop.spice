@@ -17,8 +17,7 @@ RBIAS  ibias  0 100meg
 CBIAS  ibias  0 100f
 XBIAS  ibias vbpc vbn bias_ok vdd 0 lta_bias
 
-* equalise and reset held off
-VEQ    eq  0 0
+* reset held off
 VRST   rst 0 0
 
 * The follower gate is inside the cell, so the loop is opened by Middlebrook
@@ -34,13 +33,13 @@ VRST   rst 0 0
 IIN    in_return 0 {iin}
 RSRC   in_return 0 100meg
 CSRC   in_return 0 100f
-XMIRROR in_return ramp vbpc vbn eq eqbus vdd 0 itc_mirror
+XMIRROR in_return ramp vbpc vbn vdd 0 itc_mirror
 EGATE  xmirror.gate 0 xreplica.gate 0 1
 
 * replica, follower gate driven with the injection
 VINJ   in_sum in_return dc 0 ac 1
 EDRIVE in_drive 0 in_sum 0 1
-XREPLICA in_drive ramp_replica vbpc vbn eq eqbus_replica vdd 0 itc_mirror
+XREPLICA in_drive ramp_replica vbpc vbn vdd 0 itc_mirror
 
 * Ramp loads with the detector. The inductors hold each ramp at 0.3 V for
 * the operating point and leave the ramp capacitance alone at AC.

@@ -18,9 +18,7 @@ RBIAS  ibias  0 100meg
 CBIAS  ibias  0 100f
 XBIAS  ibias vbpc vbn bias_ok vdd 0 lta_bias
 
-* frame controls through 50 Ohm: equalise in clock 0, ramps start at clock 4
-VEQ    eq_src  0 pulse(0 {vdd} 0 200p 200p {clock-200p} {frame})
-REQ    eq_src  eq_array 50
+* frame controls through 50 Ohm: ramps start at clock 4
 VRST   rst_src 0 pulse(0 {vdd} 0 200p 200p {4*clock-200p} {frame})
 RRST   rst_src rst 50
 
@@ -72,49 +70,49 @@ VPIN7  iin7 src7 0
 * Each channel as in itc_channel, with VOUT between the mirror output and the
 * ramp to measure the mirror current.
 
-XMIRROR0 iin0 out0 vbpc vbn eq_array eqbus vdd 0 itc_mirror
+XMIRROR0 iin0 out0 vbpc vbn vdd 0 itc_mirror
 VOUT0    out0 ramp0 0
 XINTEGRATOR0 ramp0 rst 0 itc_integrator
 XDETECTOR0   ramp0 flag0 vdd 0 itc_detector
 CRAMP_WIRE0  ramp0 0 8f
 
-XMIRROR1 iin1 out1 vbpc vbn eq_array eqbus vdd 0 itc_mirror
+XMIRROR1 iin1 out1 vbpc vbn vdd 0 itc_mirror
 VOUT1    out1 ramp1 0
 XINTEGRATOR1 ramp1 rst 0 itc_integrator
 XDETECTOR1   ramp1 flag1 vdd 0 itc_detector
 CRAMP_WIRE1  ramp1 0 8f
 
-XMIRROR2 iin2 out2 vbpc vbn eq_array eqbus vdd 0 itc_mirror
+XMIRROR2 iin2 out2 vbpc vbn vdd 0 itc_mirror
 VOUT2    out2 ramp2 0
 XINTEGRATOR2 ramp2 rst 0 itc_integrator
 XDETECTOR2   ramp2 flag2 vdd 0 itc_detector
 CRAMP_WIRE2  ramp2 0 8f
 
-XMIRROR3 iin3 out3 vbpc vbn eq_array eqbus vdd 0 itc_mirror
+XMIRROR3 iin3 out3 vbpc vbn vdd 0 itc_mirror
 VOUT3    out3 ramp3 0
 XINTEGRATOR3 ramp3 rst 0 itc_integrator
 XDETECTOR3   ramp3 flag3 vdd 0 itc_detector
 CRAMP_WIRE3  ramp3 0 8f
 
-XMIRROR4 iin4 out4 vbpc vbn eq_array eqbus vdd 0 itc_mirror
+XMIRROR4 iin4 out4 vbpc vbn vdd 0 itc_mirror
 VOUT4    out4 ramp4 0
 XINTEGRATOR4 ramp4 rst 0 itc_integrator
 XDETECTOR4   ramp4 flag4 vdd 0 itc_detector
 CRAMP_WIRE4  ramp4 0 8f
 
-XMIRROR5 iin5 out5 vbpc vbn eq_array eqbus vdd 0 itc_mirror
+XMIRROR5 iin5 out5 vbpc vbn vdd 0 itc_mirror
 VOUT5    out5 ramp5 0
 XINTEGRATOR5 ramp5 rst 0 itc_integrator
 XDETECTOR5   ramp5 flag5 vdd 0 itc_detector
 CRAMP_WIRE5  ramp5 0 8f
 
-XMIRROR6 iin6 out6 vbpc vbn eq_array eqbus vdd 0 itc_mirror
+XMIRROR6 iin6 out6 vbpc vbn vdd 0 itc_mirror
 VOUT6    out6 ramp6 0
 XINTEGRATOR6 ramp6 rst 0 itc_integrator
 XDETECTOR6   ramp6 flag6 vdd 0 itc_detector
 CRAMP_WIRE6  ramp6 0 8f
 
-XMIRROR7 iin7 out7 vbpc vbn eq_array eqbus vdd 0 itc_mirror
+XMIRROR7 iin7 out7 vbpc vbn vdd 0 itc_mirror
 VOUT7    out7 ramp7 0
 XINTEGRATOR7 ramp7 rst 0 itc_integrator
 XDETECTOR7   ramp7 flag7 vdd 0 itc_detector
@@ -138,21 +136,19 @@ CWIRE_IIN4  iin4 0 20f
 CWIRE_IIN5  iin5 0 20f
 CWIRE_IIN6  iin6 0 20f
 CWIRE_IIN7  iin7 0 20f
-* equalising bus, about 8 x 25 um of metal 2
-CEQBUS_WIRE eqbus 0 30f
 
 * flags load the tree; its own frame controls idle and its outputs float
-XTREE flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 0 0 0
-+     tree_rst tree_eq done valid addr_q2 addr_q1 addr_q0 vdd 0 lta_tree
+XTREE flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 0 0
++     tree_rst done valid addr_q2 addr_q1 addr_q0 vdd 0 lta_tree
 
 .control
 set num_threads=1
-save v(vdd) v(rst) v(eq_array)
+save v(vdd) v(rst)
 + i(vout0) i(vout1) i(vout2) i(vout3) i(vout4) i(vout5) i(vout6) i(vout7)
 + i(vpin0) i(vpin1) i(vpin2) i(vpin3) i(vpin4) i(vpin5) i(vpin6) i(vpin7)
 tran 0.5n 1u
 set filetype=binary
-write mirror_step.raw v(vdd) v(rst) v(eq_array)
+write mirror_step.raw v(vdd) v(rst)
 + i(vout0) i(vout1) i(vout2) i(vout3) i(vout4) i(vout5) i(vout6) i(vout7)
 + i(vpin0) i(vpin1) i(vpin2) i(vpin3) i(vpin4) i(vpin5) i(vpin6) i(vpin7)
 .endc

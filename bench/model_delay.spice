@@ -18,8 +18,6 @@ XBIAS  ibias vbpc vbn bias_ok vdd 0 lta_bias
 * frame controls through 50 Ohm, as the sequencer gives them
 VRR    rr_src  0 pulse(0 {vdd} 0 200p 200p {4*clock-200p} {frame})
 RRR    rr_src  ramp_reset 50
-VEQ    eq_src  0 pulse(0 {vdd} 0 200p 200p {clock-200p} {frame})
-REQ    eq_src  equalise 50
 VCLR   clr_src 0 pulse(0 {vdd} {2*clock} 200p 200p {clock-200p} {frame})
 RCLR   clr_src clear 50
 
@@ -59,9 +57,9 @@ CSRC7  iin7 0 100f
 
 XARRAY iin0 iin1 iin2 iin3 iin4 iin5 iin6 iin7
 +      flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7
-+      rst eq_array vbpc vbn vdd 0 itc_array
-XTREE  flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 ramp_reset equalise clear
-+      rst eq_array done valid addr_q2 addr_q1 addr_q0 vdd 0 lta_tree
++      rst vbpc vbn vdd 0 itc_array
+XTREE  flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 ramp_reset clear
++      rst done valid addr_q2 addr_q1 addr_q0 vdd 0 lta_tree
 
 .csparam tstop={2*frame}
 

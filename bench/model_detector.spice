@@ -26,21 +26,19 @@ CSRC   iin 0 100f
 * once, from clock 4
 VRR    rr_src  0 pulse({vdd} 0 {4*clock} 200p 200p {frame} {2*frame})
 RRR    rr_src  ramp_reset 50
-VEQ    eq_src  0 0
-REQ    eq_src  equalise 50
 VCLR   clr_src 0 pulse(0 {vdd} {2*clock} 200p 200p {clock-200p} {2*frame})
 RCLR   clr_src clear 50
 
 * Channel, flag loaded by the tree. The model bench writes the wiring of
 * channel 0 from the extracted array into model_wiring.spice, with the
 * other channels' nets on ground.
-XCHANNEL iin flag rst vbpc vbn eq eqbus vdd 0 itc_channel
+XCHANNEL iin flag rst vbpc vbn vdd 0 itc_channel
 .include model_wiring.spice
 
 VOTHER other_src 0 pulse(0 {vdd} {5*clock} 200p 200p {frame} {2*frame})
 ROTHER other_src other 50
-XTREE flag other other other other other other other ramp_reset equalise clear
-+     rst eq done valid addr_q2 addr_q1 addr_q0 vdd 0 lta_tree
+XTREE flag other other other other other other other ramp_reset clear
++     rst done valid addr_q2 addr_q1 addr_q0 vdd 0 lta_tree
 
 .control
 set num_threads=1

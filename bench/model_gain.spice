@@ -12,11 +12,9 @@ RBIAS  ibias  0 100meg
 CBIAS  ibias  0 100f
 XBIAS  ibias vbpc vbn bias_ok vdd 0 lta_bias
 
-* reset switches open, equalisation off, both through 50 Ohm
+* reset switches open through 50 Ohm
 VRST   rst_src 0 0
 RRST   rst_src rst 50
-VEQ    eq_src  0 0
-REQ    eq_src  eq 50
 
 * ---------------------------------------------------------------------------
 * Inputs
@@ -57,7 +55,7 @@ CSRC7  iin7 0 100f
 
 XARRAY iin0 iin1 iin2 iin3 iin4 iin5 iin6 iin7
 +      flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7
-+      rst eq vbpc vbn vdd 0 itc_array
++      rst vbpc vbn vdd 0 itc_array
 
 VHOLD  hold 0 dc 0 ac 1
 VRAMP0 hold xarray.xch0_ramp 0

@@ -23,11 +23,9 @@ RBIAS  ibias  0 100meg
 CBIAS  ibias  0 100f
 XBIAS  ibias vbpc vbn bias_ok vdd 0 lta_bias
 
-* frame controls through 50 Ohm; the tree drives the channels' RST and EQ
+* frame controls through 50 Ohm; the tree drives the channels' RST
 VRR    rr_src  0 pulse(0 {vdd} 0 200p 200p {4*clock-200p} {frame})
 RRR    rr_src  ramp_reset 50
-VEQ    eq_src  0 pulse(0 {vdd} 0 200p 200p {clock-200p} {frame})
-REQ    eq_src  equalise 50
 VCLR   clr_src 0 pulse(0 {vdd} {2*clock} 200p 200p {clock-200p} {frame})
 RCLR   clr_src clear 50
 
@@ -68,17 +66,17 @@ CSRC7  iin7 0 100f
 * ---------------------------------------------------------------------------
 * Same instance order as itc_array, so each seed draws the same sample.
 
-XCH0 iin0 flag0 rst vbpc vbn eq_array eqbus vdd 0 itc_channel
-XCH1 iin1 flag1 rst vbpc vbn eq_array eqbus vdd 0 itc_channel
-XCH2 iin2 flag2 rst vbpc vbn eq_array eqbus vdd 0 itc_channel
-XCH3 iin3 flag3 rst vbpc vbn eq_array eqbus vdd 0 itc_channel
-XCH4 iin4 flag4 rst vbpc vbn eq_array eqbus vdd 0 itc_channel
-XCH5 iin5 flag5 rst vbpc vbn eq_array eqbus vdd 0 itc_channel
-XCH6 iin6 flag6 rst vbpc vbn eq_array eqbus vdd 0 itc_channel
-XCH7 iin7 flag7 rst vbpc vbn eq_array eqbus vdd 0 itc_channel
+XCH0 iin0 flag0 rst vbpc vbn vdd 0 itc_channel
+XCH1 iin1 flag1 rst vbpc vbn vdd 0 itc_channel
+XCH2 iin2 flag2 rst vbpc vbn vdd 0 itc_channel
+XCH3 iin3 flag3 rst vbpc vbn vdd 0 itc_channel
+XCH4 iin4 flag4 rst vbpc vbn vdd 0 itc_channel
+XCH5 iin5 flag5 rst vbpc vbn vdd 0 itc_channel
+XCH6 iin6 flag6 rst vbpc vbn vdd 0 itc_channel
+XCH7 iin7 flag7 rst vbpc vbn vdd 0 itc_channel
 
-XTREE  flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 ramp_reset equalise clear
-+      rst eq_array done valid addr_q2 addr_q1 addr_q0 vdd 0 lta_tree
+XTREE  flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 ramp_reset clear
++      rst done valid addr_q2 addr_q1 addr_q0 vdd 0 lta_tree
 
 * estimated wire loads of the schematic channels
 CWIRE_GATE0 xch0.xmirror.gate 0 10f
@@ -105,8 +103,6 @@ CWIRE_RAMP4 xch4.ramp         0 8f
 CWIRE_RAMP5 xch5.ramp         0 8f
 CWIRE_RAMP6 xch6.ramp         0 8f
 CWIRE_RAMP7 xch7.ramp         0 8f
-* equalising bus, about 8 x 25 um of metal 2
-CEQBUS_WIRE eqbus 0 30f
 
 .control
 set num_threads=1

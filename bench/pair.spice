@@ -17,7 +17,7 @@ save v(vdd) i(vdd) i(vbench) v(frame) v(ready) v(timeout) v(ramp_reset) v(valid)
 + v(address2) v(address1) v(address0) v(addr_q2) v(addr_q1) v(addr_q0)
 + v(xmacro.flag0) v(xmacro.flag1) v(xmacro.flag2) v(xmacro.flag3)
 + v(xmacro.flag4) v(xmacro.flag5) v(xmacro.flag6) v(xmacro.flag7)
-tran 0.2n $&tstop
+tran 0.5n $&tstop
 set filetype=binary
 write pair.raw v(vdd) i(vdd) i(vbench) v(frame) v(ready) v(timeout) v(ramp_reset) v(valid)
 + v(address2) v(address1) v(address0) v(addr_q2) v(addr_q1) v(addr_q0)

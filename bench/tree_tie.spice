@@ -13,7 +13,7 @@ tree_tie testbench
 * Frame timing
 * ---------------------------------------------------------------------------
 * Frame of 250 ns, clock of 15.625 ns. The ramps are in reset from clock 0 to
-* clock 4, equalise runs from clock 0 to clock 1 and clear pulses at clock 2.
+* clock 4 and clear pulses at clock 2.
 * Flag 3 rises 120 ns after the ramps start, flag 4 follows it by the frame's
 * skew, and the other flags come 2 to 3 ns earlier. The flags fall 1 ns after
 * the next ramp reset.
@@ -44,14 +44,6 @@ VRR ramp_reset_source 0 pwl(
 + {4*frame}    0      {4*frame+edge}    {vdd}  {4*frame+4*tick}       {vdd}  {4*frame+4*tick+edge} 0
 + {5*frame}    0      {5*frame+edge}    {vdd})
 
-VEQ equalise_source 0 pwl(
-+ 0            {vdd}  {tick}            {vdd}  {tick+edge}            0
-+ {frame}      0      {frame+edge}      {vdd}  {frame+tick}           {vdd}  {frame+tick+edge}     0
-+ {2*frame}    0      {2*frame+edge}    {vdd}  {2*frame+tick}         {vdd}  {2*frame+tick+edge}   0
-+ {3*frame}    0      {3*frame+edge}    {vdd}  {3*frame+tick}         {vdd}  {3*frame+tick+edge}   0
-+ {4*frame}    0      {4*frame+edge}    {vdd}  {4*frame+tick}         {vdd}  {4*frame+tick+edge}   0
-+ {5*frame}    0      {5*frame+edge}    {vdd})
-
 VCL clear_source 0 pwl(
 + 0                {vdd}  {3*tick}             {vdd}  {3*tick+edge}             0
 + {frame+2*tick}   0      {frame+2*tick+edge}  {vdd}  {frame+3*tick}            {vdd}  {frame+3*tick+edge}   0
@@ -61,7 +53,6 @@ VCL clear_source 0 pwl(
 + {5*frame+2*tick} 0      {5*frame+2*tick+edge} {vdd} {5*frame+3*tick}          {vdd}  {5*frame+3*tick+edge} 0)
 
 RRR ramp_reset_source ramp_reset 50
-REQ equalise_source   equalise   50
 RCL clear_source      clear      50
 
 * ---------------------------------------------------------------------------
@@ -96,14 +87,13 @@ XF7 flag7 flag_source lead=3n   vdd={vdd} frame={frame} tie={tie} edge={edge} fa
 * ---------------------------------------------------------------------------
 * Tree and its loads
 * ---------------------------------------------------------------------------
-* RST and EQ carry the switch gates of the array, the sequencer inputs carry
+* RST carries the switch gates of the array, the sequencer inputs carry
 * a synchroniser or register input and a short wire.
 
-XDUT flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 ramp_reset equalise clear
-+ rst_gates eq_gates done valid addr_q2 addr_q1 addr_q0 vdd 0 lta_tree
+XDUT flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 ramp_reset clear
++ rst_gates done valid addr_q2 addr_q1 addr_q0 vdd 0 lta_tree
 
 CRST  rst_gates 0 16f
-CEQ   eq_gates  0 48f
 CDONE done      0 10f
 CVAL  valid     0 10f
 CQ2   addr_q2   0 10f

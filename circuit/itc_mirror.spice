@@ -2,7 +2,7 @@
 * itc_mirror.spice    cascoded PMOS input mirror with follower gate drive
 * ---------------------------------------------------------------------------
 
-.subckt itc_mirror IIN OUT VBPC VBN EQ EQBUS VDD VSS
+.subckt itc_mirror IIN OUT VBPC VBN VDD VSS
 
 * matched pair, input side
 * 4 x 2.62/10.5 = 110 um2 and W/L 1.0: gm/I about 10 at 1 uA and gates at
@@ -25,14 +25,13 @@ XCO OUT VBPC SRCO VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.5
 
 * follower and its sink
 * near weak inversion at 4 uA for the highest output conductance; the sink
-* at W/L 4.5 saturates at 0.1 V. Both are sized for matching as well,
-* since during equalisation the gates differ by the follower offsets alone
+* at W/L 4.5 saturates at 0.1 V. Both are sized for matching as well
 XF  DF   IIN  GATE VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XS  GATE VBN  VSS  VSS sky130_fd_pr__nfet_01v8 w=13.5 l=3 ad=3.92 as=3.92 pd=27.58 ps=27.58
 
 * Slew assist. XPD carries the follower current, XPS copies a quarter of it
 * against 0.6 uA from XNR. When the follower is cut off (the gates lag a
-* rising input or an equalised input node), SENSE falls and the limited
+* rising input), SENSE falls and the limited
 * pull-down (about 15 uA) takes the gates down until the follower conducts
 * again. It is idle in steady state and draws nothing without VBN.
 * XPD and XPS are 2 um long, because at 0.5 um their mismatch alone put the
@@ -45,13 +44,6 @@ XAP PULL  SENSE VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 
 XAN PULL  SENSE VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPN GATE  PULL  LIM  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLM LIM   VBN   VSS  VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-
-* equalising switch
-* low-VT transmission gate, 6.5 kOhm at most over 0.6 to 1.6 V at ss_cold
-XEN IIN EQ   EQBUS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XEP IIN EQB  EQBUS VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XIP EQB EQ   VDD   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIN EQB EQ   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Compensation. VDD - IIN is 0.4 to 0.5 V at 1 uA and 0.7 to 0.8 V at
 * 5.5 uA at every corner, so the low-VT MOS capacitor is near threshold at

@@ -144,7 +144,7 @@ XFF an ck Q VDD VSS lta_arbiter_dff
 * ---------------------------------------------------------------------------
 
 .subckt lta_tree FLAG0 FLAG1 FLAG2 FLAG3 FLAG4 FLAG5 FLAG6 FLAG7
-+ RAMP_RESET EQUALISE CLEAR RST EQ DONE VALID ADDR_Q2 ADDR_Q1 ADDR_Q0 VDD VSS
++ RAMP_RESET CLEAR RST DONE VALID ADDR_Q2 ADDR_Q1 ADDR_Q0 VDD VSS
 
 * flag wires from the detectors, estimated
 CW0 FLAG0 VSS 20f
@@ -205,13 +205,9 @@ XE0  lroot  lown highn ADDR_Q0 VDD VSS lta_mux_inv
 XV1  lvalid validn  VDD VSS lta_inv
 XV2  validn VALID   VDD VSS lta_inv wn=0.84 wp=1.68
 
-* RST drives eight reset-switch gates (16 fF) and EQ eight equalising and
-* eight boost switches (48 fF). Both are sized for edges of 200 to 500 ps.
-* The wires across the array are estimated here.
+* RST drives eight reset-switch gates (16 fF), sized for edges of 200 to
+* 500 ps. The wire across the array is estimated here.
 CWR RST VSS 30f
-CWE EQ  VSS 30f
 XRST1 RAMP_RESET rstn VDD VSS lta_inv
 XRST2 rstn       RST  VDD VSS lta_inv wn=1   wp=2
-XEQ1  EQUALISE   eqn  VDD VSS lta_inv
-XEQ2  eqn        EQ   VDD VSS lta_inv wn=1.5 wp=3
 .ends lta_tree

@@ -64,12 +64,50 @@ stable at 5.5 uA. The matched pair is W/L 1.0 rather than 1.5, because the
 models give gm/I of 11.8 at W/L 1.5 and the headroom at ss_cold stops it
 going lower.
 
-1.4 Equalising switch
----------------------
-The plan names an NMOS switch. The input node sits between about 0.6 and
-1.6 V over corners and currents, where a standard NMOS at 1.62 V and 0 C is
-nearly off. The switch is a low-VT transmission gate with its own inverter,
-at most 6.5 kOhm over that range at ss_cold.
+1.4 No equalisation of the input nodes
+--------------------------------------
+The plan shorts the eight mirror input nodes to a shared bus (EQBUS) at
+clock 0 of every frame, so that each mirror starts from the frame's mean.
+The history bench with a settled reference (frames 1 and 3 held before any
+step) showed that this costs far more than it saves. With the other six
+inputs at 5.5 uA, a channel held at 1.03 uA is pulled to the 5.5 uA level
+at every frame start, its input node stays low for about 30 ns after EQ
+falls, and the slew assist then pulls its gates down as for a rising input.
+The channel recovers only during its own ramp, so its crossing depends
+mostly on the other inputs. A 2% step of its own input moved its crossing
+by 0.48 ns where about 1.9 ns was due, and the history bench read 204% at
+tt (extracted array, a development run with the settled reference). The
+same mechanism sets offset_spread, since each channel's recovery from the
+mean depends on its own mismatch.
+
+The equalising transmission gates, their inverters, EQBUS, the EQ driver
+of the tree and the macro's EQUALISE pin are removed, and the sequencer
+loses its equalise output, which was a copy of the frame strobe. The drawn
+array shrinks from 94.3 x 356.8 um to 90.0 x 326.8 um. Each mirror now
+tracks its own input through every frame. The runs behind the change are
+listed below. "all" stands for tt, ss_cold and ff_hot, whose figures are
+given in that order.
+
+.. table:: Runs without equalisation (development runs)
+
+   =================================================  ========  ================  ===============================
+   bench                                              corners   netlist           result
+   =================================================  ========  ================  ===============================
+   history, worst of six points                       tt        extracted array   30.8% (5.0 uA after 1.0 uA), against 204% with EQ
+   history, 1.03 uA final, others at 5.5 / 1.0 uA     tt        extracted array   1.42% / 1.59%
+   history, 2.0 uA final, others at 5.5 / 1.0 uA      tt        extracted array   5.71% / 5.80%
+   proof, both bases                                  all       schematic         10 / 10 correct frames
+   pair                                               all       schematic         4 correct frames
+   slew                                               all       schematic         3 correct frames
+   bad_inputs                                         all       schematic         0 wrong reports
+   offset_spread, sigma of 30 samples                 all       schematic         1.13 / 1.20 / 1.13%, against 2.87% at tt with EQ
+   proof supply current, 4.00 uA ladder               tt        schematic         71.1 uA, against 72.5 uA
+   =================================================  ========  ================  ===============================
+
+Without the equalisation the remaining history error comes from the mirror
+loop itself: a rise from 1.0 to 5.0 uA overshoots through the slew assist
+and crosses early, and a fall to 2.0 uA is not settled at the ramp start.
+history_error therefore stays unmet, now by the loop's own landing.
 
 2. Bias generator
 =================
@@ -127,7 +165,7 @@ lowers enable never receives its result. The last frame's VALID is read only
 at clock 2 of a following frame, which never runs, and clear, held high
 while frames are stopped, erases VALID. When enable falls, the frame in
 progress completes, and the sequencer then runs clocks 0 to 2 of one more
-frame with the ramps held in reset, with no frame strobe and no equalise.
+frame with the ramps held in reset and with no frame strobe.
 At that clock 2 it gives ready or timeout for the last armed frame, then
 disarms and holds clear high. If enable rises during the flush, the flush
 completes and reports, and a new frame starts right after it with the armed
@@ -176,15 +214,16 @@ into groups by the clocks at which they can change in a running frame.
    group      registers                                           clocked at
    =========  ==================================================  ===================
    counter    count                                               every clock
-   start      mode, armed, VALID synchroniser, bias_lost,         0, 1 and 4
-              ramp_reset, frame strobe (also equalise)
+   start      mode, armed, VALID synchroniser, ramp_reset,        0, 1 and 4
+              frame strobe, reset synchroniser
    read       clear, ready, timeout, address                      2 and 3
-   bias       bias_ok synchroniser                                14 and 15
+   bias       bias_catch, bias_lost (4.4)                         2 and 10
    =========  ==================================================  ===================
 
 The counter is clocked through a gate held open, so its clock arrives with
 the gated registers' clocks and its paths to them need no hold cells. Every
-register is clocked while frames are stopped or flushing. Each register is
+register of the start and read groups is clocked while frames are stopped
+or flushing, and the bias group keeps its two edges in every mode. Each register is
 clocked at every edge at which the ungated design could change it, so
 every frame event at the pins keeps its clock-exact timing. The
 self-checking testbench and the reset test pass, and a d_cosim run of the
@@ -193,6 +232,121 @@ ungated and the gated sequencer in one deck gave the same times for all
 28.8 uA at typical against 62.3 uA ungated (sequencer_flow, routed netlist
 with OpenROAD's RC, 64 MHz, activity of a 40-frame run), so the 15 uA
 share of the plan is not met. The counter and its gate alone draw 12.4 uA.
+
+4.4 Bias-loss capture and reset synchroniser
+--------------------------------------------
+A low level on BIAS_OK sets a catch flop (bias_catch) at once through its
+asynchronous set, so a loss of any length is kept. The catch is shifted
+into a three-bit history (bias_lost) and cleared every eight clocks, at the
+edges into clocks 2 and 10. The ramps stay in reset in any frame that finds
+a bit of the history set at clock 4, and such a frame reports a timeout as
+in 4.2. In consecutive frames the history covers BIAS_OK from 26 clocks to
+2 clocks before the ramp start.
+
+The frame counter has no reset and keeps counting while frames are stopped
+and during reset. The shifts therefore go on every eight clocks in every
+mode, and a loss during reset, while stopped or while flushing ages in the
+same way as one in a running frame. A start sets the counter to 0, which
+moves the phase of the shifts, so the first frame after a start covers
+BIAS_OK from between 21 and 28 clocks to 2 clocks before its ramp start.
+A frame therefore converts only after at least 21 clocks with the bias
+present, apart from a loss that begins in the last two clocks.
+The history is sampled two clocks before the ramp start, which gives
+bias_lost[0] two clock periods to settle before the ramps use it. A loss
+that begins within those two clocks is seen by the next frame instead.
+
+The hold rule below is what the self-checking testbench requires of every
+ramp start.
+
+.. table:: Bias hold at a ramp start (clock 4)
+
+   ==============================================================  ===================
+   BIAS_OK at the ramp start                                       frame
+   ==============================================================  ===================
+   low, or high again for less than 16 clocks                      held
+   low interval began or ended less than 2 clocks before it        may convert, the
+                                                                   next frame is held
+   high for 16 to 32 clocks                                        held or converts
+   high for more than 32 clocks                                    converts
+   ==============================================================  ===================
+
+The design holds a frame for up to 26 clocks after a loss ends in
+consecutive frames and up to 28 clocks in the first frame after a start.
+
+rst_n clears two synchroniser flops (reset_meta and reset_sync) at once and
+is released through them in two clocks. Every other register with a reset
+takes reset_sync, so all of them leave reset at the same clock edge. The
+synchroniser is clocked by the start group's gate, which is open while the
+mode is held stopped. Frame 0 now starts at the third clock edge after rst_n
+rises, two clocks later than before, and no other frame event moves. The
+frame benches release rst_n at 70 ns instead of 101 ns (bench/macro_frame.spice),
+so frame 0 still starts at 7 clocks (109.4 ns).
+
+The registers that were added or changed are listed below.
+
+.. table:: Bias and reset registers of the sequencer
+
+   ==========  ====  ============  ====================  ===========================================
+   register    bits  clock group   reset                 function
+   ==========  ====  ============  ====================  ===========================================
+   reset_meta  1     start         cleared by rst_n      first reset synchroniser stage
+   reset_sync  1     start         cleared by rst_n      internal reset, released two clocks late
+   bias_catch  1     bias          set by BIAS_OK low    loss seen since the last shift
+   bias_lost   3     bias          none                  loss in each of the last three windows
+   count       4     counter       none                  frame position, free-running when stopped
+   ==========  ====  ============  ====================  ===========================================
+
+The former bias synchroniser (bias_meta, bias_sync) and the two-bit
+bias_lost of 4.2 are removed, so the sequencer gains two registers in all.
+The bias group of 4.3 is now clocked only at its shifts, into clocks 2 and
+10, in every mode, and the shift is decoded from the present count.
+
+Because the history and the counter have no reset, their power-up value is
+arbitrary until four shifts have passed, about 26 clocks. A start sooner
+than that after power-up can hold frame 0. Verilator starts every register
+at 0 and Icarus at an unknown value, which the counter resolves at its
+first clock. The routed netlist's frame run (flow/activity_tb.sv) lets two
+frames pass without conversions before it counts reports.
+
+The flow keeps the 4 ns port budget on rst_n, so recovery and removal are
+checked from rst_n into the synchroniser and from reset_sync into every
+asynchronous pin, at the slow and the fast corner. bias_ok reaches only the
+asynchronous set of bias_catch and is not timed. Its release may fall at a
+shift edge, where bias_lost[0] still takes the set value and the catch then
+has eight clocks to settle.
+
+The figures of the routed sequencer are given below, before this change
+(committed RTL) and after it. Both come from the flow's run with OpenROAD's
+RC at 64 MHz and the activity of a 40-frame run. The worst hold figure of
+OpenSTA includes the removal checks, and the worst hold check of the clock
+group alone has 0.0650 ns of slack after the change.
+
+.. table:: Routed sequencer figures (sequencer_flow)
+
+   ==================  ==========  =========
+   figure              before      after
+   ==================  ==========  =========
+   setup slack         8.2566 ns   8.2604 ns
+   hold slack          0.0672 ns   0.0524 ns
+   recovery slack      9.4393 ns   10.6201 ns
+   removal slack       0.2384 ns   0.0524 ns
+   route violations    0           0
+   supply current      28.82 uA    28.36 uA
+   ==================  ==========  =========
+
+The recovery and removal figures before the change are those of rst_n into
+every asynchronous pin, taken by OpenSTA from the routed netlist of the
+committed RTL. The supply current still exceeds the 15 uA share of the
+plan.
+
+The self-checking testbench (make sequencer-sim) passes with 0 failures and
+0 unknown outputs. It adds scenarios for a 2 ns loss at every clock of the
+frame, a loss ending 1 to 19 clocks before a start from stop, a loss at the
+last frame start before a stop, losses at each flush clock, a loss during
+reset, a loss early in a long reset, reset released 20 ps before and after
+a clock edge, and random losses of 2 to 402 ns during random enable. The
+proof bench at tt with the 1.00 uA ladder gives 10 correct frames with the
+new release time.
 
 5. Project rows
 ===============
@@ -222,6 +376,9 @@ shows. Each holds at every corner unless the table names one.
    assist_settle     assist_step.pulses_rise                      1
    assist_idle       assist_step.pulses_steady                    0
    sequencer_supply  sequencer_flow.sequencer_ua, tt only         15 uA
+   sequencer_*       sequencer_flow.recovery_slack_ns,            0 ns
+                     removal_slack_ns (sequencer_recovery,
+                     sequencer_removal)
    macro_supply_ua   goal: supply_budget plus sequencer_supply    80 uA
    ================  ===========================================  ==========
 

@@ -34,7 +34,7 @@ are schematics or RTL.
                                          (MIM, NMOS reset)
 
  FLAG[7:0] ──► lta_tree (4 + 2 + 1 time comparators, decision latch, encoder, drivers)
-                 │     ▲  RAMP_RESET, EQUALISE, CLEAR
+                 │     ▲  RAMP_RESET, CLEAR
                  ▼     │
  DONE, VALID, ADDR_Q[2:0], BIAS_OK ──► lta_sequencer (64 MHz) ──► address, ready, timeout, frame
 
@@ -53,7 +53,6 @@ pin             direction  description
 IIN[7:0]        analog     input currents of 1.0 to 5.0 uA drawn out of the pin (5.5 uA converts)
 IBIAS           analog     2 uA reference drawn out of the pin
 RAMP_RESET      input      ramps in reset while high, from the sequencer
-EQUALISE        input      mirror input nodes shorted while high, from the sequencer
 CLEAR           input      decision latch cleared while high, from the sequencer
 DONE            output     the latest flag, through the tree's AND gates
 VALID           output     the decision latch holds a result
@@ -68,13 +67,12 @@ The sequencer (lta_sequencer) has the ports in the table below.
 port        direction  width  description
 ==========  =========  =====  ===================================================================
 clk         input      1      64 MHz
-rst_n       input      1      asynchronous reset, active low
+rst_n       input      1      reset, active low, asserted at once and released after two clocks
 enable      input      1      frames run while high, a frame in progress completes
 bias_ok     input      1      from BIAS_OK, asynchronous
 valid       input      1      from VALID, asynchronous
 addr_q      input      3      from ADDR_Q
 ramp_reset  output     1      to RAMP_RESET
-equalise    output     1      to EQUALISE
 clear       output     1      to CLEAR
 address     output     3      address of the previous frame
 ready       output     1      one-clock strobe, address holds a new result
@@ -102,8 +100,8 @@ table below.
 =====  ==================================================================================
 clock  event
 =====  ==================================================================================
-0      frame strobe, inputs may change, ramp_reset and equalise rise, the ramps discharge
-1      equalise falls and each mirror settles towards its own input
+0      frame strobe, inputs may change, ramp_reset rises, the ramps discharge
+0-4    each mirror settles towards its new input
 2      the previous frame's VALID is read: ready and address, or timeout; clear pulses
 4      ramp_reset falls and the ramps start
 4-16   conversion window of 187.5 ns; DONE rises with the latest flag
@@ -114,17 +112,18 @@ clock  event
    clk        _|‾|_|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_
    clock        0   1   2   3   4        15   0
    frame      _|‾‾‾|_________________________|‾‾‾
-   equalise   _|‾‾‾|_________________________|‾‾‾
    ramp_reset ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|______________|‾‾‾
    clear      _________|‾‾‾|____________________
    DONE       ____________________|‾‾‾‾‾‾‾‾‾‾|__
    ready      _________|‾‾‾|____________________   (result of the previous frame)
 
-The first frame after reset or after enable rises reports nothing. When
-enable falls, the frame in progress completes and its result is reported
-at clock 2 of a flush frame in which the ramps stay in reset. A frame whose
-start, or the previous frame's start, found BIAS_OK low keeps the ramps in
-reset and reports a timeout.
+Frame 0 starts at the third clock edge after rst_n rises. The first frame
+after reset or after enable rises reports nothing. When enable falls, the
+frame in progress completes and its result is reported at clock 2 of a
+flush frame in which the ramps stay in reset. A frame keeps the ramps in
+reset and reports a timeout when BIAS_OK was low at any time from 26 clocks
+to 2 clocks before its ramp start (21 to 28 clocks for the first frame
+after a start), however short the loss.
 
 4. Electrical characteristics
 =============================
@@ -186,8 +185,7 @@ net (about 3 uA), which the host's clock driver charges.
 The channel-to-channel offset of the 300-sample run (make offset300, tt,
 schematic) is 1.20% at 1 uA and 0.66% at 5 uA, against the specification's
 1.5% (doc/offset.rst). With the other six inputs at 5 uA the offset at
-1 uA is larger, because each channel recovers from the equalised mean of
-the inputs (row offset_spread).
+1 uA is given by the row offset_spread.
 
 .. image:: plots/offset_300.png
 

@@ -53,7 +53,11 @@ Parameter names in the circuits avoid ngspice's function names.
 ngspice caps its internal step at the print step of ``tran``, so
 ``tran 50p`` made a 500 ns detector run take 89 s. With ``tran 0.5n`` the
 run takes 20 s and the crossing time moved by 7 ps of 144.6 ns. The frame
-benches use 0.2 ns.
+benches used 0.2 ns until the CI run passed 40 minutes. A history run at tt
+(extracted array, 1.03 uA final, others at 5.5 uA) then took 171 s at
+0.2 ns and 100 s at 0.5 ns, with error_pct 1.4190% and 1.4178%, so the
+frame benches (proof, pair, slew, bad_inputs, history, array_proof) now use
+0.5 ns.
 
 2.3 The offset figure used absolute crossing times
 --------------------------------------------------
@@ -293,6 +297,32 @@ the loop's margin at 5.5 uA does not allow. The variant was not built in.
 Charging the eight gates to a fixed state every frame, or forcing the
 follower's gate while it conducts, was estimated at 8 to 33 uA of average
 supply and was not built.
+
+5.12 The equalisation made the held frame the wrong reference
+-------------------------------------------------------------
+The history bench of Release 2 held the final current for one frame after
+its largest step (5.5 uA to the final) and took that frame, and a 2% step
+after it, as its reference. With the extracted array the held frame was
+itself still recovering, so the 2% step advanced the crossing by 0.61 ns
+instead of about 1.9 ns and the bench read 156% at tt and no value at one
+ss_cold point. The bench now holds the final current from the start, steps
+by 2% in frame 2 and holds that in frame 3 before any large step.
+
+With a settled reference the product mirror still read 204% at tt
+(1.03 uA after 5.5 uA, others at 5.5 uA, extracted array, development run),
+because the held frame itself is disturbed by the equalisation. Waveforms
+of the held channel (tt, schematic and extracted) showed the input node
+pulled from 1.33 to 1.07 V by EQ, staying there for about 30 ns after EQ
+fell while the follower was cut off, and the slew assist then pulling the
+gates down to the 5.5 uA level. The gates were still 80 mV (schematic) and
+140 mV (extracted) below their settled value at the ramp start, so the
+held crossing came 20 to 35% early and depended on the other inputs far
+more than on the channel's own. The extracted assist fires about 10 ns
+later than the schematic one, which is why the extracted figure was the
+larger. Blocking the assist during EQ alone changed nothing, because it
+fires after EQ has fallen. Holding EQ low in the same circuit gave the
+figures of doc/architecture_changes.rst 1.4, and the equalisation was
+removed.
 
 6. Bias guard and bad inputs
 ============================

@@ -386,7 +386,8 @@ devices), 4.2 (hold after the bias returns) and 4.3 (clock gating) were
 given, with the specification and the plan, to a reviewer who had no part
 in them. It read the sequencer, its testbench, the bias generator, the
 mirror and the flow's constraints and ran no simulation. The sixth table
-holds its findings. None of the fixes is built yet.
+holds its findings. The fixes of 21, 22, 25 and 26 are built
+(doc/architecture_changes.rst 4.4), and 23 is still open.
 
 .. list-table:: Findings on the bias hold, the assist and the clock gating
    :header-rows: 1
@@ -404,17 +405,21 @@ holds its findings. None of the fixes is built yet.
        100 ns and rst_n released at 101 ns, frame 0's ramps start about
        72 ns after the return, while the pins still recover.
      - blocks bad_inputs in a case no bench holds
-     - Reset the synchroniser to lost, and keep a flag of any loss seen
-       while frames are stopped, loaded into bias_lost at the first start.
-     - none yet, pending (review_bias_start)
+     - A catch flop set by BIAS_OK low feeds a three-bit history that
+       shifts every eight clocks in every mode, on a counter that runs
+       while stopped and in reset, so a loss before a start holds the
+       first frames.
+     - make sequencer-sim: losses during reset and while stopped ending 1
+       to 19 clocks before a start hold frame 0, 0 failures
    * - 22
      - A loss of BIAS_OK shorter than one frame that falls between two
        clock-14 samples is never seen, so that frame and the next convert
        with a disturbed bias.
      - blocks bad_inputs in a case no bench holds
-     - A loss flag set asynchronously by BIAS_OK low and cleared only at a
-       frame start that finds the bias present.
-     - none yet, pending (review_bias_short_loss)
+     - The catch flop of 21 is set asynchronously, so a loss of any length
+       is kept until the next shift.
+     - make sequencer-sim: a 2 ns loss at every clock of the frame holds a
+       frame, 0 failures
    * - 23
      - bad_inputs restores IBIAS at one phase, which leaves about 530 ns
        before the first counted ramp. The worst phase leaves 344 ns,
@@ -437,16 +442,20 @@ holds its findings. None of the fixes is built yet.
        mode register can leave reset while the frame strobe does not. The
        flow times rst_n as a plain input.
      - degrades margin
-     - A two-flop reset synchroniser clocked from the open counter gate, and
+     - A two-flop reset synchroniser on the start group's clock, and
        recovery and removal checks in the flow.
-     - none yet, pending (review_reset_release)
+     - make sequencer-sim: release 20 ps before and after an edge;
+       sequencer_flow: recovery 10.59 ns, removal 0.051 ns (rows
+       sequencer_recovery and sequencer_removal)
    * - 26
      - A bias loss at the start of the last frame before a stop leaves
        bias_lost set, so the first frame after the next start is held and
        reports a false timeout.
      - cosmetic
-     - As 21.
-     - none yet
+     - As 21. The history ages in every mode, so a loss more than 32
+       clocks before a start is forgotten.
+     - make sequencer-sim: a loss at the last frame start before a stop,
+       the frames after the restart convert
 
 The reviewer found the following sound: no register changes at an edge at
 which its gate is closed, in running, flushing and stopped modes; the

@@ -66,7 +66,11 @@ The wiring of channel 0 (ramp, detector, mirror and pin nets) is read from
 the extracted netlist and added to the schematic channel, coupling
 capacitors included. The extracted ramp wiring is 20.7 fF at every corner.
 The history term is a fit to the history bench's worst figure alone, and
-its logarithmic form is an assumption of the model. The gain sigma is the
+its logarithmic form is an assumption of the model. Its recorded figures
+belong to the mirror with equalisation, before that was removed
+(doc/architecture_changes.rst 1.4). The term was not refitted afterwards,
+and the wrong-winner sweep and the transistor record below were not rerun,
+so sections 3 and 4 describe that earlier mirror. The gain sigma is the
 typical figure at every corner.
 
 The model bench printed the following values (``signoff sim

@@ -12,7 +12,7 @@ two ends of the array, with one mismatch sample for each run.
 
 The array is built in the deck from eight itc_channel instances, with the
 bias generator and the time-comparator tree as schematics. The tree drives
-RST and EQ from 50 Ohm frame controls, as in the macro. The deck stays on
+RST from 50 Ohm frame controls, as in the macro. The deck stays on
 the schematic after the array is drawn, because an extracted array renumbers
 its devices and so redraws every fixed-seed sample. The channels are placed
 in the order of itc_array, so each seed draws the same sample as the array
@@ -27,23 +27,23 @@ load                   node                 value
 mirror gate            xch0.xmirror.gate    10 fF
 input node             iin0                 20 fF
 ramp                   xch0.ramp            8 fF
-equalising bus         eqbus                30 fF
 =====================  ===================  ========
 
-The first three loads are repeated on each of the eight channels. Every
+The loads are repeated on each of the eight channels. Every
 input is a current source with 100 MOhm and 100 fF and 1 ns edges.
 
 Frame 0 settles. In frame A channels 0 and 7 are at the same current, and
 in frame B channel 0 is raised by 2% at the start of the frame. The
 difference of the two crossing times in frame A is referred to the input
 through the shift that the 2% step gives channel 0 in frame B of the same
-sample, because the equalisation compresses the time gap. A positive offset
-means that channel 0 converts as the larger current.
+sample. A positive offset means that channel 0 converts as the larger
+current.
 
 The parameter others sets the current of channels 1 to 6 and defaults to
-the current of channels 0 and 7. With all eight inputs equal the
-equalisation moves no node, so the recovery of each channel from the mean of
-the inputs is seen only with others at 5 uA.
+the current of channels 0 and 7. Until the equalisation of the input nodes
+was removed (doc/architecture_changes.rst 1.4), each channel recovered from
+the mean of the inputs at every frame start, which only others at 5 uA
+shows.
 
 2. Rows
 =======
@@ -66,7 +66,8 @@ entry, which runs the same deck.
 ==========
 
 The runs below were made with `signoff sim` at tt on the schematic, with the
-mirror of Release 1. No figure comes from an extracted layout.
+mirror of Release 1 and its equalisation. No figure comes from an extracted
+layout.
 
 =================================  =================  =======  ======  =======
 run                                point              samples  sigma   mean
@@ -104,8 +105,10 @@ simulation).
 at tt and writes the count, mean and sigma of each point to
 build/offset300/summary.txt. `make offset300-plot` draws the histogram
 below from the same runs. The run of this release (OFFSET_JOBS=4, 286
-CPU-minutes, schematic, with the bias generator's BIAS_OK driver and the
-2 um long assist sense devices) gave the figures in the table below.
+CPU-minutes, schematic, with the bias generator's BIAS_OK driver, the
+2 um long assist sense devices and the equalisation still in place) gave
+the figures in the table below. It was not rerun after the equalisation
+was removed.
 
 =======  =======  ======  =======  ================
 point    samples  sigma   mean     range

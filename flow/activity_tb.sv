@@ -8,6 +8,7 @@ module activity_tb;
 
     localparam realtime CLOCK_PERIOD = 15.625ns;
     localparam int      FRAME_CLOCKS = 16;
+    localparam int      PREROLL      = 2;
     localparam int      WARM_FRAMES  = 2;
     localparam int      FRAMES       = 40;
 
@@ -18,7 +19,6 @@ module activity_tb;
     logic       valid;
     logic [2:0] addr_q;
     logic       ramp_reset;
-    logic       equalise;
     logic       clear;
     logic [2:0] address;
     logic       ready;
@@ -26,6 +26,7 @@ module activity_tb;
     logic       frame;
 
     int seed     = 7321;
+    bit counting = 1'b0;
     int reports  = 0;
     int wrong    = 0;
     int timeouts = 0;
@@ -39,7 +40,6 @@ module activity_tb;
         .valid      (valid),
         .addr_q     (addr_q),
         .ramp_reset (ramp_reset),
-        .equalise   (equalise),
         .clear      (clear),
         .address    (address),
         .ready      (ready),
@@ -58,18 +58,22 @@ module activity_tb;
 
     // Report check
     always @(negedge clk) begin
-        if (ready === 1'b1) begin
+        if (!counting) begin
+        end else if (ready === 1'b1) begin
             reports = reports + 1;
             if (expected.size() == 0 || address !== expected.pop_front())
                 wrong = wrong + 1;
         end
-        if (timeout === 1'b1)
+        if (counting && timeout === 1'b1)
             timeouts = timeouts + 1;
     end
 
     // Frames
     // Conversions end between 19 ns and 180 ns after the ramps start, as
-    // the converter gives them from 5.5 uA down to 1 uA.
+    // the converter gives them from 5.5 uA down to 1 uA. The counter and the
+    // bias history have no reset, so the netlist holds unknown values in
+    // them until the first start and four bias shifts after it. The first
+    // frames therefore never convert and their timeouts are not counted.
     initial begin
         int winner;
 
@@ -78,9 +82,22 @@ module activity_tb;
         #(2 * CLOCK_PERIOD);
         enable = 1'b1;
 
+        for (int i = 0; i < PREROLL; i++) begin
+            @(posedge frame);
+            @(negedge clk);
+            model.delay_ns = -1.0;
+        end
+
         for (int i = 0; i < WARM_FRAMES + FRAMES; i++) begin
             @(posedge frame);
             @(negedge clk);
+            if (i == 0)
+                fork
+                    begin
+                        repeat (3) @(negedge clk);
+                        counting = 1'b1;
+                    end
+                join_none
             if (i == WARM_FRAMES) begin
                 $dumpfile("activity.vcd");
                 $dumpvars(0, activity_tb.dut);

@@ -18,9 +18,16 @@ set_load 0.01 [all_outputs]
 
 # Port budgets
 # A quarter of the period is left outside for the wiring to the analog macro
-# and to the host at either end, so 4 ns for every input and output.
+# and to the host at either end, so 4 ns for every input and output. rst_n
+# keeps the budget so that recovery and removal are checked at the reset
+# synchroniser, as well as from the synchroniser to every asynchronous pin.
 set port_budget 4.0
-set data_inputs [get_ports {rst_n enable bias_ok valid addr_q[*]}]
+set data_inputs [get_ports {rst_n enable valid addr_q[*]}]
+
+# bias_ok reaches only the asynchronous set of the bias catch. Its release
+# may fall anywhere in the clock period, because the catch is sampled at the
+# same edge and then left eight clocks to settle, so the path is not timed.
+set_false_path -from [get_ports bias_ok]
 
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]

@@ -18,8 +18,13 @@ read_spef $results/6_final.spef
 puts "corner $corner"
 report_checks -path_delay max -format full_clock_expanded -digits 4
 report_checks -path_delay min -format full_clock_expanded -digits 4
+report_checks -path_group asynchronous -path_delay min_max -format full_clock_expanded -digits 4
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 puts "setup"
 report_worst_slack -max -digits 4
 puts "hold"
 report_worst_slack -min -digits 4
+puts "recovery"
+report_checks -path_group asynchronous -path_delay max -format slack_only -digits 4
+puts "removal"
+report_checks -path_group asynchronous -path_delay min -format slack_only -digits 4

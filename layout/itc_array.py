@@ -26,9 +26,6 @@ FINGER_L = 10.5
 
 DEVICES = [
     # name     model       W         L         drain     gate      source   flip
-    # equalising gate beside the buses
-    ("EP",     "pfet_lvt", 3.0,      0.35,     "IIN",    "EQB",    "EQBUS", True),
-    ("IP",     "pfet",     1.0,      0.15,     "EQB",    "EQ",     "VDD",   True),
     # matched pair D A B B A A B B A D, dummies shorted to VDD
     ("DUM0",   "pfet",     FINGER_W, FINGER_L, "VDD",    "VDD",    "VDD",   False),
     ("MI0",    "pfet",     FINGER_W, FINGER_L, "SRCI",   "GATE",   "VDD",   False),
@@ -50,9 +47,7 @@ DEVICES = [
     ("PD",     "pfet_lvt", 8.0,      2.0,      "DF",     "DF",     "VDD",   True),
     ("PS",     "pfet_lvt", 2.0,      2.0,      "SENSE",  "DF",     "VDD",   True),
     ("AP",     "pfet_lvt", 1.0,      0.35,     "PULL",   "SENSE",  "VDD",   True),
-    # equalising gate, follower and sink, reset and detector, limiter, slew assist
-    ("EN",     "nfet_lvt", 2.0,      0.15,     "IIN",    "EQ",     "EQBUS", False),
-    ("IN",     "nfet",     0.5,      0.15,     "EQB",    "EQ",     "VSS",   False),
+    # follower and sink, reset and detector, limiter, slew assist
     ("F",      "nfet",     16.0,     1.0,      "DF",     "IIN",    "GATE",  False),
     ("S",      "nfet",     13.5,     3.0,      "GATE",   "VBN",    "VSS",   False),
     ("MRST",   "nfet",     0.6,      0.15,     "RAMP",   "RST",    "VSS",   False),
@@ -78,13 +73,12 @@ CAPACITORS = [
 CHANNELS = 8
 # Bus order, left to right. VDD keeps the switching buses off the bias lines,
 # and VSS lies beside the capacitors' bottom plate.
-GLOBAL_NETS = ["RST", "EQ", "EQBUS", "VDD", "VBN", "VBPC", "VSS"]
-INNER_BUSES = {"EQBUS"}                                             # no port
+GLOBAL_NETS = ["RST", "VDD", "VBN", "VBPC", "VSS"]
 PORT_NETS = {"IIN": "left", "FLAG": "right"}
 # Track order within a band, bottom first. Bias lines lie between the
 # analog nodes and the switching ones, and the supplies face the next cell.
 NET_ORDER = ["VSS", "IIN", "GATE", "RAMP", "DF", "SRCI", "SRCO", "LIM", "VBN", "VBPC",
-             "EQBUS", "SENSE", "PULL", "EQB", "EQ", "RST", "TRIP_B", "FLAG", "VDD"]
+             "SENSE", "PULL", "RST", "TRIP_B", "FLAG", "VDD"]
 
 # ---------------------------------------------------------------------------
 # Layers
@@ -545,8 +539,7 @@ def build():
     height = (CHANNELS + 2) * pitch
     for net, x in bus_positions().items():
         top.box("met3", x - BUS / 2, 0.0, x + BUS / 2, height)
-        if net not in INNER_BUSES:
-            top.text("met3", x, height - 1.0, net)
+        top.text("met3", x, height - 1.0, net)
     for k in range(CHANNELS):
         origin = (k + 1) * pitch
         top.text("met2", 0.15, origin + ports["IIN"], f"IIN{k}")

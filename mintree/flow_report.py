@@ -15,6 +15,8 @@ class ReportError(Exception):
 
 
 WORST_SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.MULTILINE)
+ASYNC_SLACK = re.compile(
+    r"^(recovery|removal)\s*\n\s*Group\s+Slack\s*\n-+\s*\nasynchronous\s+(\S+)\s*$", re.MULTILINE)
 ROUTE_COUNT = re.compile(r"Number of violations = (\d+)\.?\s*$", re.MULTILINE)
 DRC_ENTRY   = re.compile(r"^\s*violation type:", re.MULTILINE)
 ANNOTATED   = re.compile(r"^vcd\s+(\d+)\s*$", re.MULTILINE)
@@ -43,25 +45,45 @@ def number(text, what):
 # Timing
 # ---------------------------------------------------------------------------
 
+def slack_pair(pattern, text, names, what):
+    """The two slacks that pattern finds in one corner's report, each once."""
+    found = {}
+    for name, value in pattern.findall(text):
+        if name in found:
+            raise ReportError(f"{what} {name} slack given twice")
+        found[name] = number(value, f"{what} {name} slack")
+    for name in names:
+        if name not in found:
+            raise ReportError(f"no {what} {name} slack in the report")
+    return found[names[0]], found[names[1]]
+
+
+def worst_over_corners(parse, paths):
+    """Worst of each slack over the corners' reports."""
+    if not paths:
+        raise ReportError("no corner was timed")
+    slacks = [parse(read(path)) for path in paths]
+    return min(s[0] for s in slacks), min(s[1] for s in slacks)
+
+
 def worst_slacks(text):
     """Setup and hold slack in ns from one corner's report_worst_slack."""
-    found = {}
-    for side, value in WORST_SLACK.findall(text):
-        if side in found:
-            raise ReportError(f"worst {side} slack given twice")
-        found[side] = number(value, f"worst {side} slack")
-    for side in ("max", "min"):
-        if side not in found:
-            raise ReportError(f"no worst {side} slack in the report")
-    return found["max"], found["min"]
+    return slack_pair(WORST_SLACK, text, ("max", "min"), "worst")
+
+
+def async_slacks(text):
+    """Recovery and removal slack in ns from one corner's asynchronous group."""
+    return slack_pair(ASYNC_SLACK, text, ("recovery", "removal"), "asynchronous")
 
 
 def timing(paths):
     """Worst setup and worst hold slack over the corners' reports."""
-    if not paths:
-        raise ReportError("no corner was timed")
-    slacks = [worst_slacks(read(path)) for path in paths]
-    return min(s[0] for s in slacks), min(s[1] for s in slacks)
+    return worst_over_corners(worst_slacks, paths)
+
+
+def async_timing(paths):
+    """Worst recovery and worst removal slack over the corners' reports."""
+    return worst_over_corners(async_slacks, paths)
 
 
 # ---------------------------------------------------------------------------
@@ -122,6 +144,7 @@ def main(argv=None):
 
     try:
         setup, hold = timing(options.timing)
+        recovery, removal = async_timing(options.timing)
         violations = route_violations(options.drc, options.route_log)
         current = supply_ua(options.power, options.supply)
     except ReportError as error:
@@ -130,6 +153,8 @@ def main(argv=None):
 
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
+    print(f"recovery_slack_ns = {recovery:.4f}")
+    print(f"removal_slack_ns = {removal:.4f}")
     print(f"route_violations = {violations}")
     print(f"sequencer_ua = {current:.2f}")
     return 0

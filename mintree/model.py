@@ -27,9 +27,9 @@ from mintree.measure import MeasureError
 
 OFFSET_SIGMA_PCT = {1e-6: 0.95, 5e-6: 0.58}
 
-# Worst history error of the history bench (signoff run, schematic array),
-# 1.03 uA after 5.5 uA with the others at 5.5 uA at tt and ff_hot. The
-# model's history term is fitted to this figure alone.
+# Worst history error of the history bench (signoff run, schematic array,
+# mirror with equalisation), 1.03 uA after 5.5 uA with the others at 5.5 uA
+# at tt and ff_hot. The model's history term is fitted to this figure alone.
 HISTORY_WORST_PCT = {"tt": 13.8, "ss_cold": 7.2, "ff_hot": 26.6}
 HISTORY_WORST_STEP = (5.5e-6, 1.03e-6)
 

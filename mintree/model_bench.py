@@ -56,8 +56,7 @@ def spice_number(text):
 # ---------------------------------------------------------------------------
 
 CHANNEL_PARTS = ("xmirror", "xintegrator", "xdetector")
-SHARED_NETS = {"rst": "rst", "eq": "eq", "vbpc": "vbpc", "vbn": "vbn", "vdd": "vdd",
-               "vss": "0", "eqbus": "eqbus"}
+SHARED_NETS = {"rst": "rst", "vbpc": "vbpc", "vbn": "vbn", "vdd": "vdd", "vss": "0"}
 
 
 def schematic_net(net, channel=0):

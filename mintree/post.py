@@ -521,13 +521,15 @@ def samples_main(argv):
 # ---------------------------------------------------------------------------
 # History
 # ---------------------------------------------------------------------------
-# Frame order of bench/history.spice: the channel steps to its final current
-# from each previous value, holds it, then steps by 2% and holds that.
+# Frame order of bench/history.spice: the channel holds its final current,
+# steps by 2% and holds that, then steps to its final current from each
+# previous value.
 
-HISTORY_STEPS = {1: 1.0, 3: 2.0, 5: 3.5, 7: 5.5}
-HISTORY_HELD = 8
-HISTORY_HELD_STEP = 10
+HISTORY_STEPS = {5: 1.0, 7: 2.0, 9: 3.5, 11: 5.5}
+HISTORY_HELD = 1
+HISTORY_HELD_STEP = 3
 HISTORY_STEP = 0.02
+HISTORY_FRAMES = 12
 
 
 def history(plot):
@@ -539,8 +541,8 @@ def history(plot):
     time = plot.scale
     vdd = _vdd(plot)
     starts = crossings(time, plot["v(rst)"], vdd / 2, "fall")
-    if starts.size < HISTORY_HELD_STEP + 1:
-        raise MeasureError(f"{starts.size} ramp starts, {HISTORY_HELD_STEP + 1} needed")
+    if starts.size < HISTORY_FRAMES:
+        raise MeasureError(f"{starts.size} ramp starts, {HISTORY_FRAMES} needed")
     ends = np.append(starts[1:], time[-1])
 
     def crossing(frame):

@@ -10,7 +10,6 @@ module lta_sequencer (
     input  logic       valid,
     input  logic [2:0] addr_q,
     output logic       ramp_reset,
-    output logic       equalise,
     output logic       clear,
     output logic [2:0] address,
     output logic       ready,
@@ -20,7 +19,6 @@ module lta_sequencer (
 
     localparam logic [3:0] CLOCK_READ = 4'd2;
     localparam logic [3:0] CLOCK_RAMP = 4'd4;
-    localparam logic [3:0] CLOCK_BIAS = 4'd14;
     localparam logic [3:0] CLOCK_LAST = 4'd15;
 
     // FLUSHING runs clocks 0 to 2 of one more frame with the ramps in reset,
@@ -36,12 +34,14 @@ module lta_sequencer (
     mode_t      mode_next;
     logic [3:0] count;
     logic [3:0] count_next;
+    logic       restart;
     logic       armed;
     logic       valid_meta;
     logic       valid_sync;
-    logic       bias_meta;
-    logic       bias_sync;
-    logic [1:0] bias_lost;
+    logic       reset_meta;
+    logic       reset_sync;
+    logic       bias_catch;
+    logic [2:0] bias_lost;
 
     logic       starting;
     logic       converting;
@@ -52,39 +52,44 @@ module lta_sequencer (
 
     // Frame position
     always_comb begin
-        mode_next  = mode;
-        count_next = count + 4'd1;
+        mode_next = mode;
+        restart   = 1'b0;
 
         case (mode)
-            STOPPED: begin
-                count_next = '0;
-                if (enable)
+            STOPPED:
+                if (enable && reset_sync) begin
                     mode_next = RUNNING;
-            end
-
-            RUNNING: begin
-                if (count == CLOCK_LAST) begin
-                    count_next = '0;
-                    if (!enable)
-                        mode_next = FLUSHING;
+                    restart   = 1'b1;
                 end
-            end
 
-            FLUSHING: begin
+            RUNNING:
+                if (count == CLOCK_LAST && !enable)
+                    mode_next = FLUSHING;
+
+            FLUSHING:
                 if (count == CLOCK_READ) begin
-                    count_next = '0;
-                    if (enable)
+                    if (enable) begin
                         mode_next = RUNNING;
-                    else
+                        restart   = 1'b1;
+                    end else
                         mode_next = STOPPED;
                 end
-            end
 
             default: begin
-                mode_next  = STOPPED;
-                count_next = '0;
+                mode_next = STOPPED;
+                restart   = 1'b1;
             end
         endcase
+
+        // The counter has no reset and runs on while stopped and in reset,
+        // because it times the bias history. The wrap is written as a test
+        // so that an unknown start value in simulation becomes 0.
+        if (restart)
+            count_next = '0;
+        else if (count != CLOCK_LAST)
+            count_next = count + 4'd1;
+        else
+            count_next = '0;
     end
 
     // Decode of the coming clock
@@ -96,20 +101,26 @@ module lta_sequencer (
     assign disarming   = (mode == FLUSHING) && (mode_next != FLUSHING);
 
     // Bias hold
-    // bias_lost holds the guard's state at this frame's start and at the
-    // last one. The ramps stay in reset while either is set, so the mirrors
-    // get one whole frame with the cascodes on before a conversion counts.
-    // A held frame reports a timeout. The synchroniser leaves reset as
-    // present, so that frame 0 after reset converts as before.
+    // bias_lost keeps one bit for each of the last three eight-clock
+    // windows and shifts into clocks 2 and 10 in every mode. The ramps stay
+    // in reset when any bit is set at clock 4. In a running frame this
+    // covers BIAS_OK low from 26 clocks to 2 clocks before the ramp start,
+    // and in the first frame after a start from 21 to 28 clocks, depending
+    // on the phase of the start. A held frame reports a timeout.
+    //
+    // The shift is decoded from count rather than count_next, because the
+    // shorter decode draws less in the routed netlist.
+    logic bias_shift;
     logic bias_hold;
-    assign bias_hold = |bias_lost;
+    assign bias_shift = (count[2:0] == 3'd1) && !restart;
+    assign bias_hold  = |bias_lost;
 
     // Clock gates
     // Each group of registers is clocked only at the edges where it can
-    // change in a running frame: the start group at clocks 0, 1 and 4, the
-    // read group at clocks 2 and 3, and the bias synchroniser at clocks 14
-    // and 15, which keeps its sampling instants. Every register is clocked
-    // while frames are stopped or flushing.
+    // change in a running frame: the start group at clocks 0, 1 and 4 and
+    // the read group at clocks 2 and 3. Both are clocked at every edge
+    // while frames are stopped or flushing. The bias group is clocked only
+    // at its shifts, in every mode, so it needs no hold multiplexer.
     logic start_window;
     logic read_window;
     logic bias_window;
@@ -120,7 +131,7 @@ module lta_sequencer (
 
     assign start_window = (mode != RUNNING) || (count_next <= 4'd1) || (count_next == CLOCK_RAMP);
     assign read_window  = (mode != RUNNING) || (count_next == CLOCK_READ) || (count_next == CLOCK_READ + 4'd1);
-    assign bias_window  = (mode != RUNNING) || (count_next >= CLOCK_BIAS);
+    assign bias_window  = bias_shift;
 
     // The counter is clocked through a gate held open, so that its clock
     // arrives with the gated registers' and its paths to them need no
@@ -150,46 +161,57 @@ module lta_sequencer (
     );
 
     // Frame counter
-    always_ff @(posedge count_clock or negedge rst_n) begin
-        if (!rst_n)
-            count <= '0;
-        else
-            count <= count_next;
-    end
+    always_ff @(posedge count_clock)
+        count <= count_next;
 
-    // Bias synchroniser
-    always_ff @(posedge bias_clock or negedge rst_n) begin
+    // Reset synchroniser
+    // rst_n asserts at once and is released through two flops, so every
+    // register leaves reset at the same edge. The start group's clock is
+    // used because its gate is open whenever the mode is held stopped.
+    always_ff @(posedge start_clock or negedge rst_n) begin
         if (!rst_n) begin
-            bias_meta <= 1'b1;
-            bias_sync <= 1'b1;
+            reset_meta <= 1'b0;
+            reset_sync <= 1'b0;
         end else begin
-            bias_meta <= bias_ok;
-            bias_sync <= bias_meta;
+            reset_meta <= 1'b1;
+            reset_sync <= reset_meta;
         end
     end
 
-    // Frame start, ramps and state
-    // equalise is the frame strobe itself, so one register drives both.
-    logic frame_strobe;
-    assign frame    = frame_strobe;
-    assign equalise = frame_strobe;
+    // Bias catch and history
+    // BIAS_OK low sets bias_catch at once, so a loss of any length is kept
+    // until the next shift. bias_lost[0] samples the catch, and the ramps
+    // use it two clocks later at clock 4, which leaves it more time to
+    // settle than the second flop of a two-flop synchroniser. Neither has
+    // a reset, so that a loss during reset still holds the frames after
+    // it. Their power-up value is therefore arbitrary until four shifts
+    // have passed.
+    always_ff @(posedge bias_clock or negedge bias_ok) begin
+        if (!bias_ok)
+            bias_catch <= 1'b1;
+        else
+            bias_catch <= 1'b0;
+    end
 
-    always_ff @(posedge start_clock or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge bias_clock)
+        bias_lost <= {bias_lost[1:0], bias_catch};
+
+    // Frame start, ramps and state
+    logic frame_strobe;
+    assign frame = frame_strobe;
+
+    always_ff @(posedge start_clock or negedge reset_sync) begin
+        if (!reset_sync) begin
             mode         <= STOPPED;
             armed        <= 1'b0;
             valid_meta   <= 1'b0;
             valid_sync   <= 1'b0;
-            bias_lost    <= 2'b00;
             ramp_reset   <= 1'b1;
             frame_strobe <= 1'b0;
         end else begin
             mode       <= mode_next;
             valid_meta <= valid;
             valid_sync <= valid_meta;
-
-            if (starting)
-                bias_lost <= {bias_lost[0], !bias_sync};
 
             if (ramps_start)
                 armed <= 1'b1;
@@ -202,8 +224,8 @@ module lta_sequencer (
     end
 
     // Report
-    always_ff @(posedge read_clock or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge read_clock or negedge reset_sync) begin
+        if (!reset_sync) begin
             clear   <= 1'b1;
             address <= '0;
             ready   <= 1'b0;

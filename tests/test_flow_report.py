@@ -23,8 +23,15 @@ Total                2.600000e-05 1.000000e-05 4.000000e-10 3.600040e-05 100.0%
 """
 
 
-def timing_report(setup, hold):
-    return f"corner x\nsetup\nworst slack max {setup}\nhold\nworst slack min {hold}\n"
+def async_section(check, slack):
+    return (f"{check}\nGroup                                    Slack\n"
+            f"----------------------------------------------\n"
+            f"asynchronous                           {slack}\n\n")
+
+
+def timing_report(setup, hold, recovery="12.0903", removal="0.3120"):
+    return (f"corner x\nsetup\nworst slack max {setup}\nhold\nworst slack min {hold}\n"
+            + async_section("recovery", recovery) + async_section("removal", removal))
 
 
 def write(path, text):
@@ -70,6 +77,32 @@ def test_missing_corner_fails(tmp_path):
         flow_report.timing([slow, tmp_path / "fast.log"])
     with pytest.raises(ReportError):
         flow_report.timing([])
+
+
+# Recovery and removal
+def test_async_slacks_worst_of_the_corners(tmp_path):
+    slow = write(tmp_path / "slow.log", timing_report("7.5", "0.4", "11.8500", "0.2100"))
+    fast = write(tmp_path / "fast.log", timing_report("11.0", "0.06", "13.1000", "-0.0329"))
+    assert flow_report.async_timing([slow, fast]) == (11.85, -0.0329)
+    assert flow_report.async_timing([fast, slow]) == (11.85, -0.0329)
+
+
+def test_recovery_and_removal_are_not_swapped():
+    text = async_section("removal", "0.3") + async_section("recovery", "12.0")
+    assert flow_report.async_slacks(text) == (12.0, 0.3)
+
+
+@pytest.mark.parametrize("text", [
+    async_section("recovery", "12.0"),
+    async_section("removal", "0.3"),
+    async_section("recovery", "12.0") + "removal\nNo paths found.\n",
+    async_section("recovery", "INF") + async_section("removal", "0.3"),
+    async_section("recovery", "12.0") + async_section("recovery", "11.0") + async_section("removal", "0.3"),
+    "worst slack max 9.0\nworst slack min 0.1\n",
+])
+def test_missing_or_garbled_async_section_fails(text):
+    with pytest.raises(ReportError):
+        flow_report.async_slacks(text)
 
 
 # Routing
@@ -130,7 +163,7 @@ def test_power_without_activity_fails(tmp_path):
 
 
 # Command line
-def test_main_prints_the_four_figures(tmp_path, capsys):
+def test_main_prints_the_figures(tmp_path, capsys):
     slow = write(tmp_path / "slow.log", timing_report("7.5", "0.4"))
     fast = write(tmp_path / "fast.log", timing_report("11.0", "0.06"))
     drc = write(tmp_path / "drc.rpt", "")
@@ -141,8 +174,14 @@ def test_main_prints_the_four_figures(tmp_path, capsys):
     assert flow_report.main(arguments) == 0
     assert capsys.readouterr().out.splitlines() == [
         "setup_slack_ns = 7.5000", "hold_slack_ns = 0.0600",
+        "recovery_slack_ns = 12.0903", "removal_slack_ns = 0.3120",
         "route_violations = 0", "sequencer_ua = 20.00"]
 
     (tmp_path / "power.log").unlink()
+    assert flow_report.main(arguments) == 1
+    assert capsys.readouterr().out == ""
+
+    write(tmp_path / "power.log", POWER)
+    write(tmp_path / "fast.log", "corner fast\nsetup\nworst slack max 11.0\nhold\nworst slack min 0.06\n")
     assert flow_report.main(arguments) == 1
     assert capsys.readouterr().out == ""

@@ -204,9 +204,9 @@ def test_mirror_step_worst_channel(tmp_path, capsys):
 
 # history
 
-def write_history(folder, shifts_ns, held_ns=100.0, step_ns=2.0, frames=11):
-    """Flag 7 crossing held_ns after each ramp start, frame 10 earlier by
-    step_ns, and the stepped frames later by their shift."""
+def write_history(folder, shifts_ns, held_ns=100.0, step_ns=2.0, frames=12):
+    """Flag 7 crossing held_ns after each ramp start, frames 2 and 3 earlier
+    by step_ns, and the stepped frames later by their shift."""
     period = 250e-9
     time = np.arange(0, frames * period + 50e-9, 0.1e-9)
     rst = np.zeros_like(time)
@@ -215,7 +215,7 @@ def write_history(folder, shifts_ns, held_ns=100.0, step_ns=2.0, frames=11):
         start = frame * period
         rst[(time >= start) & (time < start + 62.5e-9)] = VDD
         crossing = held_ns + shifts_ns.get(frame, 0.0)
-        if frame == 10:
+        if frame in (2, 3):
             crossing -= step_ns
         rise = start + 62.5e-9 + crossing * 1e-9
         flag[(time >= rise) & (time < start + period - 10e-9)] = VDD
@@ -224,7 +224,7 @@ def write_history(folder, shifts_ns, held_ns=100.0, step_ns=2.0, frames=11):
 
 
 def test_history_late_step_reads_low(tmp_path, capsys):
-    write_history(tmp_path, {7: 2.0})
+    write_history(tmp_path, {11: 2.0})
     code, figures, _ = run_post(capsys, "history", tmp_path)
     assert code == 0
     assert figures["error_pct"] == pytest.approx(2.0, abs=0.02)
@@ -233,7 +233,7 @@ def test_history_late_step_reads_low(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("early, late, worst, signed", [
-    (1, 3, 2.0, -1.5), (3, 1, 1.0, -1.5)])
+    (5, 7, 2.0, -1.5), (7, 5, 1.0, -1.5)])
 def test_history_picks_largest_magnitude(tmp_path, capsys, early, late, worst, signed):
     write_history(tmp_path, {early: -1.0, late: 3.0}, step_ns=4.0)
     code, figures, _ = run_post(capsys, "history", tmp_path)
@@ -244,12 +244,12 @@ def test_history_picks_largest_magnitude(tmp_path, capsys, early, late, worst, s
 
 
 def test_history_missing_flag_fails(tmp_path, capsys):
-    write_history(tmp_path, {5: 500.0})
+    write_history(tmp_path, {9: 500.0})
     code, figures, err = run_post(capsys, "history", tmp_path)
-    assert code == 1 and not figures and "frame 5" in err
+    assert code == 1 and not figures and "frame 9" in err
 
 
 def test_history_short_run_fails(tmp_path, capsys):
-    write_history(tmp_path, {}, frames=9)
+    write_history(tmp_path, {}, frames=11)
     code, figures, err = run_post(capsys, "history", tmp_path)
     assert code == 1 and not figures

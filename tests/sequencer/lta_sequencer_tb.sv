@@ -11,6 +11,7 @@ module lta_sequencer_tb;
     localparam int      TIMED_OUT     = 8;
     localparam int      MESSAGE_LIMIT = 30;
     localparam real     NEVER         = -1.0;
+    localparam realtime FRAME_PERIOD  = FRAME_CLOCKS * CLOCK_PERIOD;
 
     typedef enum int {STOPPED, RUNNING, FLUSHING} mode_t;
 
@@ -21,7 +22,6 @@ module lta_sequencer_tb;
     logic       valid;
     logic [2:0] addr_q;
     logic       ramp_reset;
-    logic       equalise;
     logic       clear;
     logic [2:0] address;
     logic       ready;
@@ -41,7 +41,6 @@ module lta_sequencer_tb;
         .valid      (valid),
         .addr_q     (addr_q),
         .ramp_reset (ramp_reset),
-        .equalise   (equalise),
         .clear      (clear),
         .address    (address),
         .ready      (ready),
@@ -70,15 +69,15 @@ module lta_sequencer_tb;
     // Unknown outputs
     // -----------------------------------------------------------------------
 
-    function automatic int unknown_bits(input logic [8:0] bits);
+    function automatic int unknown_bits(input logic [7:0] bits);
         int count = 0;
-        for (int i = 0; i < 9; i++)
+        for (int i = 0; i < 8; i++)
             if (bits[i] !== 1'b0 && bits[i] !== 1'b1)
                 count++;
         return count;
     endfunction
 
-    wire [8:0] outputs = {ramp_reset, equalise, clear, address, ready, timeout, frame};
+    wire [7:0] outputs = {ramp_reset, clear, address, ready, timeout, frame};
 
     always @(outputs)
         if (watching)
@@ -115,26 +114,101 @@ module lta_sequencer_tb;
     always @(posedge clk)
         enable_at_edge = enable;
 
-    // Bias hold reference
-    // The guard's state passes two flip-flops and is taken at each frame
-    // start; the ramps stay in reset while it was lost at this frame's start
-    // or the last one.
-    logic       bias_meta     = 1'b1;
-    logic       bias_sync     = 1'b1;
-    logic       bias_at_edge  = 1'b1;
-    logic [1:0] bias_lost     = 2'b00;
-    bit         held_open     = 1'b0;
+    // Reset synchroniser reference
+    logic reference_reset_meta = 1'b1;
+    logic reference_reset_sync = 1'b1;
+    logic released_at_edge     = 1'b1;
 
-    always @(posedge clk) begin
-        bias_at_edge = bias_sync;
+    always @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            bias_meta = 1'b1;
-            bias_sync = 1'b1;
+            reference_reset_meta = 1'b0;
+            reference_reset_sync = 1'b0;
+            released_at_edge     = 1'b0;
         end else begin
-            bias_sync = bias_meta;
-            bias_meta = bias_ok;
+            released_at_edge     = reference_reset_sync;
+            reference_reset_sync = reference_reset_meta;
+            reference_reset_meta = 1'b1;
         end
-    end
+
+    // Bias hold rule
+    // Every low interval of BIAS_OK is kept. A frame must be held when its
+    // ramp start comes while BIAS_OK is low or less than one frame after
+    // an interval ends, unless the interval began or ended less than two
+    // clocks before the ramp start, and then the next frame must be held.
+    // A frame must convert when every interval ended more than two frames
+    // before its ramp start. Between the two either is accepted.
+    localparam int MUST_CONVERT = 0;
+    localparam int MUST_HOLD    = 1;
+    localparam int EITHER       = 2;
+
+    realtime loss_begin[$];
+    realtime loss_end[$];
+    realtime last_rising_edge  = 0.0;
+    realtime exempt_ramp_start = -1.0;
+    bit      frame_held        = 1'b0;
+    bit      held_open         = 1'b0;
+    int      held_frames       = 0;
+    int      bias_decisions[3] = '{0, 0, 0};
+
+    always @(posedge clk)
+        last_rising_edge = $realtime;
+
+    always @(bias_ok)
+        if (bias_ok === 1'b0) begin
+            loss_begin.push_back($realtime);
+            loss_end.push_back(-1.0);
+        end else if (loss_end.size() > 0 && loss_end[loss_end.size() - 1] < 0.0)
+            loss_end[loss_end.size() - 1] = $realtime;
+
+    function automatic int bias_rule(input realtime ramp_start);
+        int      rule   = MUST_CONVERT;
+        bit      exempt = 1'b0;
+        realtime ends;
+
+        for (int i = 0; i < loss_begin.size(); i++) begin
+            if (loss_begin[i] > ramp_start)
+                continue;
+            ends = (loss_end[i] < 0.0 || loss_end[i] > ramp_start) ? ramp_start + FRAME_PERIOD : loss_end[i];
+            if (ends <= ramp_start - 2 * FRAME_PERIOD)
+                continue;
+            if (loss_begin[i] > ramp_start - 2 * CLOCK_PERIOD ||
+                (ends <= ramp_start && ends > ramp_start - 2 * CLOCK_PERIOD))
+                exempt = 1'b1;
+            else if (ends > ramp_start - FRAME_PERIOD)
+                return MUST_HOLD;
+            rule = EITHER;
+        end
+
+        // the frame after an exempt one that converted
+        if (exempt_ramp_start >= 0.0 && ramp_start - exempt_ramp_start <= 20 * CLOCK_PERIOD)
+            return MUST_HOLD;
+        return rule;
+    endfunction
+
+    // Decided at clock 4 of every running frame from the rule and, where
+    // either is accepted, from the ramps themselves.
+    task automatic decide_hold();
+        int rule;
+
+        rule = bias_rule(last_rising_edge);
+        bias_decisions[rule]++;
+        case (rule)
+            MUST_HOLD:    frame_held = 1'b1;
+            MUST_CONVERT: frame_held = 1'b0;
+            default:      frame_held = (ramp_reset === 1'b1);
+        endcase
+        if (frame_held)
+            held_frames++;
+
+        exempt_ramp_start = -1.0;
+        if (!frame_held && rule == EITHER)
+            for (int i = 0; i < loss_begin.size(); i++)
+                if (loss_begin[i] <= last_rising_edge &&
+                    (loss_begin[i] > last_rising_edge - 2 * CLOCK_PERIOD ||
+                     (loss_end[i] >= 0.0 && loss_end[i] <= last_rising_edge &&
+                      loss_end[i] > last_rising_edge - 2 * CLOCK_PERIOD)))
+                    exempt_ramp_start = last_rising_edge;
+    endtask
 
     always @(negedge clk) begin
         cycle = cycle + 1;
@@ -143,8 +217,8 @@ module lta_sequencer_tb;
                 check_reset();
             else begin
                 advance_reference();
-                if (reference_mode == RUNNING && reference_count == 0)
-                    bias_lost = {bias_lost[0], !bias_at_edge};
+                if (reference_mode == RUNNING && reference_count == 4)
+                    decide_hold();
                 check_frame_outputs();
                 check_reports();
             end
@@ -157,20 +231,20 @@ module lta_sequencer_tb;
         last_ramp_reset = 1'b1;
         conversion_open = 1'b0;
         held_address    = 3'd0;
-        bias_lost       = 2'b00;
+        frame_held      = 1'b0;
         held_open       = 1'b0;
         expected_due.delete();
         expected_value.delete();
 
-        if (ramp_reset !== 1'b1 || clear !== 1'b1 || equalise !== 1'b0 || frame !== 1'b0 ||
+        if (ramp_reset !== 1'b1 || clear !== 1'b1 || frame !== 1'b0 ||
             ready !== 1'b0 || timeout !== 1'b0 || address !== 3'd0)
-            fail($sformatf("outputs in reset are %b, not 101_000_000", outputs));
+            fail($sformatf("outputs in reset are %b, not 11_000_000", outputs));
     endtask
 
     task automatic advance_reference();
         case (reference_mode)
             STOPPED:
-                if (enable_at_edge) begin
+                if (enable_at_edge && released_at_edge) begin
                     reference_mode  = RUNNING;
                     reference_count = 0;
                 end
@@ -201,13 +275,11 @@ module lta_sequencer_tb;
         logic expected_clear;
 
         starting            = (reference_mode == RUNNING) && (reference_count == 0);
-        expected_ramp_reset = !((reference_mode == RUNNING) && (reference_count >= 4)) || (|bias_lost);
+        expected_ramp_reset = !((reference_mode == RUNNING) && (reference_count >= 4)) || frame_held;
         expected_clear      = (reference_mode == STOPPED) || (reference_count == 2);
 
         if (frame !== starting)
             fail($sformatf("frame is %b at clock %0d of mode %s", frame, reference_count, reference_mode.name()));
-        if (equalise !== starting)
-            fail($sformatf("equalise is %b at clock %0d of mode %s", equalise, reference_count, reference_mode.name()));
         if (ramp_reset !== expected_ramp_reset)
             fail($sformatf("ramp_reset is %b at clock %0d of mode %s", ramp_reset, reference_count, reference_mode.name()));
         if (clear !== expected_clear)
@@ -222,7 +294,7 @@ module lta_sequencer_tb;
 
         // A frame held by the bias reports a timeout where its ramps would
         // have been reset again.
-        if (reference_mode == RUNNING && reference_count == 4 && (|bias_lost))
+        if (reference_mode == RUNNING && reference_count == 4 && frame_held)
             held_open = 1'b1;
         if (held_open && reference_mode != STOPPED && reference_count == 0) begin
             expected_due.push_back(cycle + 2);
@@ -306,7 +378,7 @@ module lta_sequencer_tb;
         #(offset);
         rst_n = 1'b0;
         #0.1ns;
-        if (ramp_reset !== 1'b1 || clear !== 1'b1 || equalise !== 1'b0 || frame !== 1'b0 ||
+        if (ramp_reset !== 1'b1 || clear !== 1'b1 || frame !== 1'b0 ||
             ready !== 1'b0 || timeout !== 1'b0 || address !== 3'd0)
             fail($sformatf("outputs just after rst_n fell are %b", outputs));
     endtask
@@ -356,6 +428,52 @@ module lta_sequencer_tb;
         end
         stop_and_settle();
         expect_reports(scenario);
+    endtask
+
+    // Frames with random plans while enable is already high
+    task automatic random_frames(input int count);
+        real delay_ns;
+        int  winner;
+
+        for (int i = 0; i < count; i++) begin
+            wait_frame();
+            random_plan(delay_ns, winner);
+            plan(delay_ns, winner);
+        end
+    endtask
+
+    task automatic loss(input realtime width);
+        bias_ok = 1'b0;
+        #(width);
+        bias_ok = 1'b1;
+    endtask
+
+    task automatic expect_report_at(input string scenario, input int index, input int value);
+        if (reported.size() <= index)
+            fail($sformatf("%s gave no report %0d", scenario, index));
+        else if (reported[index] != value)
+            fail($sformatf("%s report %0d is %0d, not %0d (8 for timeout)",
+                           scenario, index, reported[index], value));
+    endtask
+
+    task automatic expect_held(input string scenario, input int held_before);
+        if (held_frames == held_before)
+            fail($sformatf("%s held no frame", scenario));
+    endtask
+
+    // Releases rst_n at an offset from a rising clock edge and checks that
+    // the first frame strobe comes at the third edge after it.
+    task automatic release_near_edge(input realtime offset);
+        int released_cycle;
+
+        @(posedge clk);
+        #(CLOCK_PERIOD + offset);
+        rst_n = 1'b1;
+        released_cycle = cycle;
+        wait_frame();
+        if (cycle - released_cycle != (offset < 0 ? 3 : 4))
+            fail($sformatf("frame 0 came %0d falling edges after rst_n rose %0.3f ns from an edge",
+                           cycle - released_cycle, offset));
     endtask
 
     task automatic expect_stopped(input string scenario, input int count);
@@ -544,10 +662,147 @@ module lta_sequencer_tb;
         expected_reports = '{1, TIMED_OUT, TIMED_OUT, TIMED_OUT, 7};
         expect_reports("bias back after a frame start");
 
-        // Random enable and plans
+        // Short loss at every phase of a frame
+        enable = 1'b1;
+        for (int phase = 0; phase < FRAME_CLOCKS; phase++)
+            for (int side = 0; side < 2; side++) begin
+                int held_before;
+
+                wait_frame();
+                plan(60.0 + phase, phase % 8);
+                held_before = held_frames;
+                clocks(phase);
+                #(side ? 8.2ns : 0.37ns);
+                loss(2ns);
+                random_frames(4);
+                expect_held($sformatf("2 ns loss at clock %0d + %0d", phase, side), held_before);
+            end
+        stop_and_settle();
+
+        // Loss while stopped, ending just before a start
+        for (int gap = 1; gap < 20; gap += 3) begin
+            clocks(20);
+            loss(30ns);
+            clocks(gap);
+            reported.delete();
+            enable = 1'b1;
+            wait_frame();
+            plan(90.3, 2);
+            random_frames(2);
+            wait_frame();
+            plan(120.5, 5);
+            enable = 1'b0;
+            stop_and_settle();
+            expect_report_at($sformatf("loss ending %0d clocks before a start", gap), 0, TIMED_OUT);
+            expect_report_at($sformatf("loss ending %0d clocks before a start", gap), 3, 5);
+        end
+
+        // Short loss while stopped, long before a start
+        clocks(20);
+        loss(2ns);
+        clocks(2 * FRAME_CLOCKS + 4);
+        plan_delays  = '{71.3, 33.4, 150.2};
+        plan_winners = '{4,    0,    3};
+        run_frames("loss long before a start");
+
+        // Loss at the last frame start before a stop
+        reported.delete();
+        enable = 1'b1;
+        random_frames(2);
+        wait_frame();
+        plan(66.6, 6);
+        loss(20ns);
+        enable = 1'b0;
+        stop_and_settle();
+        expect_report_at("loss at the last frame start", 2, TIMED_OUT);
+        plan_delays  = '{88.8, 44.4, 22.2};
+        plan_winners = '{1,    2,    3};
+        run_frames("first frames after a stop that followed a loss");
+
+        // Loss while flushing
+        for (int at = 0; at < 3; at++) begin
+            int held_before;
+
+            reported.delete();
+            enable = 1'b1;
+            wait_frame();
+            plan(99.1, 3);
+            clocks(FRAME_CLOCKS - 1);
+            enable = 1'b0;
+            clocks(1 + at);
+            held_before = held_frames;
+            loss(2ns);
+            if (at < 2)
+                enable = 1'b1;
+            else
+                clocks(4);
+            enable = 1'b1;
+            random_frames(3);
+            expect_held($sformatf("loss at flush clock %0d", at), held_before);
+            enable = 1'b0;
+            stop_and_settle();
+            expect_report_at($sformatf("loss at flush clock %0d", at), 0, 3);
+            expect_report_at($sformatf("loss at flush clock %0d", at), 1, TIMED_OUT);
+        end
+
+        // Loss during reset, ending just before the release
+        reported.delete();
+        enable = 1'b1;
+        random_frames(2);
+        assert_reset(4.4ns);
+        clocks(3);
+        loss(40ns);
+        clocks(2);
+        release_reset();
+        wait_frame();
+        plan(50.5, 5);
+        random_frames(3);
+        enable = 1'b0;
+        stop_and_settle();
+        if (reported.size() < 4 || reported[reported.size() - 4] != TIMED_OUT)
+            fail("frame 0 after a loss in reset was not held");
+
+        // Loss early in a long reset
+        reported.delete();
+        enable = 1'b1;
+        assert_reset(2.2ns);
+        loss(100ns);
+        clocks(3 * FRAME_CLOCKS);
+        release_reset();
+        wait_frame();
+        plan(75.5, 7);
+        wait_frame();
+        plan(35.5, 1);
+        enable = 1'b0;
+        stop_and_settle();
+        expected_reports = '{7, 1};
+        expect_reports("loss early in a long reset");
+
+        // Reset with BIAS_OK present, released near a clock edge
+        for (int side = 0; side < 2; side++) begin
+            reported.delete();
+            enable = 1'b1;
+            random_frames(1);
+            assert_reset(3.0ns);
+            clocks(4);
+            release_near_edge(side ? 0.02ns : -0.02ns);
+            plan(81.0, 2 + side);
+            wait_frame();
+            plan(41.0, 4 + side);
+            enable = 1'b0;
+            stop_and_settle();
+            expected_reports = '{2 + side, 4 + side};
+            expect_reports($sformatf("reset released %s a clock edge", side ? "after" : "before"));
+        end
+
+        // Random enable, plans and losses
         for (int i = 0; i < 1200; i++) begin
             if ($unsigned($random(seed)) % 7 == 0)
                 enable = !enable;
+            if ($unsigned($random(seed)) % 53 == 0 && bias_ok === 1'b1)
+                fork
+                    loss(2ns + ($unsigned($random(seed)) % 4000) * 0.1ns);
+                join_none
             if (frame === 1'b1) begin
                 random_plan(delay_ns, winner);
                 if ($unsigned($random(seed)) % 5 == 0)
@@ -570,6 +825,8 @@ module lta_sequencer_tb;
         end
         stop_and_settle();
 
+        $display("bias_rule_frames = must_hold %0d, must_convert %0d, either %0d, held %0d",
+                 bias_decisions[MUST_HOLD], bias_decisions[MUST_CONVERT], bias_decisions[EITHER], held_frames);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish(0);

@@ -5,16 +5,16 @@ ravel_mintree is an eight-input current-mode loser-take-all macro in SKY130 at 1
 ## 1. Block diagram
 
 ```
-            VBPC, VBN                 EQ, EQBUS (shared by the eight mirrors)
- IBIAS ──► lta_bias ──────┐            │
-                          ▼            ▼
+            VBPC, VBN
+ IBIAS ──► lta_bias ──────┐
+                          ▼
  IIN[k] ─────────────► itc_mirror ─────────► RAMP[k] ──► itc_detector ──► FLAG[k]   (k = 0..7)
                                                │
                                          itc_integrator ◄── RST
                                          (MIM, NMOS reset)
 
  FLAG[7:0] ──► lta_tree (4 + 2 + 1 time comparators, decision latch, encoder, drivers)
-                 │     ▲  RAMP_RESET, EQUALISE, CLEAR
+                 │     ▲  RAMP_RESET, CLEAR
                  ▼     │
  DONE, VALID, ADDR_Q[2:0] ──► lta_sequencer (64 MHz) ──► address, ready, timeout, frame
 ```
