@@ -104,10 +104,14 @@ given in that order.
    proof supply current, 4.00 uA ladder               tt        schematic         71.1 uA, against 72.5 uA
    =================================================  ========  ================  ===============================
 
+The CI run of this release repeated the proof, pair, slew, bad_inputs and
+history benches on the extracted array at every corner (README, results).
 Without the equalisation the remaining history error comes from the mirror
-loop itself: a rise from 1.0 to 5.0 uA overshoots through the slew assist
-and crosses early, and a fall to 2.0 uA is not settled at the ramp start.
-history_error therefore stays unmet, now by the loop's own landing.
+loop itself. A rise from 1.0 to 5.0 uA overshoots through the slew assist
+and crosses early, and a fall to 2.0 uA is not settled at the ramp start,
+so history_error stays unmet. Nothing now resets an input node that an
+open input has let float up, so a channel returning from an open input
+next to the winner can be reported (doc/design_review.rst 7, finding 27).
 
 2. Bias generator
 =================
@@ -188,7 +192,8 @@ start, or the previous frame's start, saw the bias lost, and such a frame
 reports a timeout. The mirrors therefore get at least one whole frame with
 the cascodes on before a conversion counts. The frame timing is otherwise
 unchanged, and the synchroniser leaves reset in the present state, so
-frame 0 after reset converts as before.
+frame 0 after reset converts as before. The synchroniser and the two-bit
+hold were later replaced by the catch and history of 4.4.
 
 The macro gains one output and the sequencer one input.
 
@@ -316,22 +321,23 @@ shift edge, where bias_lost[0] still takes the set value and the catch then
 has eight clocks to settle.
 
 The figures of the routed sequencer are given below, before this change
-(committed RTL) and after it. Both come from the flow's run with OpenROAD's
-RC at 64 MHz and the activity of a 40-frame run. The worst hold figure of
-OpenSTA includes the removal checks, and the worst hold check of the clock
-group alone has 0.0650 ns of slack after the change.
+and after it. Both come from the flow's run with OpenROAD's RC at 64 MHz
+and the activity of a 40-frame run, the first on a scratch copy of the
+previous RTL and the second in the CI run of this release, which also has
+the equalise output removed. The worst hold figure of OpenSTA includes the
+removal checks.
 
 .. table:: Routed sequencer figures (sequencer_flow)
 
    ==================  ==========  =========
    figure              before      after
    ==================  ==========  =========
-   setup slack         8.2566 ns   8.2604 ns
-   hold slack          0.0672 ns   0.0524 ns
-   recovery slack      9.4393 ns   10.6201 ns
-   removal slack       0.2384 ns   0.0524 ns
+   setup slack         8.2566 ns   8.2469 ns
+   hold slack          0.0672 ns   0.0513 ns
+   recovery slack      9.4393 ns   10.5916 ns
+   removal slack       0.2384 ns   0.0513 ns
    route violations    0           0
-   supply current      28.82 uA    28.36 uA
+   supply current      28.82 uA    28.41 uA
    ==================  ==========  =========
 
 The recovery and removal figures before the change are those of rst_n into
@@ -340,7 +346,9 @@ committed RTL. The supply current still exceeds the 15 uA share of the
 plan.
 
 The self-checking testbench (make sequencer-sim) passes with 0 failures and
-0 unknown outputs. It adds scenarios for a 2 ns loss at every clock of the
+0 unknown outputs, and accepts either outcome where a loss ends 16 to 32
+clocks before a ramp start, so the exact bounds above are not checked
+(doc/design_review.rst 7, finding 29). It adds scenarios for a 2 ns loss at every clock of the
 frame, a loss ending 1 to 19 clocks before a start from stop, a loss at the
 last frame start before a stop, losses at each flush clock, a loss during
 reset, a loss early in a long reset, reset released 20 ps before and after
@@ -389,7 +397,7 @@ The array is drawn by layout/itc_array.py as the plan describes, with two
 departures. Both capacitors of a channel sit over the output end of its
 matched row on one VSS met3 plate, which puts the output cascode, the
 detector and the reset switch next to the ramp capacitor and holds the
-ramp wiring to 20.7 fF. The buses run the length of the array on met3 only,
+ramp wiring to 20.7 fF (20.5 fF without the equalising switch). The buses run the length of the array on met3 only,
 fed from each channel's met2 tracks, because met2 cannot run along the bus
 column where the IIN and bias tracks cross it. The estimated wire loads of
 the schematic benches are lower than the extracted wiring (8 against

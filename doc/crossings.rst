@@ -83,6 +83,12 @@ layout in the crossings configuration, so bad_inputs simulates the
 extracted array. The other benches hold the mirror, channel or tree as
 schematics.
 
+The run was made before the equalisation of the mirror input nodes was
+removed and before the bias catch of the sequencer went in
+(doc/architecture_changes.rst 1.4 and 4.4). It was not repeated after
+them, so mirror_step and bad_inputs, whose decks changed, and the other
+benches stand for the earlier design.
+
 ===================  ============  =========================  =========  ================  ======
 corner               bench         figure                     value      limit             status
 ===================  ============  =========================  =========  ================  ======

@@ -137,22 +137,24 @@ characteristic                                  bench             tt          ss
 ==============================================  ================  ==========  ==========  ==========  ========
 correct frames, 3% ladders, 1.00 / 4.00 uA      proof             10 / 10     10 / 10     10 / 10     10
 correct frames, 2% pair at 5 uA                 pair              4           4           4           4 at tt
-latch delay after the decisive flag             proof             1.58 ns     2.73 ns     1.07 ns     6 ns
-1 uA conversion, ramp start to flag             model bench run   157.0 ns    169.2 ns    150.4 ns
-5 uA conversion, ramp start to flag             model bench run   37.7 ns     41.1 ns     35.4 ns
-model delay against the array, 1 / 5 uA         model             0.9 / 1.7%  1.4 / 1.1%  1.6 / 1.1%  3%
+latch delay after the decisive flag             proof             1.58 ns     2.69 ns     1.12 ns     6 ns
+1 uA conversion, ramp start to flag             model bench run   157.5 ns    170.1 ns    150.3 ns
+5 uA conversion, ramp start to flag             model bench run   37.7 ns     41.2 ns     35.3 ns
+model delay against the array, 1 / 5 uA         model             0.2 / 2.2%  0.5 / 1.8%  1.3 / 1.3%  3%
 arbiter decision point                          comparator_skew   7.5 ps      2.5 ps      7.5 ps      50 ps
-follower phase margin, 1 / 5.5 uA               mirror_loop       57 / 53°    54 / 51°    62 / 54°    45°
+follower phase margin, 1 / 5.5 uA               mirror_loop       57 / 52°    54 / 51°    61 / 54°    45°
 jitter estimate at 1 / 5 uA (.noise)            model             156 / 23 ps 153 / 22 ps 159 / 24 ps
-history error, worst point                      history           156%        85%         277%        1%
+history error, worst point                      history           30.5%       39.5%       24.5%       1%
+history error, 1.03 uA final                    history           1.6%        6.0%        10.5%       1%
 ==============================================  ================  ==========  ==========  ==========  ========
 
 The proof, pair and history benches run the extracted array with the
 schematic bias generator and tree, and the conversion times come from the
-model bench's own run of the extracted array (doc/model.rst). The detector,
-arbiter and follower figures are schematic. The history error misses its
-limit by a wide margin on the extracted array, and one of its 18 points at
-ss_cold gave no value.
+model bench's own run of the extracted array (doc/model.rst). The
+detector, arbiter and follower figures are schematic. The worst history error is that of a channel whose
+input rose from 1.0 to 5.0 uA, which crosses early and so cannot take a
+decision from a smaller input. The figures for a final of 1.03 uA, near
+which decisions are made, are given in the last row.
 
 5. Supply current
 =================
@@ -166,17 +168,17 @@ is given in the table below.
 ========================================  ===========  ===================================
 consumer                                  current      run
 ========================================  ===========  ===================================
-analog macro, 1.00 uA ladder              62.6 uA      proof, CI, extracted array
-analog macro, 4.00 uA ladder              76.3 uA      proof, CI, extracted array
-analog macro, pair frames near 5 uA       78.7 uA      pair, CI, extracted array
-sequencer at 64 MHz                       28.8 uA      sequencer_flow, routed netlist
-macro, 4.00 uA ladder and sequencer       105.1 uA     sum of the two runs above
+analog macro, 1.00 uA ladder              60.4 uA      proof, CI, extracted array
+analog macro, 4.00 uA ladder              74.4 uA      proof, CI, extracted array
+analog macro, pair frames near 5 uA       77.1 uA      pair, CI, extracted array
+sequencer at 64 MHz                       28.4 uA      sequencer_flow, routed netlist
+macro, 4.00 uA ladder and sequencer       102.8 uA     sum of the two runs above
 ========================================  ===========  ===================================
 
 The specification's 80 uA row (supply_current) judges the analog part and
 is met. The plan's budgets of 60 uA for the analog part on the 4 uA ladder,
 65 uA near 5 uA and 15 uA for the sequencer are all missed, so the macro as
-a whole draws 105 uA. The sequencer's figure leaves out the 27 fF clock pin
+a whole draws 103 uA. The sequencer's figure leaves out the 27 fF clock pin
 net (about 3 uA), which the host's clock driver charges.
 
 6. Matching
@@ -184,8 +186,10 @@ net (about 3 uA), which the host's clock driver charges.
 
 The channel-to-channel offset of the 300-sample run (make offset300, tt,
 schematic) is 1.20% at 1 uA and 0.66% at 5 uA, against the specification's
-1.5% (doc/offset.rst). With the other six inputs at 5 uA the offset at
-1 uA is given by the row offset_spread.
+1.5% (doc/offset.rst). That run was made before the equalisation was
+removed. The CI run of the present mirror gives 1.10% at 1 uA and 0.60%
+at 5 uA (30 samples, tt, schematic), and 1.13% at 1 uA with the other six
+inputs at 5 uA (offset_spread), against 2.87% with the equalisation.
 
 .. image:: plots/offset_300.png
 
@@ -196,32 +200,32 @@ The model (doc/model.rst) predicts the probability that a frame reports
 another address than that of the smallest input, against the relative gap
 between the two smallest inputs, over random records of 10^5 frames a gap
 and corner. Its parameters come from block runs at each corner, and its
-conversion delay agrees with the extracted array within 1.7% at 1 uA and
-5 uA at every corner (model bench).
+conversion delay agrees with the extracted array within 2.3% at 1 uA and
+5 uA at every corner (model bench, CI run). The run below was made after
+the equalisation was removed (make wrong-winner).
 
 =======  ======  ======  ======
 corner   n = 1%  n = 2%  n = 3%
 =======  ======  ======  ======
-tt       44.4%   35.0%   27.1%
-ss_cold  32.9%   18.2%   8.3%
-ff_hot   51.8%   46.3%   41.2%
+tt       43.8%   35.0%   28.7%
+ss_cold  48.2%   41.7%   37.2%
+ff_hot   27.5%   16.4%   12.3%
 =======  ======  ======  ======
 
-The history term, fitted to the history bench's worst point on the
-schematic array, dominates these figures. A short transistor record of 16
+The history term, a table of the history bench's twelve steps on the
+extracted array, dominates these figures. A short transistor record of 16
 close frames at typical on the extracted array was right on 10, and the
-model agreed with it on 14 of the 16 frames (make model-record).
+model agreed with it on all 16 frames (make model-record).
 
 .. image:: plots/wrong_winner.png
 
 8. Layout
 =========
 
-The converter array is drawn by layout/itc_array.py. It measures 94.3 by
-356.8 um (33,636 um2), passes DRC in KLayout and Magic and matches its
+The converter array is drawn by layout/itc_array.py. It measures 90.0 by
+326.8 um (29,402 um2), passes DRC in KLayout and Magic and matches its
 schematic in LVS (signoff run of signoff/itc_array.toml). Each channel's
-ramp carries 20.7 fF of extracted wiring, equal within 0.01 fF over the
-eight channels. The sequencer's routed block comes from the stock OpenROAD
+ramp carries 20.5 fF of extracted wiring (model bench). The sequencer's routed block comes from the stock OpenROAD
 flow on sky130hd (sequencer_flow).
 
 .. image:: plots/itc_array_layout.png
@@ -243,8 +247,15 @@ enable low                               the frame completes and is reported, th
 rst_n low                                ramps in reset, clear high, outputs low, no report from the first frame after release
 =======================================  ================================================================
 
-At the crossings of the ranges (make crossings, doc/crossings.rst) the
-bench gave one or two wrong reports at ff, 1.62 V, 70 C and at sf, 70 C. A
+An input that was open in one frame and returns just above the smallest
+input in the next can be reported in that frame, because its pin floats
+up while open and only its own current brings it back (doc/design_review.rst
+7, finding 27, a run on a copy with 1.25 uA against 1.2 uA at tt and
+ss_cold). The bench itself does not hold that case.
+
+At the crossings of the ranges (make crossings, doc/crossings.rst), in a
+run made before the equalisation was removed and the bias catch was
+added, the bench gave one or two wrong reports at ff, 1.62 V, 70 C and at sf, 70 C. A
 0.5 uA input converts inside the window at ff, 1.62 V, 70 C, where the
 ramp is fastest, and reports its own address. The frame in which the
 reference is removed still converts at the hot crossings, because the
@@ -254,11 +265,16 @@ address instead of a timeout.
 10. Limits of use
 =================
 
-The macro remembers the previous frame. A channel whose input fell from
-5.5 to 1.03 uA among inputs at 5.5 uA reads low by 13.8% at typical on the
-schematic array and by far more on the extracted array (history bench), so
-a decision between close inputs can go wrong after large input changes. The wrong-winner figures of section 7 include this history
-term as the model fits it. Inputs must change only at the frame strobe.
+The macro remembers the previous frame. A channel whose input fell to
+1.03 uA reads by up to 1.6% at typical, 6.0% at ss_cold and 10.5% at
+ff_hot off its settled value, and one that rose from 1.0 to 5.0 uA reads
+up to 40% high (history bench, extracted array), so a decision between
+close inputs can go wrong after large input changes. The wrong-winner
+figures of section 7 include this history as the model takes it from the
+history bench. Inputs must change only at the frame strobe. After
+power-up, frames can report a timeout until the bias has been present for
+32 clocks, and rst_n should be held that long (doc/design_review.rst 7,
+finding 28).
 The supply current of the analog part on the 4 uA ladder and that of the
 sequencer exceed the budgets of the plan, so the macro as a whole draws
 more than the specification's 80 uA.
@@ -268,16 +284,19 @@ more than the specification's 80 uA.
 
 The following were not run or are not met.
 
-- The CI run takes 41.5 minutes on 8 cores, against an aim of 30.
-- The findings 21 to 26 of doc/design_review.rst on the bias hold and the
-  sequencer's reset release are open, and their cases were not simulated.
+- Findings 23 and 27 to 29 of doc/design_review.rst are open: the return
+  of IBIAS at the worst phase for the first frame after a start was not
+  run, an input returning from open next to the winner is reported, the
+  bias history has no reset at power-up, and the sequencer testbench does
+  not check the hold's exact bounds.
 - The history error (limit 1%), the analog supply budgets (60 and 65 uA),
-  the sequencer's supply share (15 uA), the macro's total (80 uA) and the
-  offset among unequal inputs (1.5%) are not met, and each stands in
-  signoff/pending with its figure.
-- The history bench and the pair bench were not run at the crossings of
-  the ranges. The mirror's phase margin at 5.5 uA is 44.97 deg at sf,
-  1.98 V, 0 C, against 45 deg.
+  the sequencer's supply share (15 uA) and the macro's total (80 uA) are
+  not met, and each stands in signoff/pending with its figure.
+- The crossings of the ranges (doc/crossings.rst) and the 300-sample
+  offset were run before the equalisation was removed and were not rerun.
+  The history bench and the pair bench were not run at the crossings. The
+  mirror's phase margin at 5.5 uA was 44.97 deg at sf, 1.98 V, 0 C,
+  against 45 deg.
 - Noise is an estimate from .noise at fixed bias points, because ngspice
   has no periodic noise analysis and its devices are silent in transient.
 - The sequencer's timing and power come from OpenROAD's own RC extraction

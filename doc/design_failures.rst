@@ -324,6 +324,41 @@ fires after EQ has fallen. Holding EQ low in the same circuit gave the
 figures of doc/architecture_changes.rst 1.4, and the equalisation was
 removed.
 
+5.13 A proportional assist and a ramp stop, not built in
+--------------------------------------------------------
+Without the equalisation the history error comes from the loop's own
+landing. A scratch deck with channel 7, the bias and an ideal reset
+(within 0.6% of the history bench) screened some thirty variants of the
+mirror without equalisation on the schematic. The table gives the worst
+history error of the main steps, with the others at 5.5 uA. The best
+variant was then run on the history bench (schematic, finals 1.03, 2.0
+and 5.0 uA, others at 5.5 uA).
+
+.. table:: Mirror variants without equalisation (schematic, scratch deck)
+
+   ====  =====================================================  ======  =======  ======
+   #     variant                                                tt      ss_cold  ff_hot
+   ====  =====================================================  ======  =======  ======
+   v1    equalising switch removed, nothing else                19.5%   19.4%    21.9%
+   v2    v1, assist pull-down proportional to the shortfall     7.8%    11.2%    8.7%
+   g_b   v2, 13 x 13 um MIM and 3/8 um MOS compensation         6.8%    9.3%     8.4%
+   s_b   g_b, NMOS ramp stop in the output path                 5.6%    9.0%     8.9%
+   u_a   s_b, assist gain 9 (history bench)                     5.9%    5.2%     6.2%
+   n_a   u_a with the assist nearly off                         9.0%    7.9%     12.7%
+   ====  =====================================================  ======  =======  ======
+
+The ramp stop makes the kick of the ramp reset on the gates (30 to 46 mV
+after a long ramp) the same in every frame, and the proportional assist
+stops the slam that the switched assist gave 40 to 50 ns into a frame.
+Variant u_a kept the proof at tt (10 of 10 from both bases), the phase
+margin (49.5 deg or more), gate_slew and detector_window, and drew
+66.9 uA on the 4.00 uA ladder, but it missed step_order (-22 to -28%, the
+rise from 1 to 5 uA only part done at the ramp start) and assist_settle,
+whose pulse count does not fit an assist that never switches. It is about
+six times over the 1% row, the rest being a follower slewing at 3.3 mV/ns
+and a 1 uA time constant of 30 to 40 ns against 62.5 ns before the ramp
+start. It was not drawn and is not built in.
+
 6. Bias guard and bad inputs
 ============================
 

@@ -240,11 +240,14 @@ schematic unless a run is named.
        10% late and one stepped from 1.0 to 5.0 uA about 5% early, so close
        decisions after large input changes fail.
      - blocks correct operation in use
-     - Not fixed in the product. Five attempts on scratch copies reached
-       4.8% at best (doc/design_failures.rst, section 5).
-     - history bench, row history_error, six points at every corner.
-       2.8 to 26.6% over the 18 points; 13.8% at tt and 26.6% at ff_hot
-       for 1.03 uA after 5.5 uA among 5.5 uA inputs. Pending.
+     - The equalisation is removed (doc/architecture_changes.rst 1.4),
+       which cut the error of 1.03 uA after 5.5 uA among 5.5 uA inputs
+       from 204% to 0.3% at tt on the extracted array. The loop's own
+       landing still misses the row, and the best of thirteen attempts
+       reached 5.2 to 6.2% on the schematic (doc/design_failures.rst 5).
+     - history bench, row history_error, six points at every corner, CI
+       run: worst 30.5%, 39.5% and 24.5% at tt, ss_cold and ff_hot (5.0 uA
+       after 1.0 uA), 1.6 / 6.0 / 10.5% for a 1.03 uA final. Pending.
    * - R2
      - Supply budget. The analog macro draws 72.4 uA on the 4 uA ladder and
        76.1 uA on the pair frames, and the sequencer about 30 uA more.
@@ -252,17 +255,17 @@ schematic unless a run is named.
      - Not fixed in the product. Holding the output gates from each
        crossing and stopping each ramp near 1 V saved 3.9 uA on a scratch
        copy.
-     - rows supply_budget and supply_top (proof at 4.00 uA, pair, tt).
-       72.5 and 76.1 uA. Pending.
+     - rows supply_budget and supply_top (proof at 4.00 uA, pair, tt, CI
+       run, extracted array). 74.4 and 77.1 uA. Pending.
    * - R3
      - Offset bench blind to recovery. With all inputs equal the
        equalisation moves no node.
      - degrades offset_sigma margin
-     - The same offset with the other six inputs at 5 uA. It reads 3.32%,
-       so the recovery from the frame's mean dominates, and it waits for
-       the mirror without equalisation.
-     - offset_spread bench, 30 samples at 1 uA, tt. 3.32% against 1.5%.
-       Pending.
+     - The same offset with the other six inputs at 5 uA. It read 3.32%
+       while the channels recovered from the frame's mean, and 1.13% once
+       the equalisation was removed.
+     - offset_spread bench, 30 samples at 1 uA, tt, CI run. 1.13% against
+       1.5%, met.
    * - R4
      - Bias-lost guard window. Lost VBN lies within 60 mV of normal VBN at
        ff_hot.
@@ -427,7 +430,10 @@ holds its findings. The fixes of 21, 22, 25 and 26 are built
      - degrades margin
      - Add the early return phase to bad_inputs. If it fails, raise BIAS_OK
        only once the VBN boost and the VBPC catch are off.
-     - none yet, pending (review_bias_return_phase)
+     - bad_inputs on a copy with IBIAS back at the worst phase for
+       consecutive frames (ss_cold, section 7): held, then right 444 ns
+       after the return; the first frame after a start not run, pending
+       (review_bias_return_phase)
    * - 24
      - No row showed that the slew assist fires. An assist that never fires
        gives 0 pulses, which met a lone maximum of 1.
@@ -466,3 +472,97 @@ table of section 7 of the plan requires; BIAS_OK is driven rail to rail at
 both supply ends against the bridge's half-supply threshold; and the
 assist's steady ratio of 1.91 to 2.44 at ss_cold leaves it off.
 
+
+7. Findings on the mirror without equalisation and the bias catch
+=================================================================
+
+The removal of the equalisation (doc/architecture_changes.rst 1.4) and the
+bias catch with its reset synchroniser (4.4) were given, with the
+specification and the plan, to a reviewer who had no part in them. It read
+the mirror, the tree, the sequencer, its testbench and the flow's
+constraints, ran the Icarus testbench with added scenarios on a copy, and
+ran the bad_inputs bench four times on a copy with changed frames
+(extracted array, one corner each). The seventh table holds its findings.
+
+.. list-table:: Findings on the mirror without equalisation and the bias catch
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, result
+   * - 27
+     - An input open in one frame and back at 1.25 uA in the next, just
+       above the winner at 1.2 uA. The open pin floats to 1.54 V at tt
+       (1.30 V at ss_cold) and only the input current discharges it, since
+       the follower keeps conducting and the assist stays off. The pin is
+       still 70 mV high at the ramp start, the channel reads about 21% low
+       and is reported. The equalisation used to reset this node every
+       frame. The bad_inputs bench misses it, because its frame after the
+       open input also holds a 0.5 uA input and times out.
+     - misses bad_inputs in a case no bench holds
+     - A clamp that keeps each mirror input node from rising above its
+       1 uA level while the pin draws nothing, set from a replica in the
+       bias generator. Not built, pending (review_open_input_return).
+     - bad_inputs on a copy with the changed frames, extracted array:
+       1 wrong report at tt and at ss_cold with 1.25 uA, 0 with 1.5 uA
+       (reported channel late by 14%)
+   * - 28
+     - bias_catch and bias_lost have no reset. With rst_n released 70 ns
+       after power-up and enable high, Icarus shows ramp_reset unknown
+       through frame 0, and silicon would hold frame 0 at random and
+       report a false timeout. Verilator starts every register at 0, which
+       hides it in every d_cosim run, and the reset test stays stopped too
+       long to see it.
+     - degrades margin
+     - Hold rst_n low for 32 clocks with the clock running after VDD is
+       up (datasheet 3), or release the internal reset only after three
+       bias shifts. Neither is built into the benches or the RTL, pending
+       (review_powerup_history).
+     - an Icarus testbench on a copy: 12 unknown samples of ramp_reset
+   * - 29
+     - The testbench case of a loss ending 19 clocks before a start insists
+       on a held frame 0, which the design gives only through the phase of
+       its counter. With the loss moved 2 or 3 clocks earlier the test
+       fails although the design works as documented. The checker accepts
+       either outcome from 16 to 32 clocks, so the 21- and 26-clock bounds
+       of 4.4 are not checked.
+     - cosmetic
+     - Tighten the checker to the design's bounds. Not built, pending
+       (review_bias_rule_bounds).
+     - eight phase-shifted copies of the case: two fail
+   * - 30
+     - The flow figures of 4.4 were not those of the last flow run.
+     - cosmetic
+     - The table now quotes the CI run.
+     - sequencer_flow, CI run
+   * - 31
+     - Pending reasons and the datasheet's sections 10 and 11 quoted the
+       mirror with equalisation.
+     - cosmetic
+     - Refreshed from the CI run.
+     - reading
+   * - 32
+     - Section 1.4 showed the binding rows without equalisation only on
+       the schematic.
+     - blocks a specification row until shown
+     - The CI run simulates proof, pair and slew on the extracted array at
+       every corner.
+     - CI run (README, results)
+
+The reviewer found the following sound: a loss of any length sets the
+catch, which is read at the same edge that clears it; a release of BIAS_OK
+at a shift edge still leaves the old 1 in bias_lost[0], and a fall there
+leaves at least two clocks to resolve; the hold covers 26 to 2 clocks
+before the ramp in consecutive frames and 21 to 28 clocks after a start;
+a held frame stays armed and reports a timeout; the reset synchroniser's
+gate is open whenever the sequencer is stopped; the counter resolves an
+unknown start value at its first clock; frame 0 still starts at 109.4 ns;
+setup, hold, recovery and removal are positive at both flow corners; and no
+equalisation node or port is left in the circuits, benches, RTL or layout.
+With IBIAS returning at the worst phase for consecutive frames (ss_cold,
+BIAS_OK 38 ns after the reference, 8 ns before a shift), frames 7 and 8
+timed out and frame 9 reported right, 444 ns after the return. The first
+frame after a start (21 clocks) was not run, so finding 23 stays open.

@@ -27,8 +27,11 @@ copy current:
    C_k = \frac{1}{V_\mathrm{trip}} \int_0^{V_\mathrm{trip}} C_k(V)\,dV, \qquad
    G_k = \frac{C_k V_\mathrm{trip}}{I_k \int_0^{V_\mathrm{trip}} C_k(V) / I_{\mathrm{out},k}(V)\,dV}
 
-The history term is input-referred, with e = h ln(I / I_prev), so a channel
-whose input fell reads low and crosses late. The tree passes the later flag
+The history term e is input-referred and is read from a table of the
+history bench's errors, one entry for each final current (1.03, 2.0 and
+5.0 uA) and previous current (1.0, 2.0, 3.5 and 5.5 uA). It is
+interpolated bilinearly in log current and held at the edges of that grid.
+A negative entry reads as a smaller input and crosses late. The tree passes the later flag
 of each pair upward. An arbiter reads B as the later input when
 t_B − t_A exceeds its decision offset, and either input is taken at random
 when the two lie within half its decision window of that point.
@@ -57,25 +60,21 @@ corner, except the three recorded figures at the end of the table.
    V_trip, detector noise bench/model_trip.spice           schematic detector, DC sweep and .noise
    t_start, t_det        bench/model_detector.spice        schematic channel with the extracted wiring of channel 0, one ramp
    measured delay        bench/model_delay.spice           extracted array, bias and tree, all inputs at IIN, second frame
-   gain sigma            recorded                          offset bench, 0.95% / 0.58% at 1 / 5 uA (30 samples, tt, schematic), over √2
-   history h             recorded                          history bench, worst point 1.03 uA after 5.5 uA (13.8 / 7.2 / 26.6% at tt / ss_cold / ff_hot)
+   gain sigma            recorded                          offset bench, 1.10% / 0.60% at 1 / 5 uA (CI run, 30 samples, tt, schematic), over √2
+   history table         recorded                          history bench, 12 steps a corner, the larger magnitude of the two backgrounds (CI run, extracted array)
    arbiter offset, window comparator_skew bench            tree schematic, decision points swept up and down
    ===================== ================================= ====================================
 
 The wiring of channel 0 (ramp, detector, mirror and pin nets) is read from
 the extracted netlist and added to the schematic channel, coupling
-capacitors included. The extracted ramp wiring is 20.7 fF at every corner.
-The history term is a fit to the history bench's worst figure alone, and
-its logarithmic form is an assumption of the model. Its recorded figures
-belong to the mirror with equalisation, before that was removed
-(doc/architecture_changes.rst 1.4). The term was not refitted afterwards,
-and the wrong-winner sweep and the transistor record below were not rerun,
-so sections 3 and 4 describe that earlier mirror. The gain sigma is the
-typical figure at every corner.
+capacitors included. The extracted ramp wiring is 20.5 fF at every corner.
+The history table holds only the twelve steps of the history bench, so a
+step between its grid points is an interpolation, and its edges are held
+for inputs outside 1.03 to 5.0 uA. The gain sigma is the typical figure at
+every corner.
 
-The model bench printed the following values (``signoff sim
-signoff/mintree.toml model --corner X``, extracted array, schematic
-detector, tree and bias).
+The model bench printed the following values in the CI run of this release
+(extracted array, schematic detector, tree and bias).
 
 .. table:: Model bench results per corner
 
@@ -83,14 +82,14 @@ detector, tree and bias).
    figure                         tt, 1 uA     tt, 5 uA     ss_cold, 1u  ss_cold, 5u  ff_hot, 1u   ff_hot, 5u
    ============================== ============ ============ ============ ============ ============ ============
    gain error (%)                 1.46         0.27         1.14         0.24         1.86         0.37
-   effective ramp capacitance (fF) 226.3       226.3        242.1        242.3        214.8        215.0
-   static trip (V)                0.610        0.610        0.557        0.557        0.648        0.648
-   ramp start lag (ns)            1.26         0            0.98         0            1.48         0
-   detector delay (ns)            21.07        9.46         37.36        13.72        14.69        7.27
+   effective ramp capacitance (fF) 226.2       226.2        242.0        242.2        214.8        215.0
+   static trip (V)                0.610        0.610        0.556        0.556        0.648        0.648
+   ramp start lag (ns)            1.26         0            0.97         0            1.47         0
+   detector delay (ns)            20.58        9.30         36.76        13.54        14.29        7.12
    jitter estimate (ps)           156          23           153          22           159          24
-   model delay (ns)               158.48       37.01        171.53       40.62        152.77       35.02
-   extracted array delay (ns)     157.01       37.65        169.23       41.08        150.35       35.41
-   delay_error_pct (limit 3%)     0.94         1.70         1.36         1.12         1.61         1.09
+   model delay (ns)               157.93       36.84        170.88       40.44        152.31       34.86
+   extracted array delay (ns)     157.54       37.68        170.06       41.18        150.31       35.31
+   delay_error_pct (limit 3%)     0.24         2.23         0.48         1.81         1.34         1.26
    ============================== ============ ============ ============ ============ ============ ============
 
 At 5 uA the ramp never dips below 0 V after its reset, so the start lag
@@ -107,28 +106,32 @@ at tt, ss_cold and ff_hot, then runs the model over 10^5 random frames a
 gap and corner (fixed seeds, inputs and previous inputs uniform in 1 to
 5 uA, the two smallest set n apart). It writes doc/plots/wrong_winner.png
 and the table of the probability at n = 1%, 2% and 3%. One run of the
-target (21 minutes, model bench and comparator_skew at each corner, then
-the model) gave the probabilities in the table below.
+target after the equalisation was removed (19 minutes, model bench and
+comparator_skew at each corner, then the model, with the history table of
+the CI run) gave the probabilities in the table below.
 
 .. table:: Wrong-winner probability of the model
 
    =======  ======  ======  ======
    corner   n = 1%  n = 2%  n = 3%
    =======  ======  ======  ======
-   tt       44.4%   35.0%   27.1%
-   ss_cold  32.9%   18.2%   8.3%
-   ff_hot   51.8%   46.3%   41.2%
+   tt       43.8%   35.0%   28.7%
+   ss_cold  48.2%   41.7%   37.2%
+   ff_hot   27.5%   16.4%   12.3%
    =======  ======  ======  ======
 
 .. image:: plots/wrong_winner.png
 
-The history term dominates these figures. It is fitted to the history
-bench's worst point (13.8%, 7.2% and 26.6% at tt, ss_cold and ff_hot), so
-the ranking of the corners follows it, and at gaps below about 0.5% the
-systematic shift of the history makes a wrong winner more likely than a
-coin toss. With the history term at zero the model would be set by the
-offset (1.2% sigma at 1 uA) and the jitter estimate, and that case was not
-run.
+The history term dominates these figures. The smallest of eight inputs lies
+mostly between 1 and 2 uA, where the history bench gives errors of a few
+percent that depend on the previous input (for a final of 2.0 uA, +5.6%
+after 1.0 uA and -9.1% after 5.5 uA at ss_cold), so two close inputs with
+different pasts swap on a large share of frames. ss_cold is the worst
+corner and ff_hot the best, following those entries. With the history term
+at zero the model would be set by the offset (1.1% sigma at 1 uA) and the
+jitter estimate, and that case was not run. The run before the
+equalisation was removed gave 44.4%, 32.9% and 51.8% at n = 1% for tt,
+ss_cold and ff_hot, from a history term fitted to one step.
 
 4. Transistor record
 ====================
@@ -141,30 +144,29 @@ mintree.stimulus model_record``). The model predicts every frame from its
 own and the previous frame's inputs with the tt parameters, without
 mismatch or jitter, because the transistor run has neither.
 
-The record run (signoff sim, tt, extracted array) reported the right address
-on 10 of the 16 frames. The model with the tt parameters of the model
-bench, the arbiter offset set to zero because the comparator_skew run was
-not made, predicted 5 wrong frames, and its address agreed with the
-transistors on 14 of the 16 frames.
+The record run after the equalisation was removed (signoff sim, tt,
+extracted array) reported the right address on 10 of the 16 frames. The
+model with the tt parameters of the make wrong-winner run and the history
+table of the CI run predicted the same 6 wrong frames, and its address
+agreed with the transistors on all 16 frames.
 
-.. table:: Record frames where the transistors or the model were wrong
+.. table:: Record frames where the transistors were wrong
 
-   ===== ====== ========= ============ ==================
-   frame winner model     transistors  note
-   ===== ====== ========= ============ ==================
-   3     7      1         1            both wrong alike
-   5     0      6         6            both wrong alike
-   8     5      1         1            both wrong alike
-   13    3      1         1            both wrong alike
-   15    3      3         0            model right, transistors wrong
-   16    3      3         5            model right, transistors wrong
-   ===== ====== ========= ============ ==================
+   ===== ====== ========= ============
+   frame winner model     transistors
+   ===== ====== ========= ============
+   3     7      1         1
+   5     0      6         6
+   8     5      1         1
+   13    3      1         1
+   15    3      0         0
+   16    3      5         5
+   ===== ====== ========= ============
 
-The wrong frames come from the mirror's history, which the history bench
-shows at 13.8% at typical against gaps of 1 to 3%. The two frames that the
-model misses suggest that the history term, fitted to one step, is too
-simple for the channels that stay near their previous input while the
-frame's mean moves.
+The wrong frames come from the mirror's history, which moves two inputs 1
+to 3% apart by more than their gap. The run before the equalisation was
+removed was also right on 10 of 16, and its model, with a history term
+fitted to one step, agreed on 14.
 
 5. Planted fault
 ================

@@ -90,7 +90,11 @@ correlation of 0.9996, so the seeds draw the same devices and the wire loads
 move the sigma by 2%, well inside the scatter of a 30-sample sigma (about
 13%). The 5 uA point was not compared.
 
-offset_spread misses its limit by a factor of 2.1 with the mirror of
+The CI run of the mirror without equalisation gave 1.10% at 1 uA and
+0.60% at 5 uA for offset_sigma and 1.13% for offset_spread, which now
+meets its row (30 samples each, tt, schematic).
+
+offset_spread missed its limit by a factor of 2.1 with the mirror of
 Release 1. It was run with the bias generator then in the working tree,
 whose bias-lost guard was being revised. The row stands in signoff/pending
 until the redesigned mirror meets it.

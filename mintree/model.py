@@ -21,17 +21,29 @@ from mintree.measure import MeasureError
 # ---------------------------------------------------------------------------
 # Recorded figures
 # ---------------------------------------------------------------------------
-# Channel-to-channel offset sigma of the offset bench (30 samples, tt,
-# schematic), which is the difference of two channels, so one channel's gain
-# sigma is the offset over sqrt(2). The same values serve every corner.
+# Channel-to-channel offset sigma of the offset bench (CI run, 30 samples,
+# tt, schematic), which is the difference of two channels, so one channel's
+# gain sigma is the offset over sqrt(2). The same values serve every corner.
 
-OFFSET_SIGMA_PCT = {1e-6: 0.95, 5e-6: 0.58}
+OFFSET_SIGMA_PCT = {1e-6: 1.10, 5e-6: 0.60}
 
-# Worst history error of the history bench (signoff run, schematic array,
-# mirror with equalisation), 1.03 uA after 5.5 uA with the others at 5.5 uA
-# at tt and ff_hot. The model's history term is fitted to this figure alone.
-HISTORY_WORST_PCT = {"tt": 13.8, "ss_cold": 7.2, "ff_hot": 26.6}
-HISTORY_WORST_STEP = (5.5e-6, 1.03e-6)
+# History errors of the history bench in % of the input, a row for each
+# final current and a column for each previous one. Each entry is the larger
+# magnitude of the two backgrounds (CI run, extracted array). Positive reads
+# as a larger input, so the channel crosses early.
+HISTORY_FINALS = (1.03e-6, 2.0e-6, 5.0e-6)
+HISTORY_PREVIOUS = (1.0e-6, 2.0e-6, 3.5e-6, 5.5e-6)
+HISTORY_PCT = {
+    "tt":      [[0.18,   1.59,  -0.26,  -0.32],
+                [1.22,   0.05,  -4.55,  -5.80],
+                [30.53, 14.44,   3.01,  -0.65]],
+    "ss_cold": [[0.13,  -1.33,  -4.93,  -6.01],
+                [5.62,  -0.06,  -6.83,  -9.11],
+                [39.50, 32.01,   3.74,  -0.97]],
+    "ff_hot":  [[0.08,   6.64,   9.34,  10.53],
+                [-5.22,  0.18,   0.85,   0.98],
+                [24.54,  1.94,   2.14,  -0.46]],
+}
 
 
 # ---------------------------------------------------------------------------
@@ -140,24 +152,42 @@ def jitter_sigma(charge_sigma, cap, detector_sigma, slope):
 # History
 # ---------------------------------------------------------------------------
 
-def history_coefficient(worst_pct, step=HISTORY_WORST_STEP):
-    """Coefficient h of the history term e = h ln(I / I_prev), fitted so that
-    the history bench's worst step gives its recorded error."""
-    previous, final = step
-    return -worst_pct / 100.0 / np.log(final / previous)
+def history_table(percent):
+    """History errors as fractions, a row a final and a column a previous
+    current of the history bench."""
+    table = np.asarray(percent, dtype=float) / 100.0
+    if table.shape != (len(HISTORY_FINALS), len(HISTORY_PREVIOUS)):
+        raise MeasureError(f"a history table needs {len(HISTORY_FINALS)} x "
+                           f"{len(HISTORY_PREVIOUS)} entries, not {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError("a history table entry is not a number")
+    return table
 
 
-def history_error(present, previous, coefficient):
+def grid_weights(values, grid):
+    """Lower grid index of each value and the weight of the point above it,
+    with the values held at the grid's edges."""
+    held = np.clip(values, grid[0], grid[-1])
+    index = np.clip(np.searchsorted(grid, held, side="right") - 1, 0, len(grid) - 2)
+    return index, (held - grid[index]) / (grid[index + 1] - grid[index])
+
+
+def history_error(present, previous, table):
     """Input-referred error of a channel whose input moved from previous.
 
-    Negative reads as a smaller input, so a channel whose input fell crosses
-    late, as the history bench shows.
+    The history bench's errors are interpolated bilinearly in log current
+    and held at the edges of its grid. Negative reads as a smaller input and
+    crosses late.
     """
-    present = np.asarray(present, dtype=float)
-    previous = np.asarray(previous, dtype=float)
+    present, previous = np.broadcast_arrays(np.asarray(present, dtype=float),
+                                            np.asarray(previous, dtype=float))
     if np.any(present <= 0) or np.any(previous <= 0):
         raise MeasureError("input currents must be positive")
-    return coefficient * np.log(present / previous)
+    row, row_weight = grid_weights(np.log(present), np.log(HISTORY_FINALS))
+    column, column_weight = grid_weights(np.log(previous), np.log(HISTORY_PREVIOUS))
+    low = table[row, column] * (1 - column_weight) + table[row, column + 1] * column_weight
+    high = table[row + 1, column] * (1 - column_weight) + table[row + 1, column + 1] * column_weight
+    return low * (1 - row_weight) + high * row_weight
 
 
 # ---------------------------------------------------------------------------
@@ -185,7 +215,7 @@ class Corner:
     gain_sigma: list = field(default_factory=list)
     decision_offset: float = 0.0   # s
     decision_window: float = 0.0   # s
-    history: float = 0.0
+    history: np.ndarray = None  # history_table, or None for no history term
 
     def at(self, name, current):
         return log_interp(current, self.currents, getattr(self, name))
@@ -209,7 +239,7 @@ def crossing_times(corner, currents, previous=None, gains=None, jitter=None):
     """
     currents = np.asarray(currents, dtype=float)
     effective = currents.copy()
-    if previous is not None:
+    if previous is not None and corner.history is not None:
         effective = effective * (1.0 + history_error(currents, previous, corner.history))
     gain = corner.at("gain", currents)
     if gains is not None:

@@ -68,7 +68,7 @@ def corner_parameters(folder, corner):
         jitter=[1e-12 * run["jitter_ps"] for run in runs],
         decision_offset=float(points.mean()),
         decision_window=float(max(np.ptp(points), SKEW_STEP)),
-        history=model.history_coefficient(model.HISTORY_WORST_PCT[corner]),
+        history=model.history_table(model.HISTORY_PCT[corner]),
     )
 
 

@@ -95,20 +95,46 @@ def test_noise_refuses_bad_spectra():
 # History
 # ---------------------------------------------------------------------------
 
-def test_history_term_reproduces_its_figure_with_the_right_sign():
-    coefficient = model.history_coefficient(13.8)
-    fell = model.history_error(1.03e-6, 5.5e-6, coefficient)
-    rose = model.history_error(5.5e-6, 1.03e-6, coefficient)
-    assert fell == pytest.approx(-0.138)
-    assert rose == pytest.approx(0.138)
-    assert model.history_error(2e-6, 2e-6, coefficient) == 0.0
+def grid_table(value_at):
+    """A history table whose entry at each grid point is value_at(final, previous) in %."""
+    return model.history_table([[value_at(final, previous) for previous in model.HISTORY_PREVIOUS]
+                                for final in model.HISTORY_FINALS])
+
+
+def test_history_table_reads_its_grid_points_with_the_right_sign():
+    # -10% for the fall from 5.5 to 1.03 uA, +20% for the rise from 1.0 to 5.0 uA
+    table = grid_table(lambda final, previous: -10.0 if (final, previous) == (1.03e-6, 5.5e-6)
+                       else 20.0 if (final, previous) == (5.0e-6, 1.0e-6) else 0.0)
+    assert model.history_error(1.03e-6, 5.5e-6, table) == pytest.approx(-0.10)
+    assert model.history_error(5.0e-6, 1.0e-6, table) == pytest.approx(0.20)
+    assert model.history_error(5.0e-6, 5.5e-6, table) == pytest.approx(0.0)
+
+
+def test_history_table_interpolates_in_log_current_and_holds_its_edges():
+    table = grid_table(lambda final, previous: 100.0 * np.log(final / previous))
+    # midway in log current between grid points, and beyond the grid
+    assert model.history_error(np.sqrt(2.0e-6 * 5.0e-6), 2.0e-6, table) == pytest.approx(
+        np.log(np.sqrt(2.0e-6 * 5.0e-6) / 2.0e-6))
+    assert model.history_error(1.03e-6, np.sqrt(3.5e-6 * 5.5e-6), table) == pytest.approx(
+        np.log(1.03e-6 / np.sqrt(3.5e-6 * 5.5e-6)))
+    assert model.history_error(0.5e-6, 6.0e-6, table) == pytest.approx(np.log(1.03 / 5.5))
+    errors = model.history_error([1.03e-6, 5.0e-6], [[5.5e-6, 1.0e-6]], table)
+    assert errors.shape == (1, 2)
+
+
+def test_history_table_refuses_bad_input():
     with pytest.raises(MeasureError):
-        model.history_error(1e-6, 0.0, coefficient)
+        model.history_table([[0.0] * 4] * 2)
+    with pytest.raises(MeasureError):
+        model.history_table([[0.0, 0.0, float("nan"), 0.0]] * 3)
+    with pytest.raises(MeasureError):
+        model.history_error(1e-6, 0.0, grid_table(lambda final, previous: 0.0))
 
 
 def test_a_fallen_input_crosses_late():
-    settled = model.crossing_times(corner(history=0.05), [1e-6, 1e-6], [1e-6, 1e-6])
-    moved = model.crossing_times(corner(history=0.05), [1e-6, 1e-6], [5e-6, 1e-6])
+    falls_late = grid_table(lambda final, previous: 5.0 * np.log(final / previous))
+    settled = model.crossing_times(corner(history=falls_late), [1e-6, 1e-6], [1e-6, 1e-6])
+    moved = model.crossing_times(corner(history=falls_late), [1e-6, 1e-6], [5e-6, 1e-6])
     assert moved[0] > settled[0]
     assert moved[1] == pytest.approx(settled[1])
 
@@ -161,13 +187,13 @@ def test_wrong_winners_follow_the_errors():
     quiet = corner()
     # mismatch alone, 5% apart against about 0.95% of pair sigma
     assert model.wrong_winner_probability(quiet, 0.05, 20000, seed=3) == 0.0
-    noisy = corner(history=model.history_coefficient(13.8))
+    noisy = corner(history=grid_table(lambda final, previous: 13.8 * np.log(final / previous)))
     wide = model.wrong_winner_probability(noisy, 0.05, 20000, seed=3)
     close = model.wrong_winner_probability(noisy, 0.01, 20000, seed=3)
     assert 0.0 < wide < close < 0.875
 
 
 def test_gain_sigma_from_the_offset_figures():
-    assert model.gain_sigma(1e-6) == pytest.approx(0.0095 / np.sqrt(2))
-    assert model.gain_sigma(5e-6) == pytest.approx(0.0058 / np.sqrt(2))
+    assert model.gain_sigma(1e-6) == pytest.approx(0.0110 / np.sqrt(2))
+    assert model.gain_sigma(5e-6) == pytest.approx(0.0060 / np.sqrt(2))
     assert model.gain_sigma(2e-6) < model.gain_sigma(1e-6)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import rawfile
-from mintree import model_bench, model_record, raw, wrong_winner
+from mintree import model, model_bench, model_record, raw, wrong_winner
 from mintree.measure import MeasureError
 
 VDD = 1.8
@@ -221,7 +221,7 @@ def test_corner_parameters_from_the_runs(tmp_path):
     assert corner.at("jitter", 1e-6) == pytest.approx(150e-12)
     assert corner.decision_offset == pytest.approx(0.0)
     assert corner.decision_window == pytest.approx(10e-12)
-    assert corner.history > 0
+    assert corner.history.shape == (len(model.HISTORY_FINALS), len(model.HISTORY_PREVIOUS))
 
 
 def test_corner_parameters_refuse_missing_or_garbled_runs(tmp_path):

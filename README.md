@@ -33,42 +33,43 @@ The blocks are one file each.
 
 ## 2. Results
 
-The figures below come from `signoff run` in one clean-clone CI run of this release (commit 3a9dfb4). In the macro's benches the converter array is its capacitance-only extraction from layout/itc_array.py, with the bias generator and the tree as schematics and the sequencer in d_cosim (column "netlist"). Benches that hold a single mirror or build the array from channel instances stay on the schematic. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, cap high) and ff_hot (1.98 V, 70 C, cap low).
+The figures below come from `signoff run` in the clean-clone CI runs of this release. In the macro's benches the converter array is its capacitance-only extraction from layout/itc_array.py, with the bias generator and the tree as schematics and the sequencer in d_cosim (column "netlist"). Benches that hold a single mirror or build the array from channel instances stay on the schematic. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, cap high) and ff_hot (1.98 V, 70 C, cap low).
 
 | figure | bench | netlist | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|---|---|
 | correct frames, 3% ladders from 1.00 / 4.00 uA | proof | extracted array | 10 / 10 | 10 / 10 | 10 / 10 | 10 | met |
 | last flag from the smallest input, 1.00 / 4.00 uA | array_proof | extracted array | 10 / 10 | 10 / 10 | 10 / 10 | 10 | met |
-| latch delay, worst frame, 1.00 / 4.00 uA | proof | extracted array | 1.52 / 1.58 ns | 2.73 / 2.53 ns | 0.95 / 1.07 ns | 6 ns | met |
-| supply current, 1.00 / 4.00 uA | proof | extracted array | 62.6 / 76.3 uA | | | 80 uA at tt | met |
-| supply current, 4.00 uA ladder (supply_budget) | proof | extracted array | 76.3 uA | | | 60 uA at tt | missed, pending |
-| supply current, pair frames (supply_top) | pair | extracted array | 78.7 uA | | | 65 uA at tt | missed, pending |
-| sequencer supply current | sequencer_flow | routed netlist | 28.8 uA | | | 15 uA | missed, pending |
-| macro total, analog at 4.00 uA plus sequencer (goal) | proof, sequencer_flow | | 105.1 uA | | | 80 uA | missed, pending |
+| latch delay, worst frame, 1.00 / 4.00 uA | proof | extracted array | 1.53 / 1.58 ns | 2.69 / 2.52 ns | 1.12 / 1.08 ns | 6 ns | met |
+| supply current, 1.00 / 4.00 uA | proof | extracted array | 60.4 / 74.4 uA | | | 80 uA at tt | met |
+| supply current, 4.00 uA ladder (supply_budget) | proof | extracted array | 74.4 uA | | | 60 uA at tt | missed, pending |
+| supply current, pair frames (supply_top) | pair | extracted array | 77.1 uA | | | 65 uA at tt | missed, pending |
+| sequencer supply current | sequencer_flow | routed netlist | 28.4 uA | | | 15 uA | missed, pending |
+| macro total, analog at 4.00 uA plus sequencer (goal) | proof, sequencer_flow | | 102.8 uA | | | 80 uA | missed, pending |
 | correct frames, 2% pair at 5 uA | pair | extracted array | 4 | 4 | 4 | 4 (tt binding, corners stretch) | met |
-| offset sigma at 1 / 5 uA, 30 samples | offset | schematic | 1.27 / 0.75% | | | 1.5% (stretch 0.8%) | met, stretch missed at 1 uA |
-| offset sigma at 1 / 5 uA, 300 samples (make offset300) | offset | schematic | 1.20 / 0.66% | | | 1.5% | met |
-| offset sigma at 1 uA, other six at 5 uA, 30 samples | offset_spread | schematic | 2.87% | | | 1.5% | missed, pending |
-| history error, worst point | history | extracted array | 156% | 85% (one point gave no value) | 277% | 1% | missed, pending |
-| model conversion delay against the array, 1 / 5 uA | model | model, extracted array | 0.94 / 1.70% | 1.36 / 1.12% | 1.61 / 1.09% | 3% | met |
-| phase margin at 1 / 5.5 uA | mirror_loop | schematic | 57.2 / 52.6 deg | 54.1 / 50.9 deg | 61.6 / 53.6 deg | 45 deg | met |
+| offset sigma at 1 / 5 uA, 30 samples | offset | schematic | 1.10 / 0.60% | | | 1.5% (stretch 0.8%) | met, stretch missed at 1 uA |
+| offset sigma at 1 uA, other six at 5 uA, 30 samples | offset_spread | schematic | 1.13% | | | 1.5% | met |
+| history error, worst point (5.0 uA after 1.0 uA) | history | extracted array | 30.5% | 39.5% | 24.5% | 1% | missed, pending |
+| history error, 1.03 uA final | history | extracted array | 1.6% | 6.0% | 10.5% | 1% | missed, pending |
+| model conversion delay against the array, 1 / 5 uA | model | model, extracted array | 0.24 / 2.23% | 0.48 / 1.81% | 1.34 / 1.26% | 3% | met |
+| phase margin at 1 / 5.5 uA | mirror_loop | schematic | 57.1 / 52.5 deg | 53.9 / 50.7 deg | 61.5 / 53.5 deg | 45 deg | met |
 | assist copy over its reference, 30 samples, 5.5 uA | assist_margin | schematic | | 1.91 to 2.44 | | 1.1 | met |
 | assist pulses after a step / in steady frames | assist_step | schematic | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | met |
 | correct frames, 1 to 5 uA gate steps | slew | extracted array | 3 | 3 | 3 | 3 | met |
-| stepped channel above the 4.5 uA channel at ramp start | mirror_step | schematic | +51.6% | +78.6% | +46.6% | above 0% | met |
-| 1 uA crossing time | detector | schematic | 141.3 ns | 151.2 ns | 135.8 ns | 180 ns | met |
+| stepped channel above the 4.5 uA channel at ramp start | mirror_step | schematic | +40.8% | +60.1% | +26.9% | above 0% | met |
+| 1 uA crossing time | detector | schematic | 140.3 ns | 150.9 ns | 134.2 ns | 180 ns | met |
 | arbiter decision point, magnitude | comparator_skew | schematic | 7.5 ps | 2.5 ps | 7.5 ps | 50 ps | met |
 | wrong tie frames, flags 3 and 4 | tree_tie | schematic | 0 | 0 | 0 | 0 | met |
 | bias guard, present / lost margin | bias_guard | schematic | 6.65 / 31.8 | 9.10 / 30.8 | 5.60 / 29.5 | 3 | met |
 | bias start-up, reference before and after VDD | bias_startup | extracted array | 2 | 2 | 2 | 2 cases | met |
 | wrong reports on bad inputs | bad_inputs | extracted array | 0 | 0 | 0 | 0 | met |
 | sequencer failures, unknown outputs | sequencer_sim | RTL | 0, 0 | | | 0, 0 | met |
-| setup / hold slack, slow and fast corners, 5% derate | sequencer_flow | routed netlist | 8.26 / 0.067 ns | | | 0 ns | met |
+| setup / hold slack, slow and fast corners, 5% derate | sequencer_flow | routed netlist | 8.25 / 0.051 ns | | | 0 ns | met |
+| recovery / removal slack of the reset | sequencer_flow | routed netlist | 10.59 / 0.051 ns | | | 0 ns | met |
 | route violations | sequencer_flow | routed netlist | 0 | | | 0 | met |
 
-The drawn array passes DRC in KLayout and Magic and matches its schematic in LVS. It measures 94.3 by 356.8 um (33,636 um2), and its extraction gives 20.7 fF of ramp wiring per channel, equal within 0.01 fF over the eight channels.
+The drawn array passes DRC in KLayout and Magic and matches its schematic in LVS. It measures 90.0 by 326.8 um (29,402 um2), and its extraction gives 20.5 fF of ramp wiring per channel (model bench).
 
-The mirror remembers the previous frame. On the extracted array the history error is far larger than on the schematic (156% against 13.8% at tt), and the model predicts wrong winners on 27 to 44% of frames whose two smallest inputs are 1 to 3% apart at tt (doc/model.rst). The history error, the supply budgets of the analog part and of the sequencer, the macro's total and the offset among unequal inputs miss their rows, and each stands in signoff/pending with its figure and its recorded attempts. A whole CI run took 41.5 minutes on 8 cores, against an aim of 30.
+The mirror input nodes are no longer equalised at the frame start (doc/architecture_changes.rst 1.4). With the equalisation a channel held among unequal inputs was pulled to their level every frame, so the history bench read 204% at tt on the extracted array and the offset among unequal inputs 2.87%. Without it the offset among unequal inputs meets its row, and the history error is set by the mirror loop's own landing, worst after a rise from 1.0 to 5.0 uA, which crosses early. From the history bench's table the model predicts wrong winners on 44%, 48% and 27% of random frames whose two smallest inputs are 1% apart, at tt, ss_cold and ff_hot (make wrong-winner, doc/model.rst). The history error, the supply budgets of the analog part and of the sequencer and the macro's total miss their rows, and each stands in signoff/pending with its figure and its recorded attempts.
 
 The plots below are written by `make plots`, `make layout-plot`, `make offset300-plot` and `make wrong-winner`. They show the eight flags and the reported address over the ten proof frames from 1.00 uA at typical (schematic array, Release 1), the follower loop gain at 1 uA and 5.5 uA, the drawn array, the 300-sample offset and the model's wrong-winner probability.
 
