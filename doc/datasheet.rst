@@ -284,6 +284,7 @@ more than the specification's 80 uA.
 
 The following were not run or are not met.
 
+- The CI run takes 33.9 minutes on 8 cores, against an aim of 30.
 - Findings 23 and 27 to 29 of doc/design_review.rst are open: the return
   of IBIAS at the worst phase for the first frame after a start was not
   run, an input returning from open next to the winner is reported, the

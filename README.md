@@ -33,7 +33,7 @@ The blocks are one file each.
 
 ## 2. Results
 
-The figures below come from `signoff run` in the clean-clone CI runs of this release. In the macro's benches the converter array is its capacitance-only extraction from layout/itc_array.py, with the bias generator and the tree as schematics and the sequencer in d_cosim (column "netlist"). Benches that hold a single mirror or build the array from channel instances stay on the schematic. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, cap high) and ff_hot (1.98 V, 70 C, cap low).
+The figures below come from `signoff run` in the clean-clone CI runs of this release (the last on commit 0cadf60, 33.9 minutes on 8 cores against an aim of 30, pending as ci_time). In the macro's benches the converter array is its capacitance-only extraction from layout/itc_array.py, with the bias generator and the tree as schematics and the sequencer in d_cosim (column "netlist"). Benches that hold a single mirror or build the array from channel instances stay on the schematic. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, cap high) and ff_hot (1.98 V, 70 C, cap low).
 
 | figure | bench | netlist | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|---|---|
