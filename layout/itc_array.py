@@ -71,8 +71,8 @@ CAPACITORS = [
 # ---------------------------------------------------------------------------
 
 CHANNELS = 8
-# Bus order, left to right. VDD keeps the switching buses off the bias lines,
-# and VSS lies beside the capacitors' bottom plate.
+# Bus order, left to right. VDD keeps the reset bus off the bias lines, and
+# VSS lies beside the capacitors' bottom plate.
 GLOBAL_NETS = ["RST", "VDD", "VBN", "VBPC", "VSS"]
 PORT_NETS = {"IIN": "left", "FLAG": "right"}
 # Track order within a band, bottom first. Bias lines lie between the
