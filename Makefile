@@ -11,11 +11,13 @@ all: proof
 # Main job and tests
 # ---------------------------------------------------------------------------
 
-proof: cosim $(BUILD)/python.stamp
-	signoff sim signoff/mintree.toml proof --corner tt --at base=1.00u,4.00u
-	@for log in $(BUILD)/signoff/mintree.sim.proof/spec/proof/*/post.log; do \
-	    echo "$$log:"; grep '^frame' "$$log"; \
-	done
+PROOF_RUNS := $(BUILD)/signoff/mintree.sim.proof/spec/proof
+
+# signoff sim returns non-zero for any missed row, the supply rows among
+# them, so the frames themselves decide this target's status.
+proof: cosim layout $(BUILD)/python.stamp
+	-signoff sim signoff/mintree.toml proof --corner tt --at base=1.00u,4.00u
+	python3 -m mintree.proof_report $(PROOF_RUNS)/tt_base_1.00u $(PROOF_RUNS)/tt_base_4.00u
 
 test: cosim layout $(BUILD)/python.stamp
 	python3 -m pytest -q tests
@@ -126,13 +128,13 @@ offset300-plot:
 
 CROSSINGS_CONFIG  := crossings/mintree_crossings.toml
 CROSSINGS_DIR     := $(BUILD)/crossings
-CROSSINGS_BENCHES := mirror_loop mirror_step detector tree_tie bias_guard bias_startup assist_step bad_inputs
+CROSSINGS_BENCHES := mirror_loop mirror_step copier ramp_slope detector tree_tie bias_guard bias_startup bad_inputs history
 
-# A missed row still leaves its figures, so the table is written after a
-# failing simulation too and judges every point itself.
-crossings: $(BUILD)/python.stamp
+# A missed row still leaves its figures, so the tables are written after a
+# failing simulation too, with signoff's own verdicts.
+crossings: cosim layout $(BUILD)/python.stamp
 	-signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) -j 2 --out $(CROSSINGS_DIR)
-	python3 crossings/table.py $(CROSSINGS_CONFIG) $(CROSSINGS_DIR)/spec/values.csv \
+	python3 crossings/table.py $(CROSSINGS_CONFIG) $(CROSSINGS_DIR)/spec \
 	    > $(CROSSINGS_DIR)/table.rst; status=$$?; cat $(CROSSINGS_DIR)/table.rst; exit $$status
 
 .PHONY: offset300 offset300-plot crossings

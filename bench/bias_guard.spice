@@ -17,18 +17,18 @@ IBIAS  ibias_source 0 2u
 RBIAS  ibias_source 0 100meg
 CBIAS  ibias_source 0 100f
 
-XBIAS  ibias vbpc vbn bias_ok vdd 0 lta_bias
+XBIAS  ibias vbpc bias_ok vdd 0 lta_bias
 
 .control
 set num_threads=1
-save v(vdd) i(vpin) v(xbias.biasok) v(vbpc) v(vbn)
+save v(vdd) i(vpin) v(xbias.biasok) v(vbpc) v(xbias.vbn)
 dc IBIAS 0 2u 2n
 dc IBIAS 2u 0 -2n
 set filetype=binary
 setplot dc1
-write bias_guard.raw v(vdd) i(vpin) v(xbias.biasok) v(vbpc) v(vbn)
+write bias_guard.raw v(vdd) i(vpin) v(xbias.biasok) v(vbpc) v(xbias.vbn)
 set appendwrite
 setplot dc2
-write bias_guard.raw v(vdd) i(vpin) v(xbias.biasok) v(vbpc) v(vbn)
+write bias_guard.raw v(vdd) i(vpin) v(xbias.biasok) v(vbpc) v(xbias.vbn)
 .endc
 .end

@@ -33,12 +33,15 @@ CSRC   OUT  VSS 100f
 .subckt startup_case VDD VSS tref=1n early=0
 VPIN   ibias ibias_sink 0
 XREF   ibias_sink VSS bench_sink ton={tref} early={early}
-XBIAS  ibias vbpc vbn bias_ok VDD VSS lta_bias
+XBIAS  ibias vbpc bias_ok VDD VSS lta_bias
 
-RRST   VDD rst 50
+* copier A samples and copier B delivers into the held ramp
+RRST   VDD rst  50
+RSAMP  VDD samp 50
+RHOLD  VSS hold 50
 XARRAY iin0 iin1 iin2 iin3 iin4 iin5 iin6 iin7
 +      flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7
-+      rst vbpc vbn VDD VSS itc_array
++      rst samp hold samp hold hold samp hold samp vbpc VDD VSS itc_array
 XIN0   iin0 VSS bench_sink early=1u value=1u
 XIN1   iin1 VSS bench_sink early=2u value=2u
 XIN2   iin2 VSS bench_sink early=3u value=3u
@@ -50,7 +53,6 @@ XIN7   iin7 VSS bench_sink early=3.5u value=3.5u
 
 * bias lines run the length of the array
 CVBPC_WIRE vbpc VSS 30f
-CVBN_WIRE  vbn  VSS 30f
 .ends startup_case
 
 * ---------------------------------------------------------------------------
@@ -74,14 +76,14 @@ XAFTER  vdd_after  0 startup_case tref={tlate}
 set num_threads=1
 save v(vdd_steady) v(vdd_before) v(vdd_after)
 + i(v.xsteady.vpin) i(v.xbefore.vpin) i(v.xafter.vpin)
-+ v(xsteady.vbn) v(xbefore.vbn) v(xafter.vbn)
++ v(xsteady.xbias.vbn) v(xbefore.xbias.vbn) v(xafter.xbias.vbn)
 + v(xsteady.vbpc) v(xbefore.vbpc) v(xafter.vbpc)
 + v(xsteady.xbias.biasok) v(xbefore.xbias.biasok) v(xafter.xbias.biasok)
 tran 5n 10u
 set filetype=binary
 write bias_startup.raw v(vdd_steady) v(vdd_before) v(vdd_after)
 + i(v.xsteady.vpin) i(v.xbefore.vpin) i(v.xafter.vpin)
-+ v(xsteady.vbn) v(xbefore.vbn) v(xafter.vbn)
++ v(xsteady.xbias.vbn) v(xbefore.xbias.vbn) v(xafter.xbias.vbn)
 + v(xsteady.vbpc) v(xbefore.vbpc) v(xafter.vbpc)
 + v(xsteady.xbias.biasok) v(xbefore.xbias.biasok) v(xafter.xbias.biasok)
 .endc

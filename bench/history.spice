@@ -1,4 +1,4 @@
-history: crossing shift of one channel after its input stepped
+history: crossing shift of three channels after their inputs stepped, each copier
 
 * ---------------------------------------------------------------------------
 * history.spice    crossing shift after an input step, array with bias
@@ -6,67 +6,49 @@ history: crossing shift of one channel after its input stepped
 .include $ROOT/circuit/itc_array.spice
 .include $ROOT/circuit/lta_bias.spice
 .include $ROOT/circuit/lta_tree.spice
+.include $ROOT/bench/stimulus_history.spice
 
-.param final=1.03u others=5.5u
-.param frame=250n clock={frame/16}
+.param others=5.5u
+.param final7=1.03u final6=2.0u final5=5.0u
+.param frame=250n clock={frame/16} tf0=0
 
-* supply and reference
+* supply, reference and bench return
 VDD    vdd    0 {vdd}
-IBIAS  ibias  0 2u
-RBIAS  ibias  0 100meg
-CBIAS  ibias  0 100f
-XBIAS  ibias vbpc vbn bias_ok vdd 0 lta_bias
+VBENCH ibench 0 0
+IBIAS  ibias  ibench 2u
+RBIAS  ibias  ibench 100meg
+CBIAS  ibias  ibench 100f
+XBIAS  ibias vbpc bias_ok vdd 0 lta_bias
 
-* frame controls through 50 Ohm, as the sequencer gives them
-VRR    rr_src  0 pulse(0 {vdd} 0 200p 200p {4*clock-200p} {frame})
-RRR    rr_src  ramp_reset 50
-VCLR   clr_src 0 pulse(0 {vdd} {2*clock} 200p 200p {clock-200p} {frame})
-RCLR   clr_src clear 50
+* ---------------------------------------------------------------------------
+* Frame controls
+* ---------------------------------------------------------------------------
+* The sequencer's times through 50 Ohm from frame 0 at t = 0: ramp_reset
+* high to clock 3, clear in clock 2, PHASE toggling and SAMPLE rising at
+* clock 0, SAMPLE falling at clock 15. Copier A samples the even frames. The
+* operating point is the sequencer's reset state (ramp_reset high, PHASE and
+* SAMPLE low).
+
+VRR    rr_src    0 pulse({vdd} 0 {3*clock} 200p 200p {13*clock-200p} {frame})
+RRR    rr_src    ramp_reset 50
+VCLR   clr_src   0 pulse(0 {vdd} {2*clock} 200p 200p {clock-200p} {frame})
+RCLR   clr_src   clear 50
+VPH    phase_src 0 pulse(0 {vdd} {frame} 200p 200p {frame-200p} {2*frame})
+RPH    phase_src phase 50
+VSMP   smp_src   0 pulse(0 {vdd} 0 200p 200p {15*clock-200p} {frame})
+RSMP   smp_src   sample 50
 
 * ---------------------------------------------------------------------------
 * Inputs
 * ---------------------------------------------------------------------------
-* Channel 7 starts at the final current, holds it in frame 1, steps by 2%
-* in frame 2 and holds that in frame 3. It then steps to the final current
-* from 1.0, 2.0, 3.5 and 5.5 uA in frames 5, 7, 9 and 11. The held frames
-* come first, so that the reference has no step of its own to recover from.
-* The post-processing reads the frames in this order. Channels 0 to 6 hold
-* the background current.
+* Channels 7, 6 and 5 run the 21 frames of mintree.frames.history_frames,
+* each to its own final current (1.03, 2.0 and 5.0 uA): the final current
+* through frames 0 to 3, 2% above it in frames 4 and 5, then each previous
+* value for two frames followed by the final current. Frames 2 and 3 are
+* the held references of copiers A and B, frames 4 and 5 their steps.
+* Channels 0 to 4 hold others.
 
-IIN7   iin7 0 pwl(0 {final}
-+ {2*frame} {final} {2*frame+1n} {1.02*final}
-+ {4*frame} {1.02*final} {4*frame+1n} 1.0u
-+ {5*frame} 1.0u  {5*frame+1n} {final}
-+ {6*frame} {final} {6*frame+1n} 2.0u
-+ {7*frame} 2.0u  {7*frame+1n} {final}
-+ {8*frame} {final} {8*frame+1n} 3.5u
-+ {9*frame} 3.5u  {9*frame+1n} {final}
-+ {10*frame} {final} {10*frame+1n} 5.5u
-+ {11*frame} 5.5u  {11*frame+1n} {final})
-RSRC7  iin7 0 100meg
-CSRC7  iin7 0 100f
-
-IIN0   iin0 0 {others}
-RSRC0  iin0 0 100meg
-CSRC0  iin0 0 100f
-IIN1   iin1 0 {others}
-RSRC1  iin1 0 100meg
-CSRC1  iin1 0 100f
-IIN2   iin2 0 {others}
-RSRC2  iin2 0 100meg
-CSRC2  iin2 0 100f
-IIN3   iin3 0 {others}
-RSRC3  iin3 0 100meg
-CSRC3  iin3 0 100f
-IIN4   iin4 0 {others}
-RSRC4  iin4 0 100meg
-CSRC4  iin4 0 100f
-IIN5   iin5 0 {others}
-RSRC5  iin5 0 100meg
-CSRC5  iin5 0 100f
-IIN6   iin6 0 {others}
-RSRC6  iin6 0 100meg
-CSRC6  iin6 0 100f
+XSTIMULUS iin0 iin1 iin2 iin3 iin4 iin5 iin6 iin7 ibench stimulus_history
 
 * ---------------------------------------------------------------------------
 * Array and tree
@@ -74,17 +56,19 @@ CSRC6  iin6 0 100f
 
 XARRAY iin0 iin1 iin2 iin3 iin4 iin5 iin6 iin7
 +      flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7
-+      rst vbpc vbn vdd 0 itc_array
-XTREE  flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 ramp_reset clear
-+      rst done valid addr_q2 addr_q1 addr_q0 vdd 0 lta_tree
++      rst sia sib sda sdb sdan sdbn soa sob vbpc vdd 0 itc_array
+XTREE  flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 ramp_reset clear phase sample
++      rst sia sib sda sdb sdan sdbn soa sob done valid addr_q2 addr_q1 addr_q0
++      vdd 0 lta_tree
 
-.csparam tstop={12*frame}
+* frame 20 is converted in frame 21, which ends the run
+.csparam tstop={22*frame}
 
 .control
 set num_threads=1
-save v(vdd) v(rst) v(flag7)
+save v(vdd) v(rst) v(flag5) v(flag6) v(flag7)
 tran 0.5n $&tstop
 set filetype=binary
-write history.raw v(vdd) v(rst) v(flag7)
+write history.raw v(vdd) v(rst) v(flag5) v(flag6) v(flag7)
 .endc
 .end

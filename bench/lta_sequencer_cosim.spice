@@ -12,7 +12,7 @@
 .include $ROOT/build/cosim/lta_sequencer_cosim_built.spice
 
 .subckt lta_sequencer_ng CLK RST_N ENABLE BIAS_OK VALID ADDR_Q2 ADDR_Q1 ADDR_Q0
-+ RAMP_RESET CLEAR ADDRESS2 ADDRESS1 ADDRESS0 READY TIMEOUT FRAME
++ RAMP_RESET CLEAR PHASE SAMPLE ADDRESS2 ADDRESS1 ADDRESS0 READY TIMEOUT FRAME
 + VDD VSS
 
 * Input thresholds
@@ -37,7 +37,7 @@ ainput [%vd(CLK VSS) %vd(RST_N VSS) %vd(ENABLE VSS) %vd(BIAS_OK VSS)
 + delay      = 500p
 
 alogic [d_clk d_rst_n d_enable d_bias_ok d_valid d_addr_q2 d_addr_q1 d_addr_q0]
-+      [d_ramp_reset d_clear d_address2 d_address1 d_address0
++      [d_ramp_reset d_clear d_phase d_sample d_address2 d_address1 d_address0
 +       d_ready d_timeout d_frame]
 +      lta_sequencer_logic
 
@@ -52,9 +52,9 @@ alogic [d_clk d_rst_n d_enable d_bias_ok d_valid d_addr_q2 d_addr_q1 d_addr_q0]
 + t_rise     = 200p
 + t_fall     = 200p
 
-aoutput [d_ramp_reset d_clear d_address2 d_address1 d_address0
+aoutput [d_ramp_reset d_clear d_phase d_sample d_address2 d_address1 d_address0
 +        d_ready d_timeout d_frame]
-+       [%vd(RAMP_RESET VSS) %vd(CLEAR VSS)
++       [%vd(RAMP_RESET VSS) %vd(CLEAR VSS) %vd(PHASE VSS) %vd(SAMPLE VSS)
 +        %vd(ADDRESS2 VSS) %vd(ADDRESS1 VSS) %vd(ADDRESS0 VSS)
 +        %vd(READY VSS) %vd(TIMEOUT VSS) %vd(FRAME VSS)]
 +       lta_sequencer_output

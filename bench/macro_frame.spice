@@ -3,7 +3,8 @@
 * ---------------------------------------------------------------------------
 * The sequencer releases its reset two clocks after rst_n rises, so frame 0
 * starts at the third clock edge after trst (tf0), and the input stimulus
-* steps at every frame start after it.
+* steps at every frame start after it. The inputs of frame n are reported at
+* clock 2 of frame n + 2.
 
 .include $ROOT/circuit/mintree.spice
 .include $ROOT/bench/lta_sequencer_cosim.spice
@@ -30,7 +31,7 @@ VEN     en_src 0 {vdd}
 REN     en_src enable 50
 
 XSEQ    clk rst_n enable bias_ok valid addr_q2 addr_q1 addr_q0 ramp_reset clear
-+       address2 address1 address0 ready timeout frame vdd 0 lta_sequencer_ng
++       phase sample address2 address1 address0 ready timeout frame vdd 0 lta_sequencer_ng
 
-XMACRO  iin0 iin1 iin2 iin3 iin4 iin5 iin6 iin7 ibias ramp_reset clear
+XMACRO  iin0 iin1 iin2 iin3 iin4 iin5 iin6 iin7 ibias ramp_reset clear phase sample
 +       done valid addr_q2 addr_q1 addr_q0 bias_ok vdd 0 mintree

@@ -1,7 +1,7 @@
-loop gain of one mirror's follower loop
+mirror_loop: loop gain of the sampling copier, broken at the diode switch
 
 * ---------------------------------------------------------------------------
-* mirror_loop.spice    follower loop gain of one input mirror
+* mirror_loop.spice    sampling loop gain of one copier, double injection
 * ---------------------------------------------------------------------------
 .include $ROOT/circuit/itc_mirror.spice
 .include $ROOT/circuit/itc_integrator.spice
@@ -10,59 +10,63 @@ loop gain of one mirror's follower loop
 
 .param iin=1u
 
-* supply and reference
+* supply and switch levels
 VDD    vdd    0 {vdd}
+VON    on     0 {vdd}
+VOFF   off    0 0
+
+* ---------------------------------------------------------------------------
+* One sampling channel
+* ---------------------------------------------------------------------------
+* The sampling copier's hold node is opened between its diode switch (H)
+* and its device gate (G), which the mirror ties together. The twin copier
+* delivers into the ramp with its input switch open on the pin; its hold
+* node holds the sampling gate's DC level and is quiet at AC. The inductor
+* holds the ramp at 0.3 V for the operating point and leaves its
+* capacitance alone at AC.
+.subckt loop_channel G H ON OFF VDD
 IBIAS  ibias  0 2u
 RBIAS  ibias  0 100meg
 CBIAS  ibias  0 100f
-XBIAS  ibias vbpc vbn bias_ok vdd 0 lta_bias
+XBIAS  ibias vbpc bias_ok VDD 0 lta_bias
 
-* reset held off
-VRST   rst 0 0
+IIN    pin 0 {iin}
+RSRC   pin 0 100meg
+CSRC   pin 0 100f
+XSAMPLE pin ramp on on off off G H vbpc VDD 0 itc_copier
 
-* The follower gate is inside the cell, so the loop is opened by Middlebrook
-* series injection with a replica. XMIRROR is the channel under test with
-* its own source; its matched gates copy the replica's gates through an
-* ideal buffer. The replica's input node, and so its follower gate, is driven
-* with the test channel's input node plus the injected voltage. Each side
-* keeps its real load: the test channel's input node sees its own follower
-* gate with the source moving as in the closed loop, and the replica's
-* follower drives a full set of matched gates. The loop stays closed at DC.
+RLEVEL G    held 1g
+CLEVEL held 0 1
+XTWIN  pin ramp off off on on held held vbpc VDD 0 itc_copier
 
-* channel under test
-IIN    in_return 0 {iin}
-RSRC   in_return 0 100meg
-CSRC   in_return 0 100f
-XMIRROR in_return ramp vbpc vbn vdd 0 itc_mirror
-EGATE  xmirror.gate 0 xreplica.gate 0 1
-
-* replica, follower gate driven with the injection
-VINJ   in_sum in_return dc 0 ac 1
-EDRIVE in_drive 0 in_sum 0 1
-XREPLICA in_drive ramp_replica vbpc vbn vdd 0 itc_mirror
-
-* Ramp loads with the detector. The inductors hold each ramp at 0.3 V for
-* the operating point and leave the ramp capacitance alone at AC.
+VRST        rst 0 0
 XINTEGRATOR ramp rst 0 itc_integrator
-XDETECTOR   ramp flag vdd 0 itc_detector
-CRAMP_WIRE  ramp 0 8f
-LHOLD       ramp hold 1g
-XINTEGRATOR_REPLICA ramp_replica rst 0 itc_integrator
-XDETECTOR_REPLICA   ramp_replica flag_replica vdd 0 itc_detector
-CRAMP_WIRE_REPLICA  ramp_replica 0 8f
-LHOLD_REPLICA       ramp_replica hold 1g
-VHOLD       hold 0 0.3
+XDETECTOR   ramp flag VDD 0 itc_detector
+LHOLD       ramp ramp_hold 1g
+VHOLD       ramp_hold 0 0.3
 
-* estimated wire loads of the schematic mirrors
-CWIRE_GATE         xmirror.gate  0 10f
-CWIRE_IIN          in_return     0 20f
-CWIRE_GATE_REPLICA xreplica.gate 0 10f
-CWIRE_IIN_REPLICA  in_drive      0 20f
+* estimated wire loads
+CWIRE_PIN   pin  0 20f
+CWIRE_HOLD  G    0 5f
+CWIRE_RAMP  ramp 0 20f
+.ends loop_channel
+
+* Voltage injection in series between H and G, and current injection into
+* G with an ammeter towards H, each in its own channel. Middlebrook's
+* combination of the two ratios gives the loop gain. The loop stays closed
+* at DC in both.
+XVOLTAGE gv hv on off vdd loop_channel
+VZ       gv hv dc 0 ac 1
+XCURRENT gi hi on off vdd loop_channel
+VZI      gi hi 0
+IZ       0  gi dc 0 ac 1
 
 .control
 set num_threads=1
-ac dec 40 1k 1g
-let loopgain = -v(in_return)/v(in_drive)
+ac dec 40 1k 10g
+let voltage_ratio = -v(hv)/v(gv)
+let current_ratio = i(vzi)/(1 - i(vzi))
+let loopgain = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
 set filetype=binary
 write mirror_loop.raw loopgain
 .endc

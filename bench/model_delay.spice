@@ -13,18 +13,23 @@ VDD    vdd    0 {vdd}
 IBIAS  ibias  0 2u
 RBIAS  ibias  0 100meg
 CBIAS  ibias  0 100f
-XBIAS  ibias vbpc vbn bias_ok vdd 0 lta_bias
+XBIAS  ibias vbpc bias_ok vdd 0 lta_bias
 
 * frame controls through 50 Ohm, as the sequencer gives them
-VRR    rr_src  0 pulse(0 {vdd} 0 200p 200p {4*clock-200p} {frame})
+VRR    rr_src  0 pulse(0 {vdd} 0 200p 200p {3*clock-200p} {frame})
 RRR    rr_src  ramp_reset 50
 VCLR   clr_src 0 pulse(0 {vdd} {2*clock} 200p 200p {clock-200p} {frame})
 RCLR   clr_src clear 50
+VPH    ph_src  0 pulse(0 {vdd} {frame} 200p 200p {frame-200p} {2*frame})
+RPH    ph_src  phase 50
+VSA    sa_src  0 pulse(0 {vdd} 0 200p 200p {15*clock-200p} {frame})
+RSA    sa_src  sample 50
 
 * ---------------------------------------------------------------------------
 * Inputs
 * ---------------------------------------------------------------------------
-* Every channel holds iin, so frame 1 converts a settled mirror.
+* Every channel holds iin. Copier A samples it in frame 0, and frame 1
+* converts that sample.
 
 IIN0   iin0 0 {iin}
 RSRC0  iin0 0 100meg
@@ -57,9 +62,9 @@ CSRC7  iin7 0 100f
 
 XARRAY iin0 iin1 iin2 iin3 iin4 iin5 iin6 iin7
 +      flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7
-+      rst vbpc vbn vdd 0 itc_array
-XTREE  flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 ramp_reset clear
-+      rst done valid addr_q2 addr_q1 addr_q0 vdd 0 lta_tree
++      rst sia sib sda sdb sdan sdbn soa sob vbpc vdd 0 itc_array
+XTREE  flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 ramp_reset clear phase sample
++      rst sia sib sda sdb sdan sdbn soa sob done valid addr_q2 addr_q1 addr_q0 vdd 0 lta_tree
 
 .csparam tstop={2*frame}
 

@@ -10,11 +10,20 @@ VDD    vdd    0 {vdd}
 IBIAS  ibias  0 2u
 RBIAS  ibias  0 100meg
 CBIAS  ibias  0 100f
-XBIAS  ibias vbpc vbn bias_ok vdd 0 lta_bias
+XBIAS  ibias vbpc bias_ok vdd 0 lta_bias
 
 * reset switches open through 50 Ohm
 VRST   rst_src 0 0
 RRST   rst_src rst 50
+
+* Switch lines through 50 Ohm: copier A delivers into the ramp, copier B
+* samples its input. The model bench writes model_held.spice, which holds
+* each copier A's gate at the level that model_sample left on it.
+VON    on_src  0 {vdd}
+RON    on_src  on 50
+VOFF   off_src 0 0
+ROFF   off_src off 50
+.include model_held.spice
 
 * ---------------------------------------------------------------------------
 * Inputs
@@ -55,7 +64,7 @@ CSRC7  iin7 0 100f
 
 XARRAY iin0 iin1 iin2 iin3 iin4 iin5 iin6 iin7
 +      flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7
-+      rst vbpc vbn vdd 0 itc_array
++      rst off on off on on off on off vbpc vdd 0 itc_array
 
 VHOLD  hold 0 dc 0 ac 1
 VRAMP0 hold xarray.xch0_ramp 0

@@ -90,8 +90,9 @@ XF7 flag7 flag_source lead=3n   vdd={vdd} frame={frame} tie={tie} edge={edge} fa
 * RST carries the switch gates of the array, the sequencer inputs carry
 * a synchroniser or register input and a short wire.
 
-XDUT flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 ramp_reset clear
-+ rst_gates done valid addr_q2 addr_q1 addr_q0 vdd 0 lta_tree
+XDUT flag0 flag1 flag2 flag3 flag4 flag5 flag6 flag7 ramp_reset clear 0 0
++ rst_gates sia sib sda sdb sdan sdbn soa sob
++ done valid addr_q2 addr_q1 addr_q0 vdd 0 lta_tree
 
 CRST  rst_gates 0 16f
 CDONE done      0 10f

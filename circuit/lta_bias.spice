@@ -1,8 +1,8 @@
 * ---------------------------------------------------------------------------
-* lta_bias.spice    cascode and sink bias from the 2 uA reference
+* lta_bias.spice    copier cascode bias from the 2 uA reference
 * ---------------------------------------------------------------------------
 
-.subckt lta_bias IBIAS VBPC VBN BIAS_OK VDD VSS
+.subckt lta_bias IBIAS VBPC BIAS_OK VDD VSS
 
 * reference diode
 * Carries the 2 uA drawn out of IBIAS. Every gate on the pin is kept short
@@ -10,31 +10,16 @@
 * guard only as fast as its own decaying current can charge the pin.
 XR   IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* sink bias
-* 1.5 uA into the diode, whose length matches the mirrors' sinks (4 uA).
-* XRV is 1.45 wide rather than 1.5, which holds VBN within 1 mV of the
-* former 4 um long pair at every corner.
+* NMOS bias of the cascode diode and the catch, 1.5 uA
 XRV  VBN   IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1.45 l=2 ad=0.42 as=0.42 pd=3.48 ps=3.48
 XND  VBN   VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=3 ad=1.62 as=1.62 pd=11.78 ps=11.78
 
-* VBN boost
-* After the reference returns, VBN must charge its decoupling and the sinks
-* of eight channels, about 5.7 pF, from 1.5 uA. XQN reads VBN as low against
-* the 0.1 uA of XQP until VBN is within about 60 mV of its level, and XVS
-* adds a short reference copy of several uA until then. Both copies follow
-* IBIAS, so the boost is off while the reference is lost.
-XQP  LOW   IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XQN  LOW   VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLP  LOWB  LOW   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XLN  LOWB  LOW   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XVB  BOOST IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XVS  VBN   LOWB  BOOST VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 * cascode bias
-* a W/L 1/4 standard-VT diode at 0.7 uA puts VBPC at 0.33 V at ss_cold,
-* 0.55 V at tt and 0.79 V at ff_hot, so that the matched drains stay
-* 0.36 V or more from VDD at 5.5 uA
-XB   VBPC  VBPC  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A W/L 1/4 standard-VT diode at 0.7 uA puts VBPC at 0.33 V at ss_cold,
+* 0.55 V at tt and 0.79 V at ff_hot. The copier drains then sit 0.5 V or
+* more below VDD at 5.5 uA, and the output stays saturated for ramps past
+* the trip.
+XB   VBPC  VBPC  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNB  VBPC  VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=3 ad=0.81 as=0.81 pd=6.18 ps=6.18
 
 * VBPC catch
@@ -45,7 +30,7 @@ XNB  VBPC  VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=3 ad=0.81 as=0.81 pd=6.
 * because the diode returns it with a current that grows exponentially.
 * XCG keeps the catch off while the guard holds VBPC at VDD. In normal use
 * the diode carries 0.7 uA and the catch is off.
-XBC  HELD  VBPC  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBC  HELD  VBPC  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHS  HELD  VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XHP  CATCH HELD  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XHN  CATCH HELD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -95,10 +80,18 @@ XPU  VBPC   BIASOK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 XKP  BIAS_OK BIASN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
 XKN  BIAS_OK BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* decoupling
-* MOS gate capacitors of about 1.5 pF steady the two lines against the
-* ramp resets and the slew assists of eight channels
-XDN  VSS   VBN   VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XDP  VDD   VBPC  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Decoupling. When a ramp passes the output switch's conduction limit, the
+* copier's drain flies to VDD and its cascode turns off, which kicks VBPC
+* through the cascode's gate. With 1.5 pF the kicks of seven channels
+* near clock 15 moved the other copies by up to 2.4%, so eight MOS gate
+* capacitors hold about 12 pF.
+XDP1 VDD   VBPC  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XDP2 VDD   VBPC  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XDP3 VDD   VBPC  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XDP4 VDD   VBPC  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XDP5 VDD   VBPC  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XDP6 VDD   VBPC  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XDP7 VDD   VBPC  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XDP8 VDD   VBPC  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 .ends lta_bias

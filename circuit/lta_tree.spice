@@ -139,12 +139,100 @@ XDL ck dummy VDD VSS lta_inv wn=0.42 wp=0.42
 XFF an ck Q VDD VSS lta_arbiter_dff
 .ends lta_comparator
 
+
+* ---------------------------------------------------------------------------
+* Copier switch drivers
+* ---------------------------------------------------------------------------
+* Four taps of PHASE, P0 to P3, each about two long inverters apart, order
+* the swap at every frame start. When PHASE rises (A stops sampling, B
+* starts) the lines move in this order, and the reverse when it falls:
+*   P0  SOB off, so B's drain leaves the ramp
+*   P1  SIB on, so the pin is never left open (make before break)
+*   P2  SIA off
+*   P3  SOA on, and SDB may close
+* SAMPLE rises with PHASE at clock 0, so its rise is delayed past the taps
+* before it can close a diode switch; its fall at clock 15 opens the diode
+* switch of the sampling copier after two gates.
+.subckt lta_copier_drivers PHASE SAMPLE SIA SIB SDA SDB SDAN SDBN SOA SOB VDD VSS
+
+* phase taps
+XP0A PHASE p0n VDD VSS lta_inv
+XP0B p0n   p0  VDD VSS lta_inv
+XP1A p0    d1  VDD VSS lta_inv nlen=0.35 plen=0.35
+XP1B d1    p1  VDD VSS lta_inv nlen=0.35 plen=0.35
+XP2A p1    d2  VDD VSS lta_inv nlen=0.35 plen=0.35
+XP2B d2    p2  VDD VSS lta_inv nlen=0.35 plen=0.35
+XP3A p2    p3n VDD VSS lta_inv nlen=0.35 plen=0.35
+XP3B p3n   p3  VDD VSS lta_inv nlen=0.35 plen=0.35
+
+* Sample enable, rising well after every tap and falling at once. Its
+* delay of 28 long inverters lets SAMPLE lead PHASE by about a
+* nanosecond at ff_hot before the copier that has just frozen could see
+* its diode switch close again.
+XS1 SAMPLE s1 VDD VSS lta_inv nlen=0.35 plen=0.35
+XS2 s1     s2 VDD VSS lta_inv nlen=0.35 plen=0.35
+XS3 s2     s3 VDD VSS lta_inv nlen=0.35 plen=0.35
+XS4 s3     s4 VDD VSS lta_inv nlen=0.35 plen=0.35
+XS5 s4     s5 VDD VSS lta_inv nlen=0.35 plen=0.35
+XS6 s5     s6 VDD VSS lta_inv nlen=0.35 plen=0.35
+XS7 s6     s7 VDD VSS lta_inv nlen=0.35 plen=0.35
+XS8 s7     s8 VDD VSS lta_inv nlen=0.35 plen=0.35
+XS9 s8     s9 VDD VSS lta_inv nlen=0.35 plen=0.35
+XS10 s9     s10 VDD VSS lta_inv nlen=0.35 plen=0.35
+XS11 s10    s11 VDD VSS lta_inv nlen=0.35 plen=0.35
+XS12 s11    s12 VDD VSS lta_inv nlen=0.35 plen=0.35
+XS13 s12    s13 VDD VSS lta_inv nlen=0.35 plen=0.35
+XS14 s13    s14 VDD VSS lta_inv nlen=0.35 plen=0.35
+XS15 s14    s15 VDD VSS lta_inv nlen=0.35 plen=0.35
+XS16 s15    s16 VDD VSS lta_inv nlen=0.35 plen=0.35
+XS17 s16    s17 VDD VSS lta_inv nlen=0.35 plen=0.35
+XS18 s17    s18 VDD VSS lta_inv nlen=0.35 plen=0.35
+XS19 s18    s19 VDD VSS lta_inv nlen=0.35 plen=0.35
+XS20 s19    s20 VDD VSS lta_inv nlen=0.35 plen=0.35
+XS21 s20    s21 VDD VSS lta_inv nlen=0.35 plen=0.35
+XS22 s21    s22 VDD VSS lta_inv nlen=0.35 plen=0.35
+XS23 s22    s23 VDD VSS lta_inv nlen=0.35 plen=0.35
+XS24 s23    s24 VDD VSS lta_inv nlen=0.35 plen=0.35
+XS25 s24    s25 VDD VSS lta_inv nlen=0.35 plen=0.35
+XS26 s25    s26 VDD VSS lta_inv nlen=0.35 plen=0.35
+XS27 s26    s27 VDD VSS lta_inv nlen=0.35 plen=0.35
+XS28 s27    s28 VDD VSS lta_inv nlen=0.35 plen=0.35
+XSE SAMPLE s28 senn VDD VSS lta_nand
+XSI senn   sen VDD VSS lta_inv
+
+* output switches, on between P3 and P0 of the next swap
+XOA p0   p3   soan VDD VSS lta_nand
+XOAD soan SOA VDD VSS lta_inv wn=1 wp=2
+XOB p0   p3   sob0 VDD VSS lta_nor
+XOBI sob0 sobn VDD VSS lta_inv
+XOBD sobn SOB VDD VSS lta_inv wn=1 wp=2
+
+* input switches, on from P1 of one swap to P2 of the next
+XIA p1   p2   sia0 VDD VSS lta_nand
+XIAI sia0 sian VDD VSS lta_inv
+XIAD sian SIA VDD VSS lta_inv wn=1 wp=2
+XIB p1   p2   sib0 VDD VSS lta_nor
+XIBD sib0 SIB VDD VSS lta_inv wn=1 wp=2
+
+* Diode switches and their dummies. A copier's diode switch may close only
+* while P0 and P3 both give its own sampling phase, so it opens at P0, the
+* first tap of a swap, three taps before its own output switch closes.
+XBH soan both VDD VSS lta_inv
+XDA sen  sob0 sdan0 VDD VSS lta_nand
+XDAD sdan0 SDA  VDD VSS lta_inv wn=1 wp=2
+XDAC SDA   SDAN VDD VSS lta_inv wn=0.84 wp=1.68
+XDB sen  both sdbn0 VDD VSS lta_nand
+XDBD sdbn0 SDB  VDD VSS lta_inv wn=1 wp=2
+XDBC SDB   SDBN VDD VSS lta_inv wn=0.84 wp=1.68
+.ends lta_copier_drivers
+
 * ---------------------------------------------------------------------------
 * Tree
 * ---------------------------------------------------------------------------
 
 .subckt lta_tree FLAG0 FLAG1 FLAG2 FLAG3 FLAG4 FLAG5 FLAG6 FLAG7
-+ RAMP_RESET CLEAR RST DONE VALID ADDR_Q2 ADDR_Q1 ADDR_Q0 VDD VSS
++ RAMP_RESET CLEAR PHASE SAMPLE RST SIA SIB SDA SDB SDAN SDBN SOA SOB
++ DONE VALID ADDR_Q2 ADDR_Q1 ADDR_Q0 VDD VSS
 
 * flag wires from the detectors, estimated
 CW0 FLAG0 VSS 20f
@@ -210,4 +298,15 @@ XV2  validn VALID   VDD VSS lta_inv wn=0.84 wp=1.68
 CWR RST VSS 30f
 XRST1 RAMP_RESET rstn VDD VSS lta_inv
 XRST2 rstn       RST  VDD VSS lta_inv wn=1   wp=2
+
+* copier switch lines along the array, estimated
+CWSIA SIA VSS 30f
+CWSIB SIB VSS 30f
+CWSDA SDA VSS 30f
+CWSDB SDB VSS 30f
+CWSDAN SDAN VSS 30f
+CWSDBN SDBN VSS 30f
+CWSOA SOA VSS 30f
+CWSOB SOB VSS 30f
+XDRIVERS PHASE SAMPLE SIA SIB SDA SDB SDAN SDBN SOA SOB VDD VSS lta_copier_drivers
 .ends lta_tree

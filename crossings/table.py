@@ -1,15 +1,17 @@
 # ---------------------------------------------------------------------------
-# table.py    crossing results as a reStructuredText table
+# table.py    crossing results as reStructuredText tables
 # ---------------------------------------------------------------------------
-"""python3 crossings/table.py CONFIG VALUES_CSV
+"""python3 crossings/table.py CONFIG SPEC_FOLDER
 
-Prints one line for each row, corner and point of CONFIG, with the figure
-that signoff wrote to VALUES_CSV. A point with no figure is listed as failed
-and makes the exit status non-zero, as does a missed limit.
+Prints two tables from what `signoff sim` left in SPEC_FOLDER: each row of
+CONFIG with signoff's own limit, worst figure and verdict (table.md), then
+every figure that signoff recorded at each corner and point (values.csv).
+No limit is judged here. A row of CONFIG that table.md lacks, or a file
+that is missing or cannot be read, is an error. The exit status is non-zero
+when any verdict is other than met.
 """
 
 import csv
-import itertools
 import sys
 import tomllib
 from pathlib import Path
@@ -19,34 +21,8 @@ class TableError(Exception):
     pass
 
 
-def points(spec):
-    at = spec.get("at", {})
-    names = sorted(at)
-    values = [at[name] if isinstance(at[name], list) else [at[name]] for name in names]
-    for combination in itertools.product(*values):
-        yield " ".join(f"{name}={value}" for name, value in zip(names, combination))
-
-
-def limit_text(spec):
-    parts = []
-    if "min" in spec:
-        parts.append(f"at least {spec['min']:g}")
-    if "max" in spec:
-        parts.append(f"at most {spec['max']:g}")
-    if not parts:
-        raise TableError(f"row {spec['name']} has no limit")
-    return " and ".join(parts)
-
-
-def meets(spec, value):
-    if "min" in spec and not value >= spec["min"]:
-        return False
-    if "max" in spec and not value <= spec["max"]:
-        return False
-    return True
-
-
 def read_values(path):
+    """Figures of values.csv in file order, as dictionaries."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path} is missing")
@@ -54,50 +30,76 @@ def read_values(path):
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise TableError(f"{path} lacks the columns row, where and value")
-        values = {}
+        values = []
         for line in reader:
             try:
-                value = float(line["value"])
+                float(line["value"])
             except (TypeError, ValueError):
                 raise TableError(f"{path}: '{line['value']}' for {line['row']} is not a number")
-            values[line["row"], line["where"].strip()] = value
+            values.append(line)
     return values
 
 
-def entries(config, values):
-    corners = [corner["name"] for corner in config.get("corner", [])]
+def read_verdicts(path):
+    """Signoff's table.md as a dictionary from the row's words to its cells."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path} is missing")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip().startswith("|")]
+    if len(lines) < 2:
+        raise TableError(f"{path} holds no table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    needed = {"Row", "Limit", "Worst", "Where", "Status"}
+    if not needed <= set(header):
+        raise TableError(f"{path} lacks the columns {', '.join(sorted(needed))}")
+    verdicts = {}
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(header):
+            raise TableError(f"{path}: a line has {len(cells)} cells, not {len(header)}")
+        entry = dict(zip(header, cells))
+        verdicts[entry["Row"]] = entry
+    return verdicts
+
+
+def summary(config, verdicts):
+    """One line for each row of the configuration, in its order."""
     specs = config.get("spec", [])
-    if not corners or not specs:
-        raise TableError("the configuration has no corners or no rows")
-    for corner in corners:
-        for spec in specs:
-            bench, figure = spec["figure"].split(".", 1)
-            for point in points(spec):
-                where = f"{corner} {point}".strip()
-                value = values.get((spec["name"], where))
-                if value is None:
-                    status = "no figure"
-                else:
-                    status = "met" if meets(spec, value) else "missed"
-                yield {
-                    "corner": corner,
-                    "bench": bench,
-                    "figure": f"{figure} {point}".strip(),
-                    "value": "" if value is None else f"{value:.4g} {spec.get('unit', '')}".strip(),
-                    "limit": f"{limit_text(spec)} {spec.get('unit', '')}".strip(),
-                    "status": status,
-                }
+    if not specs:
+        raise TableError("the configuration has no rows")
+    rows = []
+    for spec in specs:
+        words = spec.get("about", spec["name"])
+        entry = verdicts.get(words)
+        if entry is None:
+            raise TableError(f"table.md has no line for row {spec['name']}")
+        unit = entry.get("Unit", "")
+        rows.append({
+            "row": spec["name"],
+            "limit": f"{entry['Limit']} {unit}".strip(),
+            "worst": f"{entry['Worst']} {unit}".strip(),
+            "where": entry["Where"],
+            "status": entry["Status"],
+        })
+    return rows
 
 
-COLUMNS = ("corner", "bench", "figure", "value", "limit", "status")
+def figures(values):
+    return [{
+        "row": line["row"],
+        "where": line["where"].strip(),
+        "value": f"{float(line['value']):.4g} {line.get('unit') or ''}".strip(),
+        "netlist": line.get("netlist") or "",
+    } for line in values]
 
 
-def render(rows):
-    widths = [max(len(column), *(len(row[column]) for row in rows)) for column in COLUMNS]
+def render(rows, columns):
+    widths = [max(len(column), *(len(row[column]) for row in rows)) for column in columns]
     rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(column.ljust(width) for column, width in zip(COLUMNS, widths)), rule]
+    lines = [rule, "  ".join(column.ljust(width) for column, width in zip(columns, widths)), rule]
     for row in rows:
-        lines.append("  ".join(row[column].ljust(width) for column, width in zip(COLUMNS, widths)).rstrip())
+        lines.append("  ".join(row[column].ljust(width)
+                               for column, width in zip(columns, widths)).rstrip())
     lines.append(rule)
     return "\n".join(lines)
 
@@ -111,12 +113,16 @@ def main(argv):
         if not config_path.is_file():
             raise TableError(f"{config_path} is missing")
         config = tomllib.loads(config_path.read_text())
-        rows = list(entries(config, read_values(argv[1])))
+        folder = Path(argv[1])
+        rows = summary(config, read_verdicts(folder / "table.md"))
+        points = figures(read_values(folder / "values.csv"))
     except (TableError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"table: {error}", file=sys.stderr)
         return 1
-    print(render(rows))
-    return 0 if all(row["status"] == "met" for row in rows) else 1
+    print(render(rows, ("row", "limit", "worst", "where", "status")))
+    print()
+    print(render(points, ("row", "where", "value", "netlist")))
+    return 0 if all(row["status"].startswith("met") for row in rows) else 1
 
 
 if __name__ == "__main__":

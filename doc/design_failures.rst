@@ -409,7 +409,8 @@ fired at every ramp reset. Longer sense devices fixed it
 ============================
 
 Each figure below is the sequencer's supply current at typical from the
-routed netlist (sequencer_flow, 64 MHz, activity of a 40-frame run).
+routed netlist (sequencer_flow, activity of a 40-frame run), at 64 MHz
+unless the row names another clock.
 
 .. table:: Sequencer supply by design
 
@@ -421,8 +422,10 @@ routed netlist (sequencer_flow, 64 MHz, activity of a 40-frame run).
    the same with small clock buffers and no latency balancing          42.2
    clock buffers removed after the tree is built, two-bit state        31.1
    counter clocked through a gate held open                            31.1
-   gates split into clocks 0, 1 and 4 and clocks 2 and 3 (built)       28.8
+   gates split into clocks 0, 1 and 4 and clocks 2 and 3               28.8
    Gray counter, each bit gated only when it toggles (reverted)        31.0
+   phase and sample, one-frame pipeline (built)                        32.5
+   32 MHz clock, 8 clocks a frame, falling-edge flops (not adopted)    20.6
    ==================================================================  =======
 
 7.1 Gating first raised the supply current
@@ -457,6 +460,33 @@ clocking they saved (31.0 against 28.8 uA). The binary counter was kept.
 A ripple counter is estimated at about 19 uA, so gating alone cannot reach
 15 uA at 64 MHz, and the row stands pending.
 
+7.6 A 32 MHz clock did not reach 15 uA
+--------------------------------------
+The outputs phase and sample and the one-frame pipeline of the dynamic
+mirror raised the routed sequencer from 28.41 to 32.54 uA, because it has
+three more flip-flops and two more output buffers, and its read group is
+clocked at clocks 15, 0, 2 and 3. On a scratch copy this design was
+rebuilt for a 32 MHz clock with 8 clocks a frame. The ramp start (46.875
+ns), the sample fall and the VALID capture (234.375 ns) come from three
+flip-flops on the falling edge behind a fifth clock gate. ramp_reset,
+sample and clear each join a falling-edge flop to a rising-edge one
+through a single gate, with overlapping pulses, so they cannot glitch. An
+Icarus run gave every pin event at the same time as at 64 MHz, apart from
+the frame, ready and timeout strobes, which are 31.25 ns wide. The flow on
+the copy gave 20.58 uA from the routed netlist (counter 4.2 uA, five clock
+gates 4.9 uA, other flip-flops 5.5 uA, logic 4.5 uA, port buffers 1.5 uA).
+Setup slack was 9.66 ns, hold slack 0.070 ns, there were no route
+violations, and the netlist's frame run reported all 42 frames right. The
+clock energy halves, but the energy that each register takes in a frame
+does not, so the row is still missed by 5.6 uA.
+
+The change is not adopted. It would move the host clock and the clock
+source of every frame bench to 32 MHz and start frame 0 at the third 32
+MHz edge after rst_n, which moves tf0 and trst of the frame benches. It
+would also widen the strobes and the clear pulse of a held frame, restart
+62.5 ns instead of 46.9 ns into the frame after a flush, and need the
+self-checking testbench recounted for 8 clocks a frame.
+
 8. Layout and benches
 =====================
 
@@ -485,3 +515,85 @@ next to the buses (550 fF of switching wiring, 3.1 fF from EQ to VBN,
 The first deck built from channel instances passed RST EQ VBPC VBN to a
 cell that takes RST VBPC VBN EQ, and one sample read 15.6%. With the right
 order the samples agree with the array deck within 0.10%.
+
+9. Dynamic mirror
+=================
+
+The figures below come from schematic runs of the copier, ramp_slope and
+mirror_step benches (signoff sim, one channel with its bias and the tree's
+switch drivers) unless a run is named.
+
+9.1 A diode switch closed onto the ramp at ff_hot
+-------------------------------------------------
+SAMPLE rises with PHASE at clock 0, and the first drivers delayed it by
+eight long inverters against six long and two short ones for the last
+phase tap. At ff_hot the enable won that race on PHASE's falling edge, so
+copier B's diode switch closed for a moment while its output already sat
+on the ramp in reset. B then delivered 7.5% more than it had sampled at
+1 uA and A only 0.7%. The enable's delay is now fourteen long inverters,
+twice that of the last tap, and both copiers deliver within 0.01 points
+of each other at every corner.
+
+9.2 An ammeter on the ramp read the copy 4% low
+-----------------------------------------------
+The first copier figure was the current through a 0 V source between the
+mirror and the ramp. About 9 fF of the copier's own drain node rides up
+with the ramp on the copier's side of that source, so the reading fell
+3.8% below the copier's current at 1 uA while the crossing saw the same
+9 fF as ramp capacitance. The copy is now the copier device's own drain
+current (ngspice's savecurrents), and the drain node counts as ramp
+capacitance in the model bench's AC sweep.
+
+9.3 The detector's gate bends the ramp at the trip
+--------------------------------------------------
+The ramp_slope row asks for the slope at the detector's trip within 1% of
+the slope at 0.2 V at 5.5 uA. With the built detector the slope falls by
+2.8% at ss_cold, 10.0% at tt and 16.4% at ff_hot. The copy itself is
+straight. With the detector replaced by 60 fF the same bench reads 0.10%
+at tt and 0.04% at ff_hot, and the copier's current into the ramp stays
+within 1% from 0.1 to 0.7 V at every corner. The bend is the first
+inverter's NMOS (2/3 um, about 50 fF of gate) coming into inversion at the
+trip, with its Miller capacitance as the output starts to move. Two
+smaller first inverters were run on copies of the channel.
+
+.. table:: Slope error at the static trip, 5.5 uA (ramp_slope, schematic)
+
+   ========================================  =======  ======  ======
+   first inverter (NMOS, PMOS)               ss_cold  tt      ff_hot
+   ========================================  =======  ======  ======
+   2/3 and 1/4 um, built                     2.8%     10.0%   16.4%
+   1/1.5 and 0.5/2 um, a quarter the area    1.6%     4.5%    7.0%
+   0.5/0.75 and 0.42/1.05 um                 0.8%     2.0%    2.6%
+   none, 60 fF in its place                  -        0.1%    0.04%
+   ========================================  =======  ======  ======
+
+Even the smallest inverter misses the row, and its area would raise the
+trip mismatch about 3.5 times, past the offset budget. Meeting the row
+needs a detector whose input capacitance stays constant through the trip,
+for example an input device that stays inverted (a follower ahead of the
+inverter) with its Miller path cascoded. That is a new detector, not built
+in this release, and ramp_slope stands pending with these figures.
+
+9.4 The model counted the detector's Miller capacitance twice
+-------------------------------------------------------------
+On the extracted array the model bench first read delay_error_pct of
+3.56% at 5 uA at tt, the model 1.25 ns slow. Its ramp capacitance comes
+from AC points at a DC-held ramp voltage, and at 0.6 V the detector's
+first inverter sits at its full gain, so the sweep read 293 fF against
+228 fF at 0.3 V. A ramp that passes the trip in nanoseconds never sees
+that gain. The model now integrates the ramp up to 0.1 V below the static
+trip, and the detector delay counts from that level on a ramp of the
+corner (model_detector), so the region around the trip is measured as a
+transient. The error fell to 2.58% at tt, 3.03% at ss_cold and 2.41% at
+ff_hot at 5 uA.
+
+9.5 A large copy starts its ramp above 0 V
+------------------------------------------
+The start lag ran from RST falling to the ramp rising through 0 V, and at
+5 uA the ramp never dips below 0 V, so the lag read zero. The copy
+flowing through the reset switch holds the ramp a few millivolts up, and
+the switch releases it over its fall time. The lag is now the instant at
+which the ramp, extended back as a straight line through its 0.05 V and
+0.15 V crossings, leaves 0 V, which reads -0.23 to -0.46 ns at 5 uA. The
+model bench then gives at most 1.85% (ss_cold, 5 uA) on the extracted
+array.

@@ -566,3 +566,219 @@ With IBIAS returning at the worst phase for consecutive frames (ss_cold,
 BIAS_OK 38 ns after the reference, 8 ns before a shift), frames 7 and 8
 timed out and frame 9 reported right, 444 ns after the return. The first
 frame after a start (21 clocks) was not run, so finding 23 stays open.
+
+8. Findings on Releases 2 and 3, and on the plan of the dynamic mirror
+======================================================================
+
+Releases 2 and 3 were read as built, and the dynamic mirror was planned
+from a one-channel feasibility run. Findings D1 to D8 come from that
+review and F1 to F4 from a reviewer who read the revised plan. The table
+gives each with the built fix and the run that covers it. Figures marked
+"development run" come from single `signoff sim` runs of the final
+circuit, and the CI run of this release repeats every row.
+
+.. list-table:: Findings on the follower mirror and on the plan of the copier
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, result
+   * - D1
+     - The follower mirror remembered the previous frame: history_error
+       30.5%, 39.5% and 24.5% at tt, ss_cold and ff_hot on the extracted
+       array, after thirteen recorded attempts.
+     - blocks correct operation in use
+     - The dynamic mirror of two cascoded PMOS copiers a channel in
+       ping-pong (doc/architecture_changes.rst 1).
+     - history at every corner, extracted array: worst 0.39% (1.03 uA
+       after 3.5 uA, ff_hot, development run)
+   * - D2
+     - The macro with its sequencer drew 102.8 uA against 80 uA.
+     - blocks the supply row for the macro
+     - The copier needs no follower, assist or compensation.
+     - proof on the 4.00 uA ladder, tt, extracted array: 33.5 uA
+       (development run), with the sequencer's 32.5 uA 66 uA in all
+   * - D3
+     - The sampling copier's gate is the pin, 0.18 V at 5.5 uA at ss_cold
+       with a 6/4 um copier.
+     - blocks use at the slow corner
+     - Copier of 40/2 um in weak inversion.
+     - input_headroom (copier bench, schematic): 0.459 V at ss_cold and
+       0.434 V at sf 1.62 V 0 C, the lowest of the crossings
+   * - D4
+     - Minimum-length off switches leaked from the twin's ramp into the
+       sampling node at ff and 70 C (0.39% in the feasibility run).
+     - degrades history margin
+     - Input and output switches 0.5 um long, the diode switch short.
+     - leakage at ff_hot measured by the fresh review of section 9: 15,
+       7.9 and 4.7 pA (output, diode, input switch), at most 0.002% of
+       1 uA; history at ff_hot as in D1
+   * - D5
+     - Each sample freezes its kT/C noise, about 0.2% of a 1 uA copy,
+       which no transient run shows.
+     - degrades the wrong-winner figure at 1% gaps
+     - A random term of the model estimated from .noise of the sampling
+       loop. Not built in this release (pending model_kTC_noise).
+     - hand figure of the fresh review: 0.117 mV on 0.305 pF, 0.20 to
+       0.21% of a 1 uA copy
+   * - D6
+     - make proof failed on a fresh clone (no GDS), and exited 1 on a
+       missed project row with every frame right.
+     - blocks the two-command start
+     - make proof builds the layout and the sequencer, and its status
+       comes from the frames (mintree.proof_report).
+     - tests/test_proof_report.py; make proof in a fresh clone with an
+       empty HOME (README, results)
+   * - D7
+     - crossings/table.py judged every crossing point itself.
+     - cosmetic
+     - It now copies signoff's verdicts from spec/table.md and lists the
+       figures of spec/values.csv.
+     - tests/test_crossings_table.py; make crossings (doc/crossings.rst)
+   * - D8
+     - The offset bench reached its operating point only by ngspice's
+       transient fallback.
+     - degrades offset_sigma's trust
+     - The offset deck starts from the sequencer's reset state, in which
+       every hold node has a DC path.
+     - offset in the CI run, where signoff notes no fallback
+   * - F1
+     - A history bench that alternates previous and final values one frame
+       at a time never steps the measured copier.
+     - hides a failure
+     - Previous values held for two frames (P, P, F), references on the
+       same copier, a previous value of 2.3 uA, two entry frames for the
+       pair bench, inputs open for two frames in bad_inputs.
+     - history, pair and bad_inputs; the history bench on a copy with four
+       times the hold capacitance at ss_cold (tests/cases/
+       hold_capacitance_x4.patch, section 8.1)
+   * - F2
+     - A transmission gate's PMOS adds nothing at the trip, so the ramp
+       bends there at ss_cold.
+     - likely blocks offset and model_delay at the slow corner
+     - Low-VT NMOS output switch of W/L 2. The copy into the ramp stays
+       within 1% up to 0.7 V at every corner, but the detector's own gate
+       bends the ramp at the trip (doc/design_failures.rst 9.3).
+     - ramp_slope: 2.8 to 16.4% at the sign-off corners, missed and
+       pending; model_delay at ss_cold 1.85% (development run)
+   * - F3
+     - A long diode switch would raise the gain error's change across a
+       2% step to 0.07 to 0.13 points.
+     - blocks copier_gain if applied
+     - Diode switch 0.84/0.15 um with a 0.42/0.15 um dummy on the
+       complementary phase.
+     - copier_gain: at most 0.035 points over the sign-off corners and
+       the crossings (copier bench, schematic)
+   * - F4
+     - SAMPLE fell at clock 15 where the latest 1 uA crossing lands.
+     - degrades proof_corners and array_order margin
+     - Ramps start at clock 3.
+     - flag_to_sample_ns of the frame benches: 18.6 ns at ss_cold on the
+       1.00 uA ladder (proof, extracted array, development run)
+
+8.1 Four times the hold capacitance
+-----------------------------------
+The history bench must see a copier that cannot settle. A copy of the
+project with tests/cases/hold_capacitance_x4.patch applied (0.9 pF more
+on each hold node, about four times the gate's capacitance) runs the
+history bench on the schematic at ss_cold. The run is recorded below.
+
+The run on the copy read 1.78% for 1.03 uA after 5.5 uA (1.33% after
+3.5 uA, 0.80% after 2.3 uA) and 0.005% for 5.0 uA after 1.0 uA, with the
+others at 5.5 uA (signoff sim, ss_cold, schematic, a development run of
+the bench with one stepped channel). A copier that cannot settle within
+its frame therefore reads above the 1% of history_error, and the fall to
+1.03 uA, which settles slowest, shows it.
+
+9. Findings on the built dynamic mirror
+=======================================
+
+The built mirror, its switch drivers and its bias were given, with the
+specification, the plan and section 1 of doc/architecture_changes.rst, to
+a reviewer who had no part in them. It simulated its cases on copies of
+the benches (schematic, one channel or the eight-channel array with the
+tree's drivers, at the sign-off corners and at fs 1.98 V 70 C, sf and
+fs 1.62 V 0 C, ff 1.62 V 70 C and ss 1.62 V 70 C). The ninth table holds
+its findings and what was done with each. The runs after the fixes are
+development runs on the schematic.
+
+.. list-table:: Findings on the built dynamic mirror
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, result
+   * - 33
+     - Channel 0 at 1.03 uA and channel 1 at 1.06 uA, the other six
+       stepped from 5.5 uA to 1.35 uA: both ramps grew 1.9% steeper at
+       ss_cold, and up to 2.4% at tt with the others near 1.6 uA. Each of
+       those ramps passes the output switch's conduction limit just before
+       clock 15, its copier's drain flies to VDD, its cascode turns off and
+       kicks VBPC (1.5 pF) by 19 mV as the samples freeze. The order is
+       kept, since every channel moves alike.
+     - degrades margin (the gain term of the model)
+     - VBPC decoupling raised to about 12 pF, and the cascode diode made
+       low-VT (finding 35).
+     - the reviewer's array deck at ss_cold: +0.13% instead of +1.91%
+   * - 34
+     - With SAMPLE 0.5 ns ahead of PHASE at ff_hot, copier B's diode
+       switch closed while its output switch was already on the ramp:
+       gain_step 1.83 points. The enable's margin was only 0.26 ns at
+       ff_hot, because B's diode enable and its output switch used the
+       same edge of the last tap.
+     - degrades margin
+     - The enable is delayed by 28 long inverters, and a diode switch
+       opens at the first tap of a swap, three taps before its own output
+       switch closes.
+     - copier bench with PHASE 1.0 ns behind SAMPLE: gain_step 0.008
+       points at ff_hot and at fs 1.98 V 70 C, 0.003 at ss_cold
+   * - 35
+     - At fs 1.98 V 70 C the sampling cascode sat in triode at 1 uA (90 mV
+       of drain-source voltage against 121 mV of saturation voltage), so
+       the copier's drain moved by 47 mV between sampling and delivering
+       and the gain error reached +1.06%.
+     - degrades margin
+     - The VBPC diode is a low-VT PMOS like the cascodes, so VBPC tracks
+       the cascodes' threshold and the copier's drain sits 0.19 to 0.37 V
+       below VDD over the currents and corners run.
+     - operating points: cascode drain-source voltage at least 0.50 V at
+       1 uA and the copier's at least 0.19 V at 5.5 uA over the corners
+       run; copier_gain at most 0.035 points over the crossings
+   * - 36
+     - The mirror_loop replica drove the sampling gate from an ideal
+       source and returned through a copier in triode, which overstated
+       the phase margin by 7 to 10 deg against double injection.
+     - cosmetic for the row (the worst true margin was 64.8 deg)
+     - The copier's hold node has two ports, G on the device and H on the
+       diode switch, which the mirror ties together. mirror_loop opens
+       the loop between them and combines voltage and current injection
+       (Middlebrook).
+     - mirror_loop: 69.0 to 74.4 deg at the sign-off corners
+   * - 37
+     - The input switch's comment gave a 10 mV drop, where it is 13 to
+       39 mV.
+     - cosmetic
+     - Comment corrected.
+     - reading
+
+The reviewer found the following sound: off-switch leakage at ff_hot
+(15, 7.9 and 4.7 pA, at most 0.002% of 1 uA); the pin at 5.5 uA (0.460 V
+at ss_cold, 0.435 V at sf 1.62 V 0 C); copier_gain at every corner and
+crossing run; the swap order in the eight-channel array, in which no hold
+node meets the ramp and the pin never floats; settling of a 5.5 to 1.03 uA
+and a 1.0 to 5.0 uA step held two frames at ss_cold (+0.001%), and +1.66%
+on its own copy with four times the hold capacitance; the gate kick at
+the ramp ceiling (+49 mV, erased by the next sample to 0.002%); an open or
+0.5 uA input returning at 1.25 uA (-0.033%); the first frame after the
+bias hold; kT/C of 0.20 to 0.21% of a 1 uA copy; and a channel's supply of
+1.9 to 2.7 uA net of its input. Copiers A and B of one channel differ by
+0.20% rms at 1 uA (8 seeds), more than the plan's 0.1% and small against
+the offset row. It did not check the extracted layout, the whole macro
+with the sequencer, the routed sequencer's own PHASE to SAMPLE skew, other
+bias-return phases, .noise, or the offset bench.

@@ -20,6 +20,8 @@ module activity_tb;
     logic [2:0] addr_q;
     logic       ramp_reset;
     logic       clear;
+    logic       phase;
+    logic       sample;
     logic [2:0] address;
     logic       ready;
     logic       timeout;
@@ -41,6 +43,8 @@ module activity_tb;
         .addr_q     (addr_q),
         .ramp_reset (ramp_reset),
         .clear      (clear),
+        .phase      (phase),
+        .sample     (sample),
         .address    (address),
         .ready      (ready),
         .timeout    (timeout),
@@ -50,6 +54,8 @@ module activity_tb;
     converter_model model (
         .ramp_reset (ramp_reset),
         .clear      (clear),
+        .phase      (phase),
+        .sample     (sample),
         .valid      (valid),
         .addr_q     (addr_q)
     );
@@ -73,7 +79,10 @@ module activity_tb;
     // the converter gives them from 5.5 uA down to 1 uA. The counter and the
     // bias history have no reset, so the netlist holds unknown values in
     // them until the first start and four bias shifts after it. The first
-    // frames therefore never convert and their timeouts are not counted.
+    // frames therefore never convert, and their timeouts are not counted.
+    // The inputs of a frame are reported at clock 2 of the second frame
+    // after it, so the count starts two frames after the first counted
+    // plan and ends two frames after the last.
     initial begin
         int winner;
 
@@ -82,36 +91,30 @@ module activity_tb;
         #(2 * CLOCK_PERIOD);
         enable = 1'b1;
 
-        for (int i = 0; i < PREROLL; i++) begin
+        for (int i = 0; i < PREROLL + WARM_FRAMES + FRAMES + 2; i++) begin
             @(posedge frame);
             @(negedge clk);
-            model.delay_ns = -1.0;
-        end
-
-        for (int i = 0; i < WARM_FRAMES + FRAMES; i++) begin
-            @(posedge frame);
-            @(negedge clk);
-            if (i == 0)
-                fork
-                    begin
-                        repeat (3) @(negedge clk);
-                        counting = 1'b1;
-                    end
-                join_none
-            if (i == WARM_FRAMES) begin
+            if (i == PREROLL + 2)
+                counting = 1'b1;
+            if (i == PREROLL + WARM_FRAMES) begin
                 $dumpfile("activity.vcd");
                 $dumpvars(0, activity_tb.dut);
             end
-            winner = $unsigned($random(seed)) % 8;
-            model.winner   = winner[2:0];
-            model.delay_ns = 19.0 + ($unsigned($random(seed)) % 16100) / 100.0;
-            expected.push_back(winner);
+            if (i == PREROLL + WARM_FRAMES + FRAMES)
+                $dumpoff;
+
+            if (i < PREROLL || i >= PREROLL + WARM_FRAMES + FRAMES) begin
+                model.delay_ns = -1.0;
+            end else begin
+                winner = $unsigned($random(seed)) % 8;
+                model.winner   = winner[2:0];
+                model.delay_ns = 19.0 + ($unsigned($random(seed)) % 16100) / 100.0;
+                expected.push_back(winner);
+            end
         end
 
-        @(posedge frame);
-        @(negedge clk);
-        $dumpoff;
-        #(4 * CLOCK_PERIOD);
+        repeat (4) @(negedge clk);
+        counting = 1'b0;
 
         $display("netlist_reports = %0d", reports);
         $display("netlist_wrong = %0d", wrong);

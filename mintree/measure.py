@@ -116,3 +116,19 @@ def offset_pct(t0_a, t7_a, t0_b, step=0.02):
         raise MeasureError("the input step did not advance channel 0's crossing")
     sensitivity = (1.0 - 1.0 / (1.0 + step)) / shift
     return 100.0 * (t7_a - t0_a) * sensitivity
+
+
+def referred_offset_pct(t_channel, t_reference, held, stepped, step=0.02):
+    """Offset of a channel against a reference channel, in percent, with the
+    time per percent taken from a separate step of the channel's input.
+
+    held and stepped are (channel, reference) crossings of a conversion
+    before and of one after the channel's input rose by step. The shift is
+    taken against the reference channel, so that a drift common to both
+    conversions drops out. Positive means the channel converts as a larger
+    current than the reference (it crosses first).
+    """
+    shift = (held[0] - held[1]) - (stepped[0] - stepped[1])
+    if not shift > 0.0:
+        raise MeasureError("the input step did not advance the crossing")
+    return 100.0 * (t_reference - t_channel) * (1.0 - 1.0 / (1.0 + step)) / shift

@@ -208,7 +208,7 @@ class Corner:
     currents: list
     cap: list                  # F, effective ramp capacitance, channel mean
     gain: list                 # mirror gain, channel mean
-    trip: float                # V
+    trip: float                # V, ramp level where t_det starts
     start: list                # s, ramp start lag
     detector_delay: list       # s
     jitter: list               # s, estimate

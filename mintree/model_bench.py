@@ -3,10 +3,11 @@
 # ---------------------------------------------------------------------------
 """python3 -m mintree.model_bench
 
-Command bench of signoff. Simulates the detector, the extracted array's
-copy currents and ramp capacitance, and the extracted array converting
-SIGNOFF_IIN on every channel, then prints the model's parameters and
-delay_error_pct. Every run is made afresh in $SIGNOFF_DIR.
+Command bench of signoff. Simulates the detector; one frame of sampling on
+the extracted array; its copy currents and ramp capacitance with each
+copier A's gate held where that frame left it; and the extracted array
+converting SIGNOFF_IIN on every channel. It then prints the model's
+parameters and delay_error_pct. Every run is made afresh in $SIGNOFF_DIR.
 """
 
 import os
@@ -56,7 +57,16 @@ def spice_number(text):
 # ---------------------------------------------------------------------------
 
 CHANNEL_PARTS = ("xmirror", "xintegrator", "xdetector")
-SHARED_NETS = {"rst": "rst", "vbpc": "vbpc", "vbn": "vbn", "vdd": "vdd", "vss": "0"}
+
+# The ramp is modelled up to a level below the detector's static trip, and
+# the detector delay counts from that level. Near the trip the first
+# inverter's gain multiplies its gate-drain capacitance, which a sweep at DC
+# bias overstates for a ramp that passes the trip in nanoseconds.
+LEVEL_BELOW_TRIP = 0.1
+COPIERS = ("xa", "xb")
+SWITCH_LINES = ("sia", "sib", "sda", "sdb", "sdan", "sdbn", "soa", "sob")
+SHARED_NETS = {"rst": "rst", "vbpc": "vbpc", "vdd": "vdd", "vss": "0",
+               **{line: line for line in SWITCH_LINES}}
 
 
 def schematic_net(net, channel=0):
@@ -70,7 +80,11 @@ def schematic_net(net, channel=0):
         rest = name[len(prefix):]
         for part in CHANNEL_PARTS:
             if rest.startswith(part + "_"):
-                return f"xchannel.{part}.{rest[len(part) + 1:]}"
+                inner = rest[len(part) + 1:]
+                for copier in COPIERS:
+                    if part == "xmirror" and inner.startswith(copier + "_"):
+                        return f"xchannel.{part}.{copier}.{inner[len(copier) + 1:]}"
+                return f"xchannel.{part}.{inner}"
         return f"xchannel.{rest}"
     if name == f"flag{channel}":
         return "flag"
@@ -125,16 +139,39 @@ def node_wiring(caps, net):
 # Runs
 # ---------------------------------------------------------------------------
 
-def write_deck(name, folder, header, netlist=None):
-    """Copy bench/NAME.spice into the run folder behind the corner's header."""
+def write_deck(name, folder, header, netlist=None, fields=None):
+    """Copy bench/NAME.spice into the run folder behind the corner's header.
+
+    fields maps a $NAME placeholder of the deck to its text.
+    """
     template = (ROOT / "bench" / f"{name}.spice").read_text()
     title, _, body = template.partition("\n")
     lines = [title, f".include {header}"]
     if netlist:
         lines.append(f".include {netlist}")
+    body = body.replace("$ROOT", str(ROOT))
+    for field, text in (fields or {}).items():
+        body = body.replace("$" + field, text)
     deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n" + body.replace("$ROOT", str(ROOT)))
+    deck.write_text("\n".join(lines) + "\n" + body)
     return deck
+
+
+def held_gate_nodes(text):
+    """The hold node of copier A of every channel, as the array instance
+    XARRAY of a bench names it, in the extracted (flat) or the schematic
+    (hierarchical) netlist."""
+    flat = text.lower()
+    nodes = []
+    for channel in range(CHANNELS):
+        name = f"xch{channel}_xmirror_ga"
+        if re.search(rf"(?<![\w.]){name}(?![\w.])", flat):
+            nodes.append(f"xarray.{name}")
+        elif re.search(r"^\s*\.subckt\s+itc_copier\b", flat, re.MULTILINE):
+            nodes.append(f"xarray.xch{channel}.xmirror.ga")
+        else:
+            raise MeasureError(f"the netlist names no hold node of channel {channel}'s copier A")
+    return nodes
 
 
 # Gmin stepping that fails before true gmin stepping succeeds is a warning
@@ -198,26 +235,28 @@ def ramp_curves(plot):
     return volts, copies, caps
 
 
-def ramp_events(plot, trip, vdd, ramp="v(xchannel.ramp)", flag="v(flag)"):
+def ramp_events(plot, level, vdd, ramp="v(xchannel.ramp)", flag="v(flag)"):
     """Ramp start lag and detector delay of the last ramp of a run.
 
-    The lag runs from RST falling through VDD/2 to the ramp rising through
-    0 V after its reset pedestal; the delay from the ramp passing the static
-    trip to the flag rising through VDD/2.
+    The lag runs from RST falling through VDD/2 to the instant at which the
+    ramp, extended back as a straight line through its 0.05 V and 0.15 V
+    crossings, leaves 0 V. It is negative when the ramp starts from above
+    0 V, as a large copy does across the reset switch's resistance. The
+    delay runs from the ramp passing level to the flag rising through VDD/2.
     """
     time = plot.scale
     starts = crossings(time, plot["v(rst)"], vdd / 2, "fall")
     if starts.size == 0:
         raise MeasureError("the ramp never starts")
     start = float(starts[-1])
-    level = plot[ramp]
-    leave = first_crossing(time, level, 0.0, "rise", after=start)
-    if leave is None:
-        leave = start
-    reached = first_crossing(time, level, trip, "rise", after=start)
+    voltage = plot[ramp]
+    low = first_crossing(time, voltage, 0.05, "rise", after=start - 5e-9)
+    high = first_crossing(time, voltage, 0.15, "rise", after=start - 5e-9)
+    reached = first_crossing(time, voltage, level, "rise", after=start)
     flagged = first_crossing(time, plot[flag], vdd / 2, "rise", after=start)
-    if reached is None or flagged is None:
+    if None in (low, high, reached, flagged):
         raise MeasureError("the ramp or the flag does not cross after the ramp start")
+    leave = low - 0.05 * (high - low) / 0.10
     return leave - start, flagged - reached
 
 
@@ -271,20 +310,30 @@ def run(folder, header, netlist, vdd, iin):
     # detector
     simulate(write_deck("model_trip", folder, header), ["model_trip.raw", "model_trip_noise.raw"])
     trip = detector_trip(raw.read_one(folder / "model_trip.raw"), vdd)
+    level = trip - LEVEL_BELOW_TRIP
     detector_sigma = detector_noise(raw.read_one(folder / "model_trip_noise.raw"))
 
-    # copy and capacitance of the extracted array
+    # one frame of sampling, then copy and capacitance with those gates held
+    nodes = held_gate_nodes(Path(netlist).read_text())
+    vectors = " ".join(f"v({node})" for node in nodes)
+    simulate(write_deck("model_sample", folder, header, netlist, {"HELD": vectors}),
+             ["model_sample.raw"])
+    sample = raw.read_one(folder / "model_sample.raw")
+    (folder / "model_held.spice").write_text(
+        "* copier A gates, written by mintree.model_bench from model_sample\n"
+        + "".join(f"VHELD{channel} {node} 0 {float(sample[f'v({node})'][-1]):.9g}\n"
+                  for channel, node in enumerate(nodes)))
     simulate(write_deck("model_gain", folder, header, netlist),
              ["model_gain.raw", "model_gain_noise.raw"])
     volts, copies, caps = ramp_curves(raw.read_one(folder / "model_gain.raw"))
-    channels = [model.Channel.from_curves(volts, caps[k], copies[k], trip, iin)
+    channels = [model.Channel.from_curves(volts, caps[k], copies[k], level, iin)
                 for k in range(CHANNELS)]
     noise = raw.read_one(folder / "model_gain_noise.raw")
     current_psd = np.asarray(noise["onoise_spectrum"]).real ** 2
 
     # ramp start and detector delay, one channel with the extracted wiring
     simulate(write_deck("model_detector", folder, header), ["model_detector.raw"])
-    start, detector_delay = ramp_events(raw.read_one(folder / "model_detector.raw"), trip, vdd)
+    start, detector_delay = ramp_events(raw.read_one(folder / "model_detector.raw"), level, vdd)
 
     # the extracted array converting iin
     simulate(write_deck("model_delay", folder, header, netlist), ["model_delay.raw"])
@@ -292,10 +341,10 @@ def run(folder, header, netlist, vdd, iin):
 
     cap = np.mean([channel.cap for channel in channels])
     gain = np.mean([channel.gain for channel in channels])
-    ramp = cap * trip / (gain * iin)
+    ramp = cap * level / (gain * iin)
     charge_sigma = model.integrated_charge_sigma(noise.scale, current_psd, ramp)
     jitter = model.jitter_sigma(charge_sigma, cap, detector_sigma, gain * iin / cap)
-    modelled = np.array([start + channel.cap * trip / (channel.gain * iin) + detector_delay
+    modelled = np.array([start + channel.cap * level / (channel.gain * iin) + detector_delay
                          for channel in channels])
 
     return {
@@ -304,6 +353,7 @@ def run(folder, header, netlist, vdd, iin):
         "ramp_cap_ff": 1e15 * cap,
         "ramp_wire_ff": 1e15 * node_wiring(wiring, "xchannel.ramp"),
         "trip_v": trip,
+        "level_v": level,
         "start_ns": 1e9 * start,
         "detector_delay_ns": 1e9 * detector_delay,
         "jitter_ps": 1e12 * jitter,

@@ -4,9 +4,10 @@
 """python3 -m mintree.model_record POSTLOG FOLDER
 
 POSTLOG is the post.log of the model_record bench, FOLDER the wrong-winner
-runs, whose typical corner gives the model's parameters. Each frame is
-predicted from its own inputs and the previous frame's, without mismatch
-or jitter, because the transistor run has neither.
+runs, whose typical corner gives the model's parameters. Each scored frame
+is predicted from its own inputs and from the inputs that its copier
+sampled last, two frames before, without mismatch or jitter, because the
+transistor run has neither.
 """
 
 import re
@@ -17,6 +18,7 @@ import numpy as np
 
 from mintree import frames as frame_tables
 from mintree import model
+from mintree.frames_decode import LATENCY
 from mintree.measure import MeasureError
 from mintree.wrong_winner import corner_parameters
 
@@ -41,10 +43,12 @@ def transistor_reports(path):
     return reports
 
 
-def predictions(corner, frames):
-    """Address that the model predicts for every frame after the first."""
+def predictions(corner, frames, first):
+    """Address that the model predicts for every frame from first on."""
+    if first < LATENCY:
+        raise MeasureError(f"frame {first} has no sample two frames before it")
     inputs = np.array([frame.currents for frame in frames], dtype=float)
-    times = model.crossing_times(corner, inputs[1:], previous=inputs[:-1])
+    times = model.crossing_times(corner, inputs[first:], previous=inputs[first - LATENCY:-LATENCY])
     return model.tree_address(times, corner.decision_offset)
 
 
@@ -59,22 +63,24 @@ def main(argv):
         print(f"model_record: {error}", file=sys.stderr)
         return 1
     frames = frame_tables.model_record_frames()
-    predicted = predictions(corner, frames)
+    first = frame_tables.RECORD_ENTRY_FRAMES
+    predicted = predictions(corner, frames, first)
     wrong_model = wrong_transistor = agree = 0
     print("frame  gap     winner  previous  model  transistor")
-    for index, frame in enumerate(frames[1:], start=1):
+    for index, frame in enumerate(frames[first:], start=first):
         if index not in reports:
             print(f"model_record: frame {index} has no report in {argv[0]}", file=sys.stderr)
             return 1
         ordered = sorted(frame.currents)
         winner = frame.winner
-        previous = frames[index - 1].currents[winner]
+        previous = frames[index - LATENCY].currents[winner]
+        model_address = predicted[index - first]
         found = reports[index]
-        wrong_model += predicted[index - 1] != winner
+        wrong_model += model_address != winner
         wrong_transistor += found != winner
-        agree += predicted[index - 1] == found
+        agree += model_address == found
         print(f"{index:>5}  {100 * (ordered[1] / ordered[0] - 1):4.2f}%  {winner:>6}  "
-              f"{1e6 * previous:6.3f}u  {predicted[index - 1]:>5}  "
+              f"{1e6 * previous:6.3f}u  {model_address:>5}  "
               f"{found if found is not None else '-':>10}")
     print(f"wrong_model = {wrong_model}")
     print(f"wrong_transistor = {wrong_transistor}")

@@ -21,7 +21,8 @@ import numpy as np
 from mintree import frames as frame_tables
 from mintree import frames_decode as decode
 from mintree import raw
-from mintree.measure import MeasureError, crossings, first_crossing, offset_pct, phase_margin
+from mintree.measure import (MeasureError, crossings, first_crossing, phase_margin,
+                             referred_offset_pct)
 
 FLAGS = [f"v(xmacro.flag{k})" for k in range(8)]
 ADDRESS = ["v(address2)", "v(address1)", "v(address0)"]
@@ -36,21 +37,40 @@ def _vdd(plot):
 # Whole macro
 # ---------------------------------------------------------------------------
 
+def _macro_reports(plot, vdd, frames):
+    """Frame strobes and reports of a run that must report frames 0 to
+    frames - 1, with the conversion of the last one closed by a strobe."""
+    time = plot.scale
+    starts = decode.frame_starts(time, plot["v(frame)"], vdd)
+    needed = frames + decode.LATENCY
+    if starts.size < needed:
+        raise MeasureError(f"{starts.size} frame strobes, {needed} needed")
+    found = decode.reports(time, vdd, starts, plot["v(ready)"], plot["v(timeout)"],
+                           [plot[name] for name in ADDRESS])
+    for report in decode.unarmed(found):
+        print(f"frame {report.frame + decode.LATENCY} before the first report: "
+              f"got {report.text()}  WRONG")
+    return starts, found
+
+
+def _flag_to_sample_ns(plot, vdd, starts, frames):
+    margins = decode.flag_to_sample(plot.scale, vdd, starts, plot["v(ramp_reset)"],
+                                    [plot[name] for name in FLAGS], plot["v(sample)"], frames)
+    if not margins:
+        raise MeasureError("no conversion raised all eight flags")
+    return 1e9 * min(margins.values())
+
+
 def macro(bench, plot):
     time = plot.scale
     vdd = _vdd(plot)
     expected = frame_tables.expected_addresses(bench)
-    starts = decode.frame_starts(time, plot["v(frame)"], vdd)
-    if starts.size < len(expected) + 1:
-        raise MeasureError(f"{starts.size} frame strobes, {len(expected) + 1} needed")
-    found = decode.reports(time, vdd, starts, plot["v(ready)"], plot["v(timeout)"],
-                           [plot[name] for name in ADDRESS])
+    starts, found = _macro_reports(plot, vdd, len(expected))
     figures = {"correct_frames": decode.correct_frames(found, expected)}
     for frame, address in enumerate(expected):
         if address is None:
             continue
-        mine = [f"{r.kind} {r.address}" if r.address is not None else r.kind
-                for r in found if r.frame == frame]
+        mine = [report.text() for report in found if report.frame == frame]
         print(f"frame {frame}: expected {address}, got {', '.join(mine) or 'nothing'}")
 
     scored = [frame for frame, address in enumerate(expected) if address is not None]
@@ -60,8 +80,11 @@ def macro(bench, plot):
     if not delays:
         raise MeasureError("no scored frame latched an address")
     figures["latch_delay_ns"] = 1e9 * max(delays.values())
+    figures["flag_to_sample_ns"] = _flag_to_sample_ns(plot, vdd, starts, scored)
+
+    # whole frames in which the scored inputs are converted
     figures["supply_ua"] = 1e6 * decode.supply_current(
-        time, plot["i(vdd)"], plot["i(vbench)"], starts[scored[0]], starts[scored[-1] + 1])
+        time, plot["i(vdd)"], plot["i(vbench)"], starts[scored[0] + 1], starts[scored[-1] + 2])
     return figures
 
 
@@ -75,26 +98,39 @@ def mirror_loop(plot):
 
 
 def offset(plot):
-    """Frames by ramp start; the last two are frame A and frame B.
+    """Offsets of both copiers from the last three conversions.
 
-    Crossing times count from each frame's own ramp start.
+    Copier A converts the equal inputs first, copier B next, and copier A
+    then converts channel 0 raised by 2%, which sets the time per percent
+    for both. Crossing times count from each frame's own ramp start. The
+    step is read against channel 7, because VBPC is still settling in the
+    first frames after the start and moves every crossing by about 0.3%
+    between the two conversions of copier A.
+    offset_pct is the copier of the larger magnitude, so a sample is judged
+    on its worse copier.
     """
     time = plot.scale
     vdd = _vdd(plot)
-    reset = plot["v(rst)"]
-    ramp_starts = crossings(time, reset, vdd / 2, "fall")
-    if ramp_starts.size < 2:
-        raise MeasureError("offset run needs two ramp starts")
-    start_a, start_b = ramp_starts[-2], ramp_starts[-1]
+    ramp_starts = crossings(time, plot["v(rst)"], vdd / 2, "fall")
+    if ramp_starts.size < 3:
+        raise MeasureError("offset run needs three ramp starts")
+    windows = {"a": (ramp_starts[-3], ramp_starts[-2]), "b": (ramp_starts[-2], ramp_starts[-1]),
+               "step": (ramp_starts[-1], time[-1])}
     edges = {}
     for name in ("flag0", "flag7"):
-        for frame, start, stop in (("a", start_a, start_b), ("b", start_b, time[-1])):
+        for frame, (start, stop) in windows.items():
             edge = first_crossing(time, plot[f"v({name})"], vdd / 2, "rise", start, stop)
             if edge is None:
-                raise MeasureError(f"{name} did not rise in frame {frame}")
+                raise MeasureError(f"{name} did not rise in conversion {frame}")
             edges[name, frame] = edge - start
-    return {"offset_pct": offset_pct(edges["flag0", "a"], edges["flag7", "a"],
-                                     edges["flag0", "b"])}
+    figures = {}
+    held = (edges["flag0", "a"], edges["flag7", "a"])
+    stepped = (edges["flag0", "step"], edges["flag7", "step"])
+    for copier in ("a", "b"):
+        figures[f"offset_{copier}_pct"] = referred_offset_pct(
+            edges["flag0", copier], edges["flag7", copier], held, stepped)
+    figures["offset_pct"] = max(figures.values(), key=abs)
+    return figures
 
 
 def detector(plot):
@@ -202,38 +238,6 @@ def tree_tie(plot):
     return {"wrong_frames": wrong, "latch_delay_ns": 1e9 * max(delays)}
 
 
-def mirror_step(plot):
-    """Leftover mirror error at each ramp start after the settling frame.
-
-    The error of a channel is its output copy against its pin current at
-    the instant the ramps start, relative to the pin current.
-    """
-    time = plot.scale
-    vdd = _vdd(plot)
-    starts = crossings(time, plot["v(rst)"], vdd / 2, "fall")
-    if starts.size < 2:
-        raise MeasureError("the step run needs a settling frame and one more")
-    if starts.size < 3:
-        raise MeasureError("the step run needs its settling frame and frames 1 and 2")
-    worst = 0.0
-    outputs = {}
-    for frame, start in enumerate(starts[1:], start=1):
-        errors = []
-        for channel in range(8):
-            out = abs(np.interp(start, time, plot[f"i(vout{channel})"]))
-            pin = abs(np.interp(start, time, plot[f"i(vpin{channel})"]))
-            if pin <= 0:
-                raise MeasureError(f"channel {channel} has no input current")
-            errors.append(100.0 * (out - pin) / pin)
-            outputs[frame, channel] = out
-        print("frame {}: {}".format(frame, " ".join(f"{e:+.2f}%" for e in errors)))
-        worst = max(worst, max(abs(e) for e in errors))
-    # frame 2: channel 0 has just risen from 1 uA and must still deliver more
-    # than channel 1, the frame's true smallest input
-    margin = 100.0 * (outputs[2, 0] - outputs[2, 1]) / outputs[2, 1]
-    return {"leftover_pct": worst, "order_margin_pct": margin}
-
-
 # ---------------------------------------------------------------------------
 # Bias generator
 # ---------------------------------------------------------------------------
@@ -304,7 +308,8 @@ def bias_startup(plot):
         if not present[-1]:
             raise MeasureError(f"the {case} case ends without its supply and reference")
         start = time[np.nonzero(~present)[0][-1] + 1] if not present.all() else time[0]
-        away = ((np.abs(plot[f"v(x{case}.vbn)"] - plot["v(xsteady.vbn)"]) > STARTUP_TOLERANCE)
+        away = ((np.abs(plot[f"v(x{case}.xbias.vbn)"] - plot["v(xsteady.xbias.vbn)"])
+                 > STARTUP_TOLERANCE)
                 | (np.abs(plot[f"v(x{case}.vbpc)"] - plot["v(xsteady.vbpc)"]) > STARTUP_TOLERANCE)
                 | (plot[f"v(x{case}.xbias.biasok)"] < vdd / 2))
         if away[-1]:
@@ -323,27 +328,23 @@ def bias_startup(plot):
 def bad_inputs(plot):
     """Every frame's report against the reports that its frame allows.
 
-    A frame with no report, or more than one, is wrong. The recovery counts
-    the frames from the one in which IBIAS returns up to the first of the
-    unbroken run of right addresses that ends the bench.
+    A frame with no report, or more than one, is wrong, and so is every
+    strobe in the first two frames. The recovery counts the frames from the
+    first one sampled after IBIAS returns up to the first of the unbroken
+    run of right addresses that ends the bench.
     """
-    time = plot.scale
     vdd = _vdd(plot)
     frames = frame_tables.bad_input_frames()
-    starts = decode.frame_starts(time, plot["v(frame)"], vdd)
-    if starts.size < len(frames) + 1:
-        raise MeasureError(f"{starts.size} frame strobes, {len(frames) + 1} needed")
-    found = decode.reports(time, vdd, starts, plot["v(ready)"], plot["v(timeout)"],
-                           [plot[name] for name in ADDRESS])
+    starts, found = _macro_reports(plot, vdd, len(frames))
 
-    wrong = 0
+    wrong = len(decode.unarmed(found))
     right = []
     for index, frame in enumerate(frames):
         mine = [report for report in found if report.frame == index]
         allowed = [f"ready {address}" for address in frame.addresses]
         if frame.timeout:
             allowed.append("timeout")
-        got = [f"{r.kind} {r.address}" if r.address is not None else r.kind for r in mine]
+        got = [report.text() for report in mine]
         good = len(got) == 1 and got[0] in allowed
         wrong += not good
         right.append(len(frame.addresses) == 1 and got == [f"ready {frame.addresses[0]}"])
@@ -362,48 +363,10 @@ def bad_inputs(plot):
         print("recovery: normal reports have not resumed by the last frame")
     else:
         figures["recovery_frames"] = resumed - returns[0]
+
+    normal = [index for index, frame in enumerate(frames) if frame.addresses]
+    figures["flag_to_sample_ns"] = _flag_to_sample_ns(plot, vdd, starts, normal)
     return figures
-
-
-# ---------------------------------------------------------------------------
-# Slew assist
-# ---------------------------------------------------------------------------
-
-def assist_margin(plot):
-    """Copy of the follower current in XPS over the reference of XNR.
-
-    SENSE is held with XPS saturated (both) and at VDD (reference alone).
-    The current into the holding source is the copy less the reference.
-    The input pin's voltage is a datasheet figure.
-    """
-    both = float(plot["i(both)"][0])
-    reference = -float(plot["i(reference)"][0])
-    if reference <= 0:
-        raise MeasureError(f"assist reference current {reference:.3g} A is not positive")
-    return {"trip_ratio": (both + reference) / reference,
-            "reference_ua": 1e6 * reference,
-            "pin_v": float(plot["v(iin)"][0])}
-
-
-def assist_step(plot):
-    """Pulses of the assist's pull-down in each frame after the input steps.
-
-    Frames start at each rise of RST. The input rises at the start of frame
-    2 and falls at the start of frame 5, so frames 4 and 7 are steady.
-    """
-    time = plot.scale
-    vdd = _vdd(plot)
-    starts = crossings(time, plot["v(rst)"], vdd / 2, "rise")
-    if starts.size < 8:
-        raise MeasureError(f"{starts.size} frame starts, 8 needed")
-    edges = crossings(time, plot["v(xmirror.pull)"], vdd / 2, "rise")
-
-    def pulses(frame):
-        stop = starts[frame + 1] if frame + 1 < starts.size else time[-1]
-        return int(np.count_nonzero((edges >= starts[frame]) & (edges < stop)))
-
-    return {"pulses_rise": pulses(2), "pulses_fall": pulses(5),
-            "pulses_steady": pulses(4) + pulses(7)}
 
 
 # ---------------------------------------------------------------------------
@@ -414,12 +377,14 @@ ARRAY_FLAGS = [f"v(flag{k})" for k in range(8)]
 
 
 def array_proof(plot):
-    """Proof frames on the array: the last flag to rise must be the smallest input's.
+    """Proof frames on the array: in each conversion the last flag to rise
+    must be the smallest input's of the frame sampled before it.
 
-    A frame runs from its ramp start (RST falling) to the next rise of RST,
-    and every flag must rise inside it. The margin of a frame is the smallest
-    input's flag time less the latest of the other seven, so it is negative
-    in a wrong frame.
+    A conversion runs from its ramp start (RST falling) to the next rise of
+    RST, and every flag must rise inside it. The ramps run in every frame
+    from frame 0, so frame n is converted in the ramp that starts in frame
+    n + 1. The margin of a frame is the smallest input's flag time less the
+    latest of the other seven, so it is negative in a wrong frame.
     """
     time = plot.scale
     vdd = _vdd(plot)
@@ -428,27 +393,34 @@ def array_proof(plot):
     expected = frame_tables.expected_addresses("proof")
     starts = crossings(time, reset, vdd / 2, "fall")
     ends = crossings(time, reset, vdd / 2, "rise")
-    if starts.size != len(expected):
-        raise MeasureError(f"{starts.size} ramp starts, {len(expected)} expected")
+    sample_falls = crossings(time, plot["v(sample)"], vdd / 2, "fall")
+    if starts.size != len(expected) + 1:
+        raise MeasureError(f"{starts.size} ramp starts, {len(expected) + 1} expected")
 
     correct = 0
     margins = []
-    for frame, (start, winner) in enumerate(zip(starts, expected)):
+    to_sample = []
+    for frame, (start, winner) in enumerate(zip(starts[1:], expected)):
         later = ends[ends > start]
         if later.size == 0:
-            raise MeasureError(f"the run ends inside frame {frame}")
+            raise MeasureError(f"the run ends inside the conversion of frame {frame}")
         rises = []
         for channel, flag in enumerate(flags):
             rise = first_crossing(time, flag, vdd / 2, "rise", start, later[0])
             if rise is None:
-                raise MeasureError(f"flag {channel} did not rise in frame {frame}")
+                raise MeasureError(f"flag {channel} did not rise in the conversion of frame {frame}")
             rises.append(rise)
+        falls = sample_falls[(sample_falls > start) & (sample_falls < later[0])]
+        if falls.size != 1:
+            raise MeasureError(f"SAMPLE falls {falls.size} times in the conversion of frame {frame}")
         last = int(np.argmax(rises))
         margin = rises[winner] - max(rise for channel, rise in enumerate(rises) if channel != winner)
         correct += last == winner
         margins.append(margin)
+        to_sample.append(float(falls[0]) - max(rises))
         print(f"frame {frame}: last flag {last}, expected {winner}, margin {1e9 * margin:+.3f} ns")
-    return {"correct_frames": correct, "order_margin_ns": 1e9 * min(margins)}
+    return {"correct_frames": correct, "order_margin_ns": 1e9 * min(margins),
+            "flag_to_sample_ns": 1e9 * min(to_sample)}
 
 
 # ---------------------------------------------------------------------------
@@ -521,56 +493,76 @@ def samples_main(argv):
 # ---------------------------------------------------------------------------
 # History
 # ---------------------------------------------------------------------------
-# Frame order of bench/history.spice: the channel holds its final current,
-# steps by 2% and holds that, then steps to its final current from each
-# previous value.
 
-HISTORY_STEPS = {5: 1.0, 7: 2.0, 9: 3.5, 11: 5.5}
-HISTORY_HELD = 1
-HISTORY_HELD_STEP = 3
-HISTORY_STEP = 0.02
-HISTORY_FRAMES = 12
+def _label(current):
+    """A current as a figure-name label, 1.03e-6 as 1u03."""
+    whole, _, part = f"{1e6 * current:.2f}".rstrip("0").partition(".")
+    return f"{whole}u{part or '0'}"
 
 
 def history(plot):
-    """Crossing shift after each input step, referred to the input.
+    """Crossing shift after each previous value, referred to the input.
 
-    A crossing later than the held frame's reads as a smaller input. The
-    2% step sets the time per percent in the same run.
+    Each stepped channel is measured on its own: every measured frame is
+    compared with the held reference of its own copier, and the 2% step of
+    that copier sets the time per percent. A crossing later than the held
+    frame's reads as a smaller input. Frame n is converted in the ramp that
+    starts in frame n + 1.
     """
     time = plot.scale
     vdd = _vdd(plot)
+    frames = frame_tables.history_frames()
+    plan = frame_tables.history_plan(frames)
     starts = crossings(time, plot["v(rst)"], vdd / 2, "fall")
-    if starts.size < HISTORY_FRAMES:
-        raise MeasureError(f"{starts.size} ramp starts, {HISTORY_FRAMES} needed")
+    if starts.size < len(frames) + 1:
+        raise MeasureError(f"{starts.size} ramp starts, {len(frames) + 1} needed")
     ends = np.append(starts[1:], time[-1])
 
-    def crossing(frame):
-        edge = first_crossing(time, plot["v(flag7)"], vdd / 2, "rise",
-                              starts[frame], ends[frame])
-        if edge is None:
-            raise MeasureError(f"flag 7 did not rise in frame {frame}")
-        return edge - starts[frame]
-
-    held = crossing(HISTORY_HELD)
-    per_step = held - crossing(HISTORY_HELD_STEP)
-    if not per_step > 0.0:
-        raise MeasureError("the 2% step did not advance the crossing")
+    figures = {}
     errors = {}
-    for frame, previous in HISTORY_STEPS.items():
-        errors[previous] = 100.0 * HISTORY_STEP * (held - crossing(frame)) / per_step
-        print(f"after {previous:.1f} uA: {errors[previous]:+.2f}%")
-    worst = max(errors, key=lambda previous: abs(errors[previous]))
-    return {"error_pct": abs(errors[worst]), "worst_signed_pct": errors[worst],
-            "worst_previous_ua": worst, "held_crossing_ns": 1e9 * held}
+    for channel, final in frame_tables.HISTORY_CHANNELS.items():
+        flag = plot[f"v(flag{channel})"]
+        label = _label(final)
 
+        def crossing(frame):
+            converting = frame + 1
+            edge = first_crossing(time, flag, vdd / 2, "rise", starts[converting], ends[converting])
+            if edge is None:
+                raise MeasureError(f"flag {channel} did not rise in the conversion of frame {frame}")
+            return edge - starts[converting]
+
+        def per_step(held, step):
+            shift = crossing(held) - crossing(step)
+            if not shift > 0.0:
+                raise MeasureError(f"the 2% step of frame {step} did not advance flag {channel}")
+            return shift
+
+        for previous, (measured, held, step) in plan.items():
+            error = (100.0 * frame_tables.HISTORY_STEP
+                     * (crossing(held) - crossing(measured)) / per_step(held, step))
+            errors[final, previous] = (error, crossing(held))
+            copier = "AB"[measured % 2]
+            print(f"{1e6 * final:.2f} uA after {1e6 * previous:.1f} uA, copier {copier}: "
+                  f"{error:+.3f}%")
+            figures[f"error_{label}_after_{_label(previous)}_pct"] = error
+
+        # copier B's held frame against copier A's, positive where B copies more
+        references = sorted({(held, step) for _, held, step in plan.values()})
+        if len(references) == 2:
+            (held_a, step_a), (held_b, _) = references
+            figures[f"copier_ab_{label}_pct"] = (100.0 * frame_tables.HISTORY_STEP
+                                                 * (crossing(held_a) - crossing(held_b))
+                                                 / per_step(held_a, step_a))
+
+    worst = max(errors, key=lambda point: abs(errors[point][0]))
+    figures.update({"error_pct": abs(errors[worst][0]), "worst_signed_pct": errors[worst][0],
+                    "worst_final_ua": 1e6 * worst[0], "worst_previous_ua": 1e6 * worst[1],
+                    "held_crossing_ns": 1e9 * errors[worst][1]})
+    return figures
 
 BENCHES = {
-    "assist_margin": assist_margin,
-    "assist_step": assist_step,
     "history": history,
     "array_proof": array_proof,
-    "mirror_step": mirror_step,
     "comparator_skew": comparator_skew,
     "tree_tie": tree_tie,
     "mirror_loop": mirror_loop,

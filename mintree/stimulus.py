@@ -1,17 +1,17 @@
 # ---------------------------------------------------------------------------
-# stimulus.py    writes the input sources of the whole-macro benches
+# stimulus.py    writes the input sources of the frame benches
 # ---------------------------------------------------------------------------
 """Write bench/stimulus_BENCH.spice from the frames of frames.py.
 
-Each input is a PWL current drawn out of its pin, with the 100 MOhm and
-100 fF of the source in parallel, stepping with 1 ns edges at every frame
-start. Frame k starts at {tf0 + k*250n}, which the deck defines.
+Each input is a current drawn out of its pin, with the 100 MOhm and 100 fF
+of the source in parallel, stepping with 1 ns edges at the frame starts
+where it changes. Frame k starts at {tf0 + k*250n}, which the deck defines.
 """
 
 import sys
 from pathlib import Path
 
-from mintree.frames import FRAMES, FRAME_PERIOD
+from mintree.frames import FRAMES, FRAME_PERIOD, Frame, HISTORY_CHANNELS, history_frames
 
 EDGE = 1e-9
 
@@ -22,15 +22,21 @@ def _current(value):
 
 def source_lines(frames, channel):
     values = [frame.currents[channel] for frame in frames]
-    points = [("0", _current(values[0]))]
-    for k in range(1, len(values)):
-        start = k * FRAME_PERIOD
-        points.append((f"{{tf0+{start * 1e9:.3f}n}}", _current(values[k - 1])))
-        points.append((f"{{tf0+{(start + EDGE) * 1e9:.3f}n}}", _current(values[k])))
-    body = "\n".join(f"+ {time} {value}" for time, value in points)
-    return (f"IIN{channel} IIN{channel} IBENCH pwl(\n{body}\n+ )\n"
-            f"RSRC{channel} IIN{channel} IBENCH 100meg\n"
-            f"CSRC{channel} IIN{channel} IBENCH 100f\n")
+    if all(value == values[0] for value in values):
+        source = f"IIN{channel} IIN{channel} IBENCH {_current(values[0])}\n"
+    else:
+        points = [("0", _current(values[0]))]
+        for k in range(1, len(values)):
+            if values[k] == values[k - 1]:
+                continue
+            start = k * FRAME_PERIOD
+            points.append((f"{{tf0+{start * 1e9:.3f}n}}", _current(values[k - 1])))
+            points.append((f"{{tf0+{(start + EDGE) * 1e9:.3f}n}}", _current(values[k])))
+        body = "\n".join(f"+ {time} {value}" for time, value in points)
+        source = f"IIN{channel} IIN{channel} IBENCH pwl(\n{body}\n+ )\n"
+    return (source
+            + f"RSRC{channel} IIN{channel} IBENCH 100meg\n"
+            + f"CSRC{channel} IIN{channel} IBENCH 100f\n")
 
 
 def reference_lines(frames):
@@ -51,8 +57,26 @@ def reference_lines(frames):
     return f"IREFERENCE IBIAS IBENCH pwl(\n{body}\n+ )\n"
 
 
+def _history_inputs():
+    """The history frames as eight-input frames: each stepped channel on its
+    own final parameter, the others at the deck's parameter others."""
+    frames = []
+    for frame in history_frames():
+        currents = ["others"] * 8
+        for channel in HISTORY_CHANNELS:
+            value = frame.value
+            if isinstance(value, str):
+                value = value.replace("final", f"final{channel}")
+            currents[channel] = value
+        frames.append(Frame(tuple(currents), scored=False))
+    return frames
+
+
+STIMULI = {**FRAMES, "history": _history_inputs}
+
+
 def deck_text(bench):
-    frames = FRAMES[bench]()
+    frames = STIMULI[bench]()
     pins = " ".join(f"IIN{k}" for k in range(8))
     reference = any(not getattr(frame, "reference", True) for frame in frames)
     if reference:
@@ -77,7 +101,7 @@ def deck_text(bench):
 
 def main(argv):
     root = Path(__file__).resolve().parent.parent
-    for bench in argv or sorted(FRAMES):
+    for bench in argv or sorted(STIMULI):
         path = root / "bench" / f"stimulus_{bench}.spice"
         path.write_text(deck_text(bench))
         print(f"wrote {path.relative_to(root)}")

@@ -47,7 +47,7 @@ def corner_parameters(folder, corner):
     for label in CURRENTS:
         figures = read_figures(Path(folder) / corner / "spec" / "model"
                                / f"{corner}_iin_{label}" / "command.log")
-        needed = ("ramp_cap_ff", "gain_error_pct", "trip_v", "start_ns",
+        needed = ("ramp_cap_ff", "gain_error_pct", "level_v", "start_ns",
                   "detector_delay_ns", "jitter_ps")
         missing = [name for name in needed if name not in figures]
         if missing:
@@ -62,7 +62,7 @@ def corner_parameters(folder, corner):
         currents=list(CURRENTS.values()),
         cap=[1e-15 * run["ramp_cap_ff"] for run in runs],
         gain=[1.0 + run["gain_error_pct"] / 100.0 for run in runs],
-        trip=runs[0]["trip_v"],
+        trip=runs[0]["level_v"],
         start=[1e-9 * run["start_ns"] for run in runs],
         detector_delay=[1e-9 * run["detector_delay_ns"] for run in runs],
         jitter=[1e-12 * run["jitter_ps"] for run in runs],

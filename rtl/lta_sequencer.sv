@@ -11,6 +11,8 @@ module lta_sequencer (
     input  logic [2:0] addr_q,
     output logic       ramp_reset,
     output logic       clear,
+    output logic       phase,
+    output logic       sample,
     output logic [2:0] address,
     output logic       ready,
     output logic       timeout,
@@ -18,15 +20,16 @@ module lta_sequencer (
 );
 
     localparam logic [3:0] CLOCK_READ = 4'd2;
-    localparam logic [3:0] CLOCK_RAMP = 4'd4;
+    localparam logic [3:0] CLOCK_RAMP = 4'd3;
     localparam logic [3:0] CLOCK_LAST = 4'd15;
 
-    // FLUSHING runs clocks 0 to 2 of one more frame with the ramps in reset,
-    // so the last conversion before enable fell is still reported.
+    // After enable falls, FLUSHING runs one whole frame that converts the
+    // last sample, and CLOSING runs clocks 0 to 2 of the next to report it.
     typedef enum logic [1:0] {
         STOPPED  = 2'd0,
         RUNNING  = 2'd1,
-        FLUSHING = 2'd2
+        FLUSHING = 2'd2,
+        CLOSING  = 2'd3
     } mode_t;
 
     // Two-bit state, so that synthesis adds no one-hot register
@@ -35,6 +38,7 @@ module lta_sequencer (
     logic [3:0] count;
     logic [3:0] count_next;
     logic       restart;
+    logic       loaded;
     logic       armed;
     logic       valid_meta;
     logic       valid_sync;
@@ -43,12 +47,14 @@ module lta_sequencer (
     logic       bias_catch;
     logic [2:0] bias_lost;
 
+    logic       framed;
+    logic       framed_next;
     logic       starting;
+    logic       boundary;
     logic       converting;
+    logic       freezing;
     logic       reading;
     logic       reporting;
-    logic       ramps_start;
-    logic       disarming;
 
     // Frame position
     always_comb begin
@@ -67,6 +73,12 @@ module lta_sequencer (
                     mode_next = FLUSHING;
 
             FLUSHING:
+                if (count == CLOCK_LAST)
+                    mode_next = CLOSING;
+
+            // A restart from here begins with two silent frames, because the
+            // copier that sampled through the flush frame saw no frame strobe.
+            CLOSING:
                 if (count == CLOCK_READ) begin
                     if (enable) begin
                         mode_next = RUNNING;
@@ -93,34 +105,42 @@ module lta_sequencer (
     end
 
     // Decode of the coming clock
+    assign framed      = (mode == RUNNING) || (mode == FLUSHING);
+    assign framed_next = (mode_next == RUNNING) || (mode_next == FLUSHING);
     assign starting    = (mode_next == RUNNING) && (count_next == '0);
-    assign converting  = (mode_next == RUNNING) && (count_next >= CLOCK_RAMP);
+    assign boundary    = (mode_next != STOPPED) && (count_next == '0);
+    assign converting  = framed_next && (count_next >= CLOCK_RAMP);
+    assign freezing    = framed_next && (count_next == CLOCK_LAST);
     assign reading     = (mode_next != STOPPED) && (count_next == CLOCK_READ);
     assign reporting   = reading && armed;
-    assign ramps_start = (mode_next == RUNNING) && (count_next == CLOCK_RAMP);
-    assign disarming   = (mode == FLUSHING) && (mode_next != FLUSHING);
 
     // Bias hold
     // bias_lost keeps one bit for each of the last three eight-clock
-    // windows and shifts into clocks 2 and 10 in every mode. The ramps stay
-    // in reset when any bit is set at clock 4. In a running frame this
-    // covers BIAS_OK low from 26 clocks to 2 clocks before the ramp start,
-    // and in the first frame after a start from 21 to 28 clocks, depending
-    // on the phase of the start. A held frame reports a timeout.
+    // windows and shifts into clocks 0 and 8 in every mode. The ramps stay
+    // in reset when any bit is set at clock 3. In consecutive frames this
+    // holds a frame for BIAS_OK low at any time from 8 clocks before its
+    // sampling frame began until its own clock 0, 27 to 3 clocks before the
+    // ramp start. A start moves the phase of the shifts, and frame 1, the
+    // first whose conversion is reported, covers from between 9 and 16
+    // clocks before its sampling frame. A loss that begins in clocks 0 to 2
+    // falls in the next frame's sample, and that frame is held instead. A
+    // held frame reports a timeout.
     //
     // The shift is decoded from count rather than count_next, because the
     // shorter decode draws less in the routed netlist.
     logic bias_shift;
     logic bias_hold;
-    assign bias_shift = (count[2:0] == 3'd1) && !restart;
+    assign bias_shift = (count[2:0] == 3'd7) && !restart;
     assign bias_hold  = |bias_lost;
 
     // Clock gates
     // Each group of registers is clocked only at the edges where it can
-    // change in a running frame: the start group at clocks 0, 1 and 4 and
-    // the read group at clocks 2 and 3. Both are clocked at every edge
-    // while frames are stopped or flushing. The bias group is clocked only
-    // at its shifts, in every mode, so it needs no hold multiplexer.
+    // change in a running or flush frame: the start group at clocks 0, 1
+    // and 3, and the read group at clocks 15, 0, 2 and 3. The start group
+    // is clocked at every edge otherwise, and the read group at every edge
+    // while stopped and at clocks 0, 2 and 3 of the closing frame, so that
+    // VALID taken at clock 15 reaches the read. The bias group is clocked
+    // only at its shifts, in every mode, so it needs no hold multiplexer.
     logic start_window;
     logic read_window;
     logic bias_window;
@@ -129,8 +149,9 @@ module lta_sequencer (
     logic read_clock;
     logic bias_clock;
 
-    assign start_window = (mode != RUNNING) || (count_next <= 4'd1) || (count_next == CLOCK_RAMP);
-    assign read_window  = (mode != RUNNING) || (count_next == CLOCK_READ) || (count_next == CLOCK_READ + 4'd1);
+    assign start_window = !framed || (count_next <= 4'd1) || (count_next == CLOCK_RAMP);
+    assign read_window  = (mode == STOPPED) || (count_next == CLOCK_LAST) || (count_next == '0) ||
+                          (count_next == CLOCK_READ) || (count_next == CLOCK_RAMP);
     assign bias_window  = bias_shift;
 
     // The counter is clocked through a gate held open, so that its clock
@@ -181,7 +202,7 @@ module lta_sequencer (
     // Bias catch and history
     // BIAS_OK low sets bias_catch at once, so a loss of any length is kept
     // until the next shift. bias_lost[0] samples the catch, and the ramps
-    // use it two clocks later at clock 4, which leaves it more time to
+    // use it three clocks later at clock 3, which leaves it more time to
     // settle than the second flop of a two-flop synchroniser. Neither has
     // a reset, so that a loss during reset still holds the frames after
     // it. Their power-up value is therefore arbitrary until four shifts
@@ -196,47 +217,62 @@ module lta_sequencer (
     always_ff @(posedge bias_clock)
         bias_lost <= {bias_lost[1:0], bias_catch};
 
-    // Frame start, ramps and state
+    // Frame start, ramps, copier phase and state
+    // loaded marks a copier that sampled a whole running frame, and armed
+    // a conversion that ran on one, so the first two frames after a start
+    // report nothing. phase holds its value while stopped, so the copier
+    // that tracked the input is the one handed to the ramps by the first
+    // toggle.
     logic frame_strobe;
     assign frame = frame_strobe;
 
     always_ff @(posedge start_clock or negedge reset_sync) begin
         if (!reset_sync) begin
             mode         <= STOPPED;
+            loaded       <= 1'b0;
             armed        <= 1'b0;
-            valid_meta   <= 1'b0;
-            valid_sync   <= 1'b0;
+            phase        <= 1'b0;
             ramp_reset   <= 1'b1;
             frame_strobe <= 1'b0;
         end else begin
-            mode       <= mode_next;
-            valid_meta <= valid;
-            valid_sync <= valid_meta;
+            mode <= mode_next;
 
-            if (ramps_start)
-                armed <= 1'b1;
-            else if (disarming)
-                armed <= 1'b0;
+            if (boundary) begin
+                armed  <= loaded;
+                loaded <= (mode == RUNNING);
+            end
 
+            phase        <= phase ^ (framed_next && (count_next == '0));
             frame_strobe <= starting;
             ramp_reset   <= !converting || bias_hold;
         end
     end
 
-    // Report
+    // Sample, VALID synchroniser and report
+    // VALID is taken at clock 15, so a conversion that ends after the
+    // sample freezes is reported as a timeout. sample stays high while
+    // stopped, so the copier on the input keeps its diode switch closed,
+    // and the pin stays at its working voltage rather than drifting with
+    // a held gate.
     always_ff @(posedge read_clock or negedge reset_sync) begin
         if (!reset_sync) begin
-            clear   <= 1'b1;
-            address <= '0;
-            ready   <= 1'b0;
-            timeout <= 1'b0;
+            sample     <= 1'b0;
+            valid_meta <= 1'b0;
+            valid_sync <= 1'b0;
+            clear      <= 1'b1;
+            address    <= '0;
+            ready      <= 1'b0;
+            timeout    <= 1'b0;
         end else begin
-            clear   <= (mode_next == STOPPED) || reading;
-            ready   <= reporting && valid_sync;
-            timeout <= reporting && !valid_sync;
+            sample     <= !freezing;
+            valid_meta <= valid;
+            valid_sync <= valid_meta;
+            clear      <= (mode_next == STOPPED) || reading;
+            ready      <= reporting && valid_sync;
+            timeout    <= reporting && !valid_sync;
 
             // addr_q is stable from VALID until the next DONE, which comes
-            // after clock 4, so it is copied without a synchroniser.
+            // after clock 3, so it is copied without a synchroniser.
             if (reporting && valid_sync)
                 address <= addr_q;
         end

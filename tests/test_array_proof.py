@@ -22,17 +22,25 @@ def crossing_times():
             for frame in proof_frames()]
 
 
-def write_array(folder, delays, drop=None, frames=10):
-    time = np.arange(0, START + frames * FRAME + CLOCK, 20e-12)
+def write_array(folder, delays, drop=None, frames=10, sample=True):
+    """Ramps at clock 3 of frames 0 to frames; frame n is converted in the
+    ramp of frame n + 1 and SAMPLE falls at clock 15 of every frame."""
+    time = np.arange(0, START + (frames + 1) * FRAME + CLOCK, 20e-12)
     rst = np.full_like(time, VDD)
+    falls = np.zeros_like(time)
     flags = np.zeros((8, time.size))
-    for frame in range(frames):
-        ramp = START + frame * FRAME + 4 * CLOCK
-        end = START + (frame + 1) * FRAME
+    for ramp_frame in range(frames + 1):
+        ramp = START + ramp_frame * FRAME + 3 * CLOCK
+        end = START + (ramp_frame + 1) * FRAME
         rst[(time >= ramp) & (time < end)] = 0.0
+        falls[(time >= START + ramp_frame * FRAME) & (time < ramp + 12 * CLOCK)] = VDD
+        if ramp_frame == 0:
+            continue
         for channel in range(8):
-            flags[channel, (time >= ramp + delays[frame][channel]) & (time < end)] = VDD
+            flags[channel, (time >= ramp + delays[ramp_frame - 1][channel]) & (time < end)] = VDD
     vectors = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(rst)": rst}
+    if sample:
+        vectors["v(sample)"] = falls
     for channel in range(8):
         if channel != drop:
             vectors[f"v(flag{channel})"] = flags[channel]
@@ -46,6 +54,8 @@ def test_ladders_all_in_order(tmp_path, capsys):
     assert figures["correct_frames"] == 10
     # 120 ns at the smallest input, 3% below its rival: 120 (1 - 1/1.03)
     assert figures["order_margin_ns"] == pytest.approx(120 * (1 - 1 / 1.03), abs=0.03)
+    # 120 ns of the smallest input from clock 3 to SAMPLE's fall at clock 15
+    assert figures["flag_to_sample_ns"] == pytest.approx(187.5 - 120, abs=0.03)
 
 
 def test_swapped_pair_counts_wrong(tmp_path, capsys):
@@ -94,6 +104,21 @@ def test_short_run_fails(tmp_path, capsys):
     write_array(tmp_path, crossing_times(), frames=9)
     code, figures, _ = run_post(capsys, "array_proof", tmp_path)
     assert code == 1 and not figures
+
+
+def test_conversion_reads_the_frame_sampled_before_it(tmp_path, capsys):
+    # flags of each frame shown in its own ramp, one frame early
+    delays = crossing_times()
+    write_array(tmp_path, delays[1:] + delays[:1])
+    code, figures, _ = run_post(capsys, "array_proof", tmp_path)
+    assert code == 0
+    assert figures["correct_frames"] == 0
+
+
+def test_missing_sample_fails(tmp_path, capsys):
+    write_array(tmp_path, crossing_times(), sample=False)
+    code, figures, err = run_post(capsys, "array_proof", tmp_path)
+    assert code == 1 and not figures and "v(sample)" in err
 
 
 def test_missing_raw_fails(tmp_path, capsys):

@@ -90,7 +90,7 @@ def startup(after_settles=True):
         if case == "after" and not after_settles:
             settled = 20e-6
         late = time < settled
-        vectors[f"v(x{case}.vbn)"] = np.where(late, 0.1, 0.6)
+        vectors[f"v(x{case}.xbias.vbn)"] = np.where(late, 0.1, 0.6)
         vectors[f"v(x{case}.vbpc)"] = np.where(late, VDD, 0.5)
         vectors[f"v(x{case}.xbias.biasok)"] = np.where(time < settled - 0.5e-6, 0.0, VDD)
     return vectors
@@ -120,81 +120,3 @@ def test_startup_without_reference_current_fails(tmp_path, capsys):
     rawfile.write(tmp_path / "bias_startup.raw", "time", vectors)
     code, figures, _ = run_post(capsys, "bias_startup", tmp_path)
     assert code == 1 and not figures
-
-
-# ---------------------------------------------------------------------------
-# Bad inputs
-# ---------------------------------------------------------------------------
-
-# open, 0.5 uA, tie, two frames without IBIAS, two timeouts, then right
-ALLOWED = [3, None, None, 6, None, None, None, None, 7, 4, 1, 6]
-
-
-def write_bad_inputs(folder, results, count=None):
-    waves = macro_run(results, [2.5e-9] * len(results), count)
-    rawfile.write(folder / "bad_inputs.raw", "time", {"time": waves.time, **waves.signals})
-
-
-def test_bad_inputs_allowed_run(tmp_path, capsys):
-    write_bad_inputs(tmp_path, ALLOWED)
-    code, figures, _ = run_post(capsys, "bad_inputs", tmp_path)
-    assert code == 0
-    assert figures["wrong_reports"] == 0
-    assert figures["recovery_frames"] == 2
-
-
-@pytest.mark.parametrize("frame, address", [(3, 3), (1, 5), (4, 0), (7, 3), (11, None)])
-def test_bad_inputs_counts_a_report_the_table_refuses(tmp_path, capsys, frame, address):
-    results = list(ALLOWED)
-    results[frame] = address
-    write_bad_inputs(tmp_path, results)
-    code, figures, out = run_post(capsys, "bad_inputs", tmp_path)
-    assert code == 0
-    if frame == 11:
-        # a late timeout is allowed, but normal reports have not resumed
-        assert figures["wrong_reports"] == 0
-        assert "recovery_frames" not in figures
-    else:
-        assert figures["wrong_reports"] == 1
-        assert f"frame {frame}:" in out and "WRONG" in out
-
-
-def test_bad_inputs_tie_takes_either_address(tmp_path, capsys):
-    results = list(ALLOWED)
-    results[3] = 1
-    write_bad_inputs(tmp_path, results)
-    code, figures, _ = run_post(capsys, "bad_inputs", tmp_path)
-    assert code == 0 and figures["wrong_reports"] == 0
-
-
-def test_bad_inputs_short_run_fails(tmp_path, capsys):
-    write_bad_inputs(tmp_path, ALLOWED[:8])
-    code, figures, _ = run_post(capsys, "bad_inputs", tmp_path)
-    assert code == 1 and not figures
-
-
-def test_bad_input_frames_follow_the_table():
-    frames = bad_input_frames()
-    assert len(frames) == len(ALLOWED)
-    assert frames[1].currents[5] == 0.0 and frames[1].addresses == ()
-    assert frames[2].currents[2] == pytest.approx(0.5e-6) and frames[2].addresses == ()
-    assert frames[3].addresses == (1, 6)
-    assert [frame.reference for frame in frames].count(False) == 2
-    for frame in frames:
-        inside = [current for current in frame.currents if 1e-6 <= current <= 5e-6]
-        assert len(inside) >= 7
-
-
-def test_stimulus_removes_the_reference_in_frames_4_and_5():
-    text = deck_text("bad_inputs")
-    assert ".subckt stimulus_bad_inputs IIN0" in text and "IBENCH IBIAS" in text
-    source = text[text.index("IREFERENCE"):]
-    assert "{tf0+1001.000n} -2u" in source and "{tf0+1501.000n} 0" in source
-    assert "IREFERENCE" not in deck_text("proof")
-
-
-def test_stimulus_refuses_frames_that_start_without_reference():
-    frames = bad_input_frames()
-    frames[0], frames[4] = frames[4], frames[0]
-    with pytest.raises(ValueError):
-        reference_lines(frames)

@@ -80,9 +80,17 @@ def ramp_run(path, trip_at, flag_at, start=60e-9, dip=-2e-3):
 def test_ramp_events_known_answer(tmp_path):
     plot = ramp_run(tmp_path / "run.raw", trip_at=200e-9, flag_at=215e-9)
     start, delay = model_bench.ramp_events(plot, 0.6, VDD)
-    # 2 mV of pedestal on a 0.6 V / 140 ns ramp
-    assert start == pytest.approx(2e-3 / 0.6 * 140e-9, abs=0.2e-9)
+    # 2 mV below zero at the start of a 0.6 V / 140 ns ramp
+    assert start == pytest.approx(2e-3 / 0.6 * 140e-9, abs=0.1e-9)
     assert delay == pytest.approx(15e-9 - start, abs=0.2e-9)
+
+
+def test_ramp_events_head_start_is_negative(tmp_path):
+    plot = ramp_run(tmp_path / "run.raw", trip_at=200e-9, flag_at=215e-9, dip=10e-3)
+    start, delay = model_bench.ramp_events(plot, 0.5, VDD)
+    assert start == pytest.approx(-10e-3 / 0.6 * 140e-9, abs=0.1e-9)
+    reached = 60e-9 + (0.5 - 10e-3) / (0.6 / 140e-9)
+    assert delay == pytest.approx(215e-9 - reached, abs=0.2e-9)
 
 
 def test_ramp_events_needs_a_flag(tmp_path):
@@ -196,6 +204,7 @@ def test_bench_exits_non_zero_without_its_environment(monkeypatch, capsys):
 MODEL_LOG = """gain_error_pct = {gain}
 ramp_cap_ff = 226
 trip_v = 0.61
+level_v = 0.51
 start_ns = 1
 detector_delay_ns = {delay}
 jitter_ps = {jitter}

@@ -8,21 +8,27 @@ module lta_sequencer_tb;
 
     localparam realtime CLOCK_PERIOD  = 15.625ns;
     localparam int      FRAME_CLOCKS  = 16;
+    localparam int      CLOCK_READ    = 2;
+    localparam int      CLOCK_RAMP    = 3;
+    localparam int      CLOCK_LAST    = 15;
     localparam int      TIMED_OUT     = 8;
     localparam int      MESSAGE_LIMIT = 30;
     localparam real     NEVER         = -1.0;
     localparam realtime FRAME_PERIOD  = FRAME_CLOCKS * CLOCK_PERIOD;
+    localparam realtime EDGE_MARGIN   = 0.1ns;
 
-    typedef enum int {STOPPED, RUNNING, FLUSHING} mode_t;
+    typedef enum int {STOPPED, RUNNING, FLUSHING, CLOSING} mode_t;
 
-    logic       clk    = 1'b0;
-    logic       rst_n  = 1'b1;
-    logic       enable = 1'b0;
+    logic       clk     = 1'b0;
+    logic       rst_n   = 1'b1;
+    logic       enable  = 1'b0;
     logic       bias_ok = 1'b1;
     logic       valid;
     logic [2:0] addr_q;
     logic       ramp_reset;
     logic       clear;
+    logic       phase;
+    logic       sample;
     logic [2:0] address;
     logic       ready;
     logic       timeout;
@@ -42,6 +48,8 @@ module lta_sequencer_tb;
         .addr_q     (addr_q),
         .ramp_reset (ramp_reset),
         .clear      (clear),
+        .phase      (phase),
+        .sample     (sample),
         .address    (address),
         .ready      (ready),
         .timeout    (timeout),
@@ -51,6 +59,8 @@ module lta_sequencer_tb;
     converter_model model (
         .ramp_reset (ramp_reset),
         .clear      (clear),
+        .phase      (phase),
+        .sample     (sample),
         .valid      (valid),
         .addr_q     (addr_q)
     );
@@ -69,15 +79,15 @@ module lta_sequencer_tb;
     // Unknown outputs
     // -----------------------------------------------------------------------
 
-    function automatic int unknown_bits(input logic [7:0] bits);
+    function automatic int unknown_bits(input logic [9:0] bits);
         int count = 0;
-        for (int i = 0; i < 8; i++)
+        for (int i = 0; i < 10; i++)
             if (bits[i] !== 1'b0 && bits[i] !== 1'b1)
                 count++;
         return count;
     endfunction
 
-    wire [7:0] outputs = {ramp_reset, clear, address, ready, timeout, frame};
+    wire [9:0] outputs = {ramp_reset, clear, phase, sample, address, ready, timeout, frame};
 
     always @(outputs)
         if (watching)
@@ -88,31 +98,27 @@ module lta_sequencer_tb;
             unknown_outputs += unknown_bits(outputs);
 
     // -----------------------------------------------------------------------
-    // Reference frame position and report scoreboard
+    // Reference frame position
     // -----------------------------------------------------------------------
-    // Every ramp start must be reported two clocks after the ramps are reset
-    // again, with the state of the model's latch at that moment, unless
-    // rst_n falls first. Outputs are sampled at the falling clock edge, and
-    // stimuli change 1 ns later.
+    // Outputs are sampled at the falling clock edge, and stimuli change 1 ns
+    // later. free_count follows the sequencer's counter, which runs in
+    // every mode and restarts with each start, because the bias history
+    // shifts on it.
 
     mode_t      reference_mode  = STOPPED;
     int         reference_count = 0;
+    int         free_count      = -1;
+    logic       reference_phase = 1'b0;
+    bit         out_of_reset    = 1'b0;
     logic       enable_at_edge  = 1'b0;
     int         cycle           = 0;
-    logic       last_ramp_reset = 1'b1;
-    bit         conversion_open = 1'b0;
-    logic [2:0] held_address    = 3'd0;
-    int         expected_due[$];
-    int         expected_value[$];
-    int         reported[$];
+    realtime    last_rising_edge = 0.0;
+    realtime    frame_start      = 0.0;
 
-    // Queues live at module level because Icarus crashes on automatic ones.
-    real        plan_delays[$];
-    int         plan_winners[$];
-    int         expected_reports[$];
-
-    always @(posedge clk)
-        enable_at_edge = enable;
+    always @(posedge clk) begin
+        enable_at_edge   = enable;
+        last_rising_edge = $realtime;
+    end
 
     // Reset synchroniser reference
     logic reference_reset_meta = 1'b1;
@@ -130,28 +136,29 @@ module lta_sequencer_tb;
             reference_reset_meta = 1'b1;
         end
 
+    function automatic bit framed();
+        return reference_mode == RUNNING || reference_mode == FLUSHING;
+    endfunction
+
+    // -----------------------------------------------------------------------
     // Bias hold rule
-    // Every low interval of BIAS_OK is kept. A frame must be held when its
-    // ramp start comes while BIAS_OK is low or less than one frame after
-    // an interval ends, unless the interval began or ended less than two
-    // clocks before the ramp start, and then the next frame must be held.
-    // A frame must convert when every interval ended more than two frames
-    // before its ramp start. Between the two either is accepted.
+    // -----------------------------------------------------------------------
+    // The history shifts at the edges into clocks 0 and 8 of free_count,
+    // except at a start. A frame must be held when a low interval of
+    // BIAS_OK overlaps the span from the fourth-last shift to the last one
+    // before its ramp start, and must convert when none comes within
+    // EDGE_MARGIN of it. Every frame whose conversion is reported must
+    // cover at least the 8 clocks before its sampling frame and that frame.
     localparam int MUST_CONVERT = 0;
     localparam int MUST_HOLD    = 1;
     localparam int EITHER       = 2;
 
     realtime loss_begin[$];
     realtime loss_end[$];
-    realtime last_rising_edge  = 0.0;
-    realtime exempt_ramp_start = -1.0;
+    realtime shift_times[$];
     bit      frame_held        = 1'b0;
-    bit      held_open         = 1'b0;
     int      held_frames       = 0;
     int      bias_decisions[3] = '{0, 0, 0};
-
-    always @(posedge clk)
-        last_rising_edge = $realtime;
 
     always @(bias_ok)
         if (bias_ok === 1'b0) begin
@@ -160,37 +167,47 @@ module lta_sequencer_tb;
         end else if (loss_end.size() > 0 && loss_end[loss_end.size() - 1] < 0.0)
             loss_end[loss_end.size() - 1] = $realtime;
 
-    function automatic int bias_rule(input realtime ramp_start);
-        int      rule   = MUST_CONVERT;
-        bit      exempt = 1'b0;
+    function automatic int bias_rule();
+        int      rule = MUST_CONVERT;
+        int      shifts;
+        realtime newest;
+        realtime oldest;
         realtime ends;
 
-        for (int i = 0; i < loss_begin.size(); i++) begin
-            if (loss_begin[i] > ramp_start)
-                continue;
-            ends = (loss_end[i] < 0.0 || loss_end[i] > ramp_start) ? ramp_start + FRAME_PERIOD : loss_end[i];
-            if (ends <= ramp_start - 2 * FRAME_PERIOD)
-                continue;
-            if (loss_begin[i] > ramp_start - 2 * CLOCK_PERIOD ||
-                (ends <= ramp_start && ends > ramp_start - 2 * CLOCK_PERIOD))
-                exempt = 1'b1;
-            else if (ends > ramp_start - FRAME_PERIOD)
-                return MUST_HOLD;
-            rule = EITHER;
-        end
+        shifts = shift_times.size();
+        if (shifts < 4)
+            return EITHER;
+        newest = shift_times[shifts - 1];
+        oldest = shift_times[shifts - 4];
 
-        // the frame after an exempt one that converted
-        if (exempt_ramp_start >= 0.0 && ramp_start - exempt_ramp_start <= 20 * CLOCK_PERIOD)
-            return MUST_HOLD;
+        for (int i = 0; i < loss_begin.size(); i++) begin
+            ends = loss_end[i] < 0.0 ? last_rising_edge + FRAME_PERIOD : loss_end[i];
+            if (loss_begin[i] < newest - EDGE_MARGIN && ends > oldest + EDGE_MARGIN)
+                return MUST_HOLD;
+            if (loss_begin[i] < newest + EDGE_MARGIN && ends > oldest - EDGE_MARGIN)
+                rule = EITHER;
+        end
         return rule;
     endfunction
 
-    // Decided at clock 4 of every running frame from the rule and, where
-    // either is accepted, from the ramps themselves.
+    task automatic check_window(input bit reported_frame);
+        int shifts;
+
+        shifts = shift_times.size();
+        if (!reported_frame || shifts < 4)
+            return;
+        if (shift_times[shifts - 4] > frame_start - 24 * CLOCK_PERIOD + EDGE_MARGIN ||
+            shift_times[shifts - 1] < frame_start - EDGE_MARGIN)
+            fail($sformatf("bias window %0.3f to %0.3f ns misses the sampling frame of the frame at %0.3f ns",
+                           shift_times[shifts - 4], shift_times[shifts - 1], frame_start));
+    endtask
+
+    // Decided at clock 3 of every running or flush frame from the rule and,
+    // where either is accepted, from the ramps themselves.
     task automatic decide_hold();
         int rule;
 
-        rule = bias_rule(last_rising_edge);
+        rule = bias_rule();
         bias_decisions[rule]++;
         case (rule)
             MUST_HOLD:    frame_held = 1'b1;
@@ -199,16 +216,39 @@ module lta_sequencer_tb;
         endcase
         if (frame_held)
             held_frames++;
-
-        exempt_ramp_start = -1.0;
-        if (!frame_held && rule == EITHER)
-            for (int i = 0; i < loss_begin.size(); i++)
-                if (loss_begin[i] <= last_rising_edge &&
-                    (loss_begin[i] > last_rising_edge - 2 * CLOCK_PERIOD ||
-                     (loss_end[i] >= 0.0 && loss_end[i] <= last_rising_edge &&
-                      loss_end[i] > last_rising_edge - 2 * CLOCK_PERIOD)))
-                    exempt_ramp_start = last_rising_edge;
     endtask
+
+    // -----------------------------------------------------------------------
+    // Pipeline and report scoreboard
+    // -----------------------------------------------------------------------
+    // The inputs held at clock 15 of a running frame are the copier's
+    // sample. The next running or flush frame converts it, and clock 2 of
+    // the frame after must report it: ready with the winner when its delay
+    // ends before clock 15, otherwise a timeout, and a timeout whenever the
+    // conversion was held. No other clock may report.
+
+    real        input_delay    = NEVER;
+    int         input_winner   = 0;
+    bit         sampled_whole  = 1'b0;
+    real        sampled_delay  = NEVER;
+    int         sampled_winner = 0;
+    bit         delivered_whole  = 1'b0;
+    real        delivered_delay  = NEVER;
+    int         delivered_winner = 0;
+    logic [2:0] held_address   = 3'd0;
+    int         expected_due[$];
+    int         expected_value[$];
+    int         reported[$];
+
+    // Queues live at module level because Icarus crashes on automatic ones.
+    real        plan_delays[$];
+    int         plan_winners[$];
+    int         expected_reports[$];
+
+    // A conversion reaches VALID if its delay ends before clock 15.
+    function automatic int outcome(input real delay_ns, input int winner);
+        return (delay_ns >= 0.0 && delay_ns < (CLOCK_LAST - CLOCK_RAMP) * CLOCK_PERIOD) ? winner : TIMED_OUT;
+    endfunction
 
     always @(negedge clk) begin
         cycle = cycle + 1;
@@ -217,8 +257,7 @@ module lta_sequencer_tb;
                 check_reset();
             else begin
                 advance_reference();
-                if (reference_mode == RUNNING && reference_count == 4)
-                    decide_hold();
+                advance_pipeline();
                 check_frame_outputs();
                 check_reports();
             end
@@ -228,29 +267,51 @@ module lta_sequencer_tb;
     task automatic check_reset();
         reference_mode  = STOPPED;
         reference_count = 0;
-        last_ramp_reset = 1'b1;
-        conversion_open = 1'b0;
-        held_address    = 3'd0;
+        reference_phase = 1'b0;
+        out_of_reset    = 1'b0;
         frame_held      = 1'b0;
-        held_open       = 1'b0;
+        sampled_whole   = 1'b0;
+        delivered_whole = 1'b0;
+        held_address    = 3'd0;
         expected_due.delete();
         expected_value.delete();
+        advance_free_count(1'b0);
 
-        if (ramp_reset !== 1'b1 || clear !== 1'b1 || frame !== 1'b0 ||
-            ready !== 1'b0 || timeout !== 1'b0 || address !== 3'd0)
-            fail($sformatf("outputs in reset are %b, not 11_000_000", outputs));
+        if (ramp_reset !== 1'b1 || clear !== 1'b1 || phase !== 1'b0 || sample !== 1'b0 ||
+            frame !== 1'b0 || ready !== 1'b0 || timeout !== 1'b0 || address !== 3'd0)
+            fail($sformatf("outputs in reset are %b, not 1100_000_000", outputs));
+    endtask
+
+    task automatic advance_free_count(input bit restart);
+        if (restart)
+            free_count = 0;
+        else if (free_count < 0)
+            free_count = 0;
+        else begin
+            if (free_count % 8 == 7)
+                shift_times.push_back(last_rising_edge);
+            free_count = (free_count + 1) % FRAME_CLOCKS;
+        end
+        while (shift_times.size() > 4)
+            void'(shift_times.pop_front());
     endtask
 
     task automatic advance_reference();
+        bit restart = 1'b0;
+
+        if (released_at_edge)
+            out_of_reset = 1'b1;
+
         case (reference_mode)
             STOPPED:
                 if (enable_at_edge && released_at_edge) begin
                     reference_mode  = RUNNING;
                     reference_count = 0;
+                    restart         = 1'b1;
                 end
 
             RUNNING:
-                if (reference_count == FRAME_CLOCKS - 1) begin
+                if (reference_count == CLOCK_LAST) begin
                     reference_count = 0;
                     if (!enable_at_edge)
                         reference_mode = FLUSHING;
@@ -258,55 +319,81 @@ module lta_sequencer_tb;
                     reference_count++;
 
             FLUSHING:
-                if (reference_count == 2) begin
+                if (reference_count == CLOCK_LAST) begin
                     reference_count = 0;
-                    if (enable_at_edge)
+                    reference_mode  = CLOSING;
+                end else
+                    reference_count++;
+
+            CLOSING:
+                if (reference_count == CLOCK_READ) begin
+                    reference_count = 0;
+                    if (enable_at_edge) begin
                         reference_mode = RUNNING;
-                    else
+                        restart        = 1'b1;
+                    end else
                         reference_mode = STOPPED;
                 end else
                     reference_count++;
         endcase
+
+        advance_free_count(restart);
+        if (framed() && reference_count == 0) begin
+            reference_phase = !reference_phase;
+            frame_start     = last_rising_edge;
+        end
+    endtask
+
+    task automatic advance_pipeline();
+        if (framed() && reference_count == 0) begin
+            delivered_whole  = sampled_whole;
+            delivered_delay  = sampled_delay;
+            delivered_winner = sampled_winner;
+            sampled_whole    = 1'b0;
+        end
+
+        if (framed() && reference_count == CLOCK_RAMP) begin
+            decide_hold();
+            check_window(delivered_whole);
+            if (delivered_whole) begin
+                expected_due.push_back(cycle + FRAME_CLOCKS - CLOCK_RAMP + CLOCK_READ);
+                expected_value.push_back(frame_held ? TIMED_OUT : outcome(delivered_delay, delivered_winner));
+            end
+            delivered_whole = 1'b0;
+        end
+
+        if (reference_mode == RUNNING && reference_count == CLOCK_LAST) begin
+            sampled_whole  = 1'b1;
+            sampled_delay  = input_delay;
+            sampled_winner = input_winner;
+        end
     endtask
 
     task automatic check_frame_outputs();
-        logic starting;
+        logic expected_frame;
         logic expected_ramp_reset;
         logic expected_clear;
+        logic expected_sample;
 
-        starting            = (reference_mode == RUNNING) && (reference_count == 0);
-        expected_ramp_reset = !((reference_mode == RUNNING) && (reference_count >= 4)) || frame_held;
-        expected_clear      = (reference_mode == STOPPED) || (reference_count == 2);
+        expected_frame      = (reference_mode == RUNNING) && (reference_count == 0);
+        expected_ramp_reset = !(framed() && reference_count >= CLOCK_RAMP) || frame_held;
+        expected_clear      = (reference_mode == STOPPED) || (reference_count == CLOCK_READ);
+        expected_sample     = out_of_reset && !(framed() && reference_count == CLOCK_LAST);
 
-        if (frame !== starting)
+        if (frame !== expected_frame)
             fail($sformatf("frame is %b at clock %0d of mode %s", frame, reference_count, reference_mode.name()));
         if (ramp_reset !== expected_ramp_reset)
             fail($sformatf("ramp_reset is %b at clock %0d of mode %s", ramp_reset, reference_count, reference_mode.name()));
         if (clear !== expected_clear)
             fail($sformatf("clear is %b at clock %0d of mode %s", clear, reference_count, reference_mode.name()));
+        if (phase !== reference_phase)
+            fail($sformatf("phase is %b at clock %0d of mode %s", phase, reference_count, reference_mode.name()));
+        if (sample !== expected_sample)
+            fail($sformatf("sample is %b at clock %0d of mode %s", sample, reference_count, reference_mode.name()));
     endtask
 
     task automatic check_reports();
         int value;
-
-        if (last_ramp_reset === 1'b1 && ramp_reset === 1'b0)
-            conversion_open = 1'b1;
-
-        // A frame held by the bias reports a timeout where its ramps would
-        // have been reset again.
-        if (reference_mode == RUNNING && reference_count == 4 && frame_held)
-            held_open = 1'b1;
-        if (held_open && reference_mode != STOPPED && reference_count == 0) begin
-            expected_due.push_back(cycle + 2);
-            expected_value.push_back(TIMED_OUT);
-            held_open = 1'b0;
-        end
-        if (last_ramp_reset === 1'b0 && ramp_reset === 1'b1 && conversion_open) begin
-            expected_due.push_back(cycle + 2);
-            expected_value.push_back(valid ? int'(addr_q) : TIMED_OUT);
-            conversion_open = 1'b0;
-        end
-        last_ramp_reset = ramp_reset;
 
         while (expected_due.size() > 0 && expected_due[0] < cycle) begin
             fail($sformatf("no report for the conversion due in cycle %0d", expected_due[0]));
@@ -359,14 +446,11 @@ module lta_sequencer_tb;
     endtask
 
     task automatic plan(input real delay_ns, input int winner);
+        input_delay    = delay_ns;
+        input_winner   = winner;
         model.delay_ns = delay_ns;
         model.winner   = winner[2:0];
     endtask
-
-    // A conversion reaches VALID if its delay ends before the next clock 0.
-    function automatic int outcome(input real delay_ns, input int winner);
-        return (delay_ns >= 0.0 && delay_ns < (FRAME_CLOCKS - 4) * CLOCK_PERIOD) ? winner : TIMED_OUT;
-    endfunction
 
     task automatic random_plan(output real delay_ns, output int winner);
         winner   = $unsigned($random(seed)) % 8;
@@ -378,8 +462,8 @@ module lta_sequencer_tb;
         #(offset);
         rst_n = 1'b0;
         #0.1ns;
-        if (ramp_reset !== 1'b1 || clear !== 1'b1 || frame !== 1'b0 ||
-            ready !== 1'b0 || timeout !== 1'b0 || address !== 3'd0)
+        if (ramp_reset !== 1'b1 || clear !== 1'b1 || phase !== 1'b0 || sample !== 1'b0 ||
+            frame !== 1'b0 || ready !== 1'b0 || timeout !== 1'b0 || address !== 3'd0)
             fail($sformatf("outputs just after rst_n fell are %b", outputs));
     endtask
 
@@ -391,7 +475,7 @@ module lta_sequencer_tb;
 
     task automatic stop_and_settle();
         enable = 1'b0;
-        clocks(2 * FRAME_CLOCKS + 8);
+        clocks(3 * FRAME_CLOCKS + 8);
         if (reference_mode != STOPPED)
             fail("frames still running after enable fell");
     endtask
@@ -408,7 +492,8 @@ module lta_sequencer_tb;
     endtask
 
     // Frames started from a stopped sequencer, one plan a frame. Enable falls
-    // just after the last frame strobe.
+    // just after the last frame strobe, so every plan is reported, the last
+    // at clock 2 of the frame after the flush.
     task automatic run_frames(input string scenario);
         int reports_at_start;
 
@@ -421,8 +506,8 @@ module lta_sequencer_tb;
             expected_reports.push_back(outcome(plan_delays[i], plan_winners[i]));
             if (i == 0)
                 reports_at_start = reported.size();
-            if (i == 1 && reported.size() != reports_at_start)
-                fail($sformatf("%s reported from its first frame", scenario));
+            if (i == 2 && reported.size() != reports_at_start)
+                fail($sformatf("%s reported from its first two frames", scenario));
             if (i == plan_delays.size() - 1)
                 enable = 1'b0;
         end
@@ -477,13 +562,17 @@ module lta_sequencer_tb;
     endtask
 
     task automatic expect_stopped(input string scenario, input int count);
-        int reports_before;
+        int   reports_before;
+        logic phase_before;
 
         reports_before = reported.size();
+        phase_before   = phase;
         for (int i = 0; i < count; i++) begin
             clocks(1);
-            if (clear !== 1'b1 || ramp_reset !== 1'b1 || frame !== 1'b0)
-                fail($sformatf("%s not stopped, clear %b ramp_reset %b frame %b", scenario, clear, ramp_reset, frame));
+            if (clear !== 1'b1 || ramp_reset !== 1'b1 || frame !== 1'b0 ||
+                sample !== out_of_reset || phase !== phase_before)
+                fail($sformatf("%s not stopped, clear %b ramp_reset %b frame %b sample %b phase %b",
+                               scenario, clear, ramp_reset, frame, sample, phase));
         end
         if (reported.size() != reports_before)
             fail($sformatf("%s reported while stopped", scenario));
@@ -499,11 +588,13 @@ module lta_sequencer_tb;
         int  first_cycle;
 
         // Reset at power-up
+        // rst_n is held for 40 clocks, so the bias history has shifted four
+        // times before the release.
         #1ns;
         rst_n = 1'b0;
         #1ps;
         watching = 1'b1;
-        clocks(10);
+        clocks(40);
         release_reset();
         expect_stopped("power-up", 12);
 
@@ -516,14 +607,14 @@ module lta_sequencer_tb;
             plan_winners.push_back(winner);
         end
         plan_delays[3] = 19.02;
-        plan_delays[4] = 186.93;
+        plan_delays[4] = 187.33;
         plan_delays[5] = 100.0;
         for (int i = 0; i < 8; i++)
             plan_winners[8 + i] = i;
         run_frames("normal frames");
 
         // Timeouts
-        plan_delays  = '{55.1, NEVER, NEVER, 188.1, 130.4, 200.0, 186.9, NEVER, 43.7};
+        plan_delays  = '{55.1, NEVER, NEVER, 187.7, 130.4, 200.0, 187.3, NEVER, 43.7};
         plan_winners = '{3,    6,     1,     4,     7,     2,     1,     5,     0};
         run_frames("timeouts");
         if (address !== 3'd0)
@@ -543,6 +634,7 @@ module lta_sequencer_tb;
         enable = 1'b1;
         wait_frame();
         plan(40.5, 5);
+        wait_frame();
         clocks(14);
         if (valid !== 1'b1 || addr_q !== 3'd5)
             fail("model did not convert before the reset");
@@ -559,6 +651,30 @@ module lta_sequencer_tb;
         stop_and_settle();
         expected_reports = '{3, 1};
         expect_reports("stale latch with enable high");
+
+        // Reset during a conversion
+        // The frames before the reset are never reported, and the frames
+        // after it start a new pipeline with two silent frames.
+        reported.delete();
+        enable = 1'b1;
+        wait_frame();
+        plan(150.4, 3);
+        wait_frame();
+        plan(60.6, 4);
+        clocks(6);
+        if (ramp_reset !== 1'b0 || valid !== 1'b0)
+            fail("no conversion running before the reset");
+        assert_reset(2.5ns);
+        clocks(2);
+        release_reset();
+        wait_frame();
+        plan(100.1, 6);
+        wait_frame();
+        plan(50.2, 2);
+        enable = 1'b0;
+        stop_and_settle();
+        expected_reports = '{6, 2};
+        expect_reports("reset during a conversion");
 
         // One-frame enable
         plan_delays  = '{77.7};
@@ -599,27 +715,41 @@ module lta_sequencer_tb;
         expected_reports = '{7, 1};
         expect_reports("enable dip within a frame");
 
-        // Enable rising again during the flush, at each of its clocks
-        for (int rise = 0; rise < 4; rise++) begin
+        // Enable rising again during the flush
+        // The flush frame starts one clock after enable is seen low at
+        // clock 15. Enable back at flush clocks 0 to 15 or at clock 0 to 2
+        // of the closing frame restarts at its clock 3, with two silent
+        // frames; enable back later starts from stopped.
+        for (int rise = 0; rise < 21; rise++) begin
+            if (rise > 4 && rise < 15 && rise % 3 != 0)
+                continue;
             reported.delete();
             enable = 1'b1;
             wait_frame();
-            plan(64.4, rise);
+            first_cycle = cycle;
+            plan(64.4, rise % 8);
             clocks(8);
             enable = 1'b0;
             clocks(8 + rise);
             enable = 1'b1;
             wait_frame();
-            plan(111.1, 7 - rise);
+            if (cycle - first_cycle != (rise < 19 ? 2 * FRAME_CLOCKS + 3 : rise + 17))
+                fail($sformatf("frame 0 came %0d clocks after the last frame with enable back at flush clock %0d",
+                               cycle - first_cycle, rise));
+            plan(111.1, 7 - rise % 8);
             wait_frame();
             plan(NEVER, 0);
+            wait_frame();
+            plan(22.2, 3);
             enable = 1'b0;
             stop_and_settle();
-            expected_reports = '{rise, 7 - rise, TIMED_OUT};
+            expected_reports = '{rise % 8, 7 - rise % 8, TIMED_OUT, 3};
             expect_reports($sformatf("enable back at flush clock %0d", rise));
         end
 
         // Bias lost within a frame and back within the next
+        // The two samples taken while it was low are held, and so is the
+        // one whose frame began 6.5 clocks after it returned.
         reported.delete();
         enable = 1'b1;
         wait_frame();
@@ -638,10 +768,11 @@ module lta_sequencer_tb;
         plan(50.5, 4);
         enable = 1'b0;
         stop_and_settle();
-        expected_reports = '{3, 5, TIMED_OUT, TIMED_OUT, 4};
+        expected_reports = '{3, TIMED_OUT, TIMED_OUT, TIMED_OUT, 4};
         expect_reports("bias lost for one frame start");
 
-        // Bias back just after a frame start, so two frames are held
+        // Bias back just after a frame start, so the next frame's sample
+        // converts
         reported.delete();
         enable = 1'b1;
         wait_frame();
@@ -659,27 +790,29 @@ module lta_sequencer_tb;
         plan(120.6, 7);
         enable = 1'b0;
         stop_and_settle();
-        expected_reports = '{1, TIMED_OUT, TIMED_OUT, TIMED_OUT, 7};
+        expected_reports = '{TIMED_OUT, TIMED_OUT, TIMED_OUT, 0, 7};
         expect_reports("bias back after a frame start");
 
-        // Short loss at every phase of a frame
+        // Short loss at every position of a frame
         enable = 1'b1;
-        for (int phase = 0; phase < FRAME_CLOCKS; phase++)
+        for (int position = 0; position < FRAME_CLOCKS; position++)
             for (int side = 0; side < 2; side++) begin
                 int held_before;
 
                 wait_frame();
-                plan(60.0 + phase, phase % 8);
+                plan(60.0 + position, position % 8);
                 held_before = held_frames;
-                clocks(phase);
+                clocks(position);
                 #(side ? 8.2ns : 0.37ns);
                 loss(2ns);
                 random_frames(4);
-                expect_held($sformatf("2 ns loss at clock %0d + %0d", phase, side), held_before);
+                expect_held($sformatf("2 ns loss at clock %0d + %0d", position, side), held_before);
             end
         stop_and_settle();
 
         // Loss while stopped, ending just before a start
+        // A loss that ends up to 9 clocks before frame 0 holds frame 1,
+        // the first conversion that is reported.
         for (int gap = 1; gap < 20; gap += 3) begin
             clocks(20);
             loss(30ns);
@@ -693,7 +826,8 @@ module lta_sequencer_tb;
             plan(120.5, 5);
             enable = 1'b0;
             stop_and_settle();
-            expect_report_at($sformatf("loss ending %0d clocks before a start", gap), 0, TIMED_OUT);
+            if (gap < 9)
+                expect_report_at($sformatf("loss ending %0d clocks before a start", gap), 0, TIMED_OUT);
             expect_report_at($sformatf("loss ending %0d clocks before a start", gap), 3, 5);
         end
 
@@ -720,7 +854,11 @@ module lta_sequencer_tb;
         run_frames("first frames after a stop that followed a loss");
 
         // Loss while flushing
-        for (int at = 0; at < 3; at++) begin
+        // The flush frame converts a sample taken before the loss, so it
+        // reports the last plan, and its own sample is never reported.
+        // The loss is taken by the frames after a restart or stays in the
+        // history while stopped.
+        for (int at = 0; at < 20; at += 3) begin
             int held_before;
 
             reported.delete();
@@ -732,17 +870,13 @@ module lta_sequencer_tb;
             clocks(1 + at);
             held_before = held_frames;
             loss(2ns);
-            if (at < 2)
-                enable = 1'b1;
-            else
-                clocks(4);
+            clocks(2);
             enable = 1'b1;
             random_frames(3);
             expect_held($sformatf("loss at flush clock %0d", at), held_before);
             enable = 1'b0;
             stop_and_settle();
             expect_report_at($sformatf("loss at flush clock %0d", at), 0, 3);
-            expect_report_at($sformatf("loss at flush clock %0d", at), 1, TIMED_OUT);
         end
 
         // Loss during reset, ending just before the release
@@ -760,7 +894,7 @@ module lta_sequencer_tb;
         enable = 1'b0;
         stop_and_settle();
         if (reported.size() < 4 || reported[reported.size() - 4] != TIMED_OUT)
-            fail("frame 0 after a loss in reset was not held");
+            fail("the first reported frame after a loss in reset was not held");
 
         // Loss early in a long reset
         reported.delete();
