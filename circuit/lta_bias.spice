@@ -15,12 +15,11 @@ XRV  VBN   IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1.45 l=2 ad=0.42 as=0.42 pd=3
 XND  VBN   VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=3 ad=1.62 as=1.62 pd=11.78 ps=11.78
 
 * cascode bias
-* A W/L 1/4 standard-VT diode at 0.7 uA puts VBPC at 0.33 V at ss_cold,
-* 0.55 V at tt and 0.79 V at ff_hot. The copier drains then sit 0.5 V or
-* more below VDD at 5.5 uA, and the output stays saturated for ramps past
-* the trip.
+* A low-VT diode like the cascodes, so VBPC tracks their threshold and the
+* copier drains sit 0.19 to 0.37 V below VDD at every corner, which keeps
+* both the copier and its cascode saturated. W/L 1/4 at 1.5 uA.
 XB   VBPC  VBPC  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB  VBPC  VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=3 ad=0.81 as=0.81 pd=6.18 ps=6.18
+XNB  VBPC  VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=3 ad=1.62 as=1.62 pd=11.78 ps=11.78
 
 * VBPC catch
 * XNB alone takes about 2 us at ss_cold to bring VBPC down from VDD once the
@@ -83,15 +82,12 @@ XKN  BIAS_OK BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 * Decoupling. When a ramp passes the output switch's conduction limit, the
 * copier's drain flies to VDD and its cascode turns off, which kicks VBPC
 * through the cascode's gate. With 1.5 pF the kicks of seven channels
-* near clock 15 moved the other copies by up to 2.4%, so eight MOS gate
-* capacitors hold about 12 pF.
+* near clock 15 moved the other copies by up to 2.4%, so four MOS gate
+* capacitors hold about 6 pF, and the diode carries 1.5 uA, so VBPC both
+* moves less and returns within a microsecond.
 XDP1 VDD   VBPC  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XDP2 VDD   VBPC  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XDP3 VDD   VBPC  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XDP4 VDD   VBPC  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XDP5 VDD   VBPC  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XDP6 VDD   VBPC  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XDP7 VDD   VBPC  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XDP8 VDD   VBPC  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 .ends lta_bias

@@ -5,8 +5,11 @@ ravel_mintree eight-input loser-take-all macro
 ravel_mintree reports, every 250 ns, the 3-bit address of the smallest of
 eight input currents between 1 and 5 uA. It is built in SKY130 for a
 1.8 V supply and is specified from 1.62 to 1.98 V and 0 to 70 C. Each
-input is copied by a wide-swing cascoded PMOS mirror onto a 150 fF MIM
-ramp, so the smallest current crosses the detector's threshold last. Two
+input is copied onto a 150 fF MIM ramp by a dynamic mirror of two
+cascoded PMOS copiers in ping-pong: one samples the input through a whole
+frame while the other delivers the current it sampled in the frame before,
+and they swap at every frame start. The smallest current crosses the
+detector's threshold last. Two
 inverters turn each crossing into a flag, and a three-layer tree of time
 comparators passes the later flag of each pair upward while a flip-flop
 arbiter records which flag came last. No analog signal is copied between
@@ -25,16 +28,16 @@ are schematics or RTL.
 
 ::
 
-            VBPC, VBN, BIAS_OK
- IBIAS ──► lta_bias ──────┐
-                          ▼
- IIN[k] ─────────────► itc_mirror ─────────► RAMP[k] ──► itc_detector ──► FLAG[k]   (k = 0..7)
+            VBPC, BIAS_OK            eight switch lines from PHASE and SAMPLE
+ IBIAS ──► lta_bias ──────┐            │
+                          ▼            ▼
+ IIN[k] ─────────────► itc_mirror (copiers A and B) ──► RAMP[k] ──► itc_detector ──► FLAG[k]   (k = 0..7)
                                                │
                                          itc_integrator ◄── RST
                                          (MIM, NMOS reset)
 
  FLAG[7:0] ──► lta_tree (4 + 2 + 1 time comparators, decision latch, encoder, drivers)
-                 │     ▲  RAMP_RESET, CLEAR
+                 │     ▲  RAMP_RESET, CLEAR, PHASE, SAMPLE
                  ▼     │
  DONE, VALID, ADDR_Q[2:0], BIAS_OK ──► lta_sequencer (64 MHz) ──► address, ready, timeout, frame
 
@@ -54,6 +57,8 @@ IIN[7:0]        analog     input currents of 1.0 to 5.0 uA drawn out of the pin 
 IBIAS           analog     2 uA reference drawn out of the pin
 RAMP_RESET      input      ramps in reset while high, from the sequencer
 CLEAR           input      decision latch cleared while high, from the sequencer
+PHASE           input      copier A samples while low and copier B while high, from the sequencer
+SAMPLE          input      the sampling copier's diode switch closes while high, from the sequencer
 DONE            output     the latest flag, through the tree's AND gates
 VALID           output     the decision latch holds a result
 ADDR_Q[2:0]     output     latched address of the latest flag
@@ -74,37 +79,45 @@ valid       input      1      from VALID, asynchronous
 addr_q      input      3      from ADDR_Q
 ramp_reset  output     1      to RAMP_RESET
 clear       output     1      to CLEAR
-address     output     3      address of the previous frame
+phase       output     1      to PHASE, toggles at clock 0
+sample      output     1      to SAMPLE, high from clock 0 to clock 15, high while stopped
+address     output     3      address of the inputs held two frames before
 ready       output     1      one-clock strobe, address holds a new result
-timeout     output     1      one-clock strobe, the previous frame reached no decision
+timeout     output     1      one-clock strobe, that conversion reached no decision
 frame       output     1      one-clock strobe at the frame start, when the inputs may change
 ==========  =========  =====  ===================================================================
 
-The input pin sits at the voltages in the table below (assist_margin bench,
-schematic mirror, steady input).
+The input pin is the sampling copier's gate, so it moves with the input
+current. It sits at the voltages in the table below at the end of a
+sampling frame (copier bench, schematic); the lowest crossing of the
+ranges is 0.434 V at 5.5 uA (sf, 1.62 V, 0 C).
 
 =======  ============  ============
 corner   1 uA          5.5 uA
 =======  ============  ============
-tt       1.33 V        1.04 V
-ss_cold  1.10 V        0.81 V
-ff_hot   1.58 V        1.27 V
+tt       0.80 V        0.69 V
+ss_cold  0.56 V        0.46 V
+ff_hot   1.07 V        0.94 V
 =======  ============  ============
 
 3. Frame timing
 ===============
 
-A frame is 16 clocks of 15.625 ns. The events of a frame are given in the
-table below.
+A frame is 16 clocks of 15.625 ns. The inputs held through frame n are
+sampled in frame n, converted in frame n + 1 and reported at clock 2 of
+frame n + 2, so the latency is two frames and 31.25 ns. The events of a
+frame are given in the table below.
 
 =====  ==================================================================================
 clock  event
 =====  ==================================================================================
-0      frame strobe, inputs may change, ramp_reset rises, the ramps discharge
-0-4    each mirror settles towards its new input
-2      the previous frame's VALID is read: ready and address, or timeout; clear pulses
-4      ramp_reset falls and the ramps start
-4-16   conversion window of 187.5 ns; DONE rises with the latest flag
+0      frame strobe, inputs may change; PHASE toggles, the copier frozen at clock 15
+       takes the ramp and the other copier takes the input; SAMPLE and ramp_reset rise
+2      the synchronised VALID of the conversion is read: ready and address, or timeout;
+       clear pulses
+3      ramp_reset falls and the ramps start
+3-15   conversion window of 187.5 ns; DONE rises with the latest flag
+15     SAMPLE falls and the sampling copier freezes; VALID is taken by the synchroniser
 =====  ==================================================================================
 
 ::
@@ -112,18 +125,19 @@ clock  event
    clk        _|‾|_|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_
    clock        0   1   2   3   4        15   0
    frame      _|‾‾‾|_________________________|‾‾‾
-   ramp_reset ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|______________|‾‾‾
+   phase      _|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___   (toggles every frame)
+   sample     _|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___|‾‾‾
+   ramp_reset ‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_________________|‾‾‾
    clear      _________|‾‾‾|____________________
    DONE       ____________________|‾‾‾‾‾‾‾‾‾‾|__
-   ready      _________|‾‾‾|____________________   (result of the previous frame)
+   ready      _________|‾‾‾|____________________   (inputs of frame n - 2)
 
-Frame 0 starts at the third clock edge after rst_n rises. The first frame
-after reset or after enable rises reports nothing. When enable falls, the
-frame in progress completes and its result is reported at clock 2 of a
-flush frame in which the ramps stay in reset. A frame keeps the ramps in
-reset and reports a timeout when BIAS_OK was low at any time from 26 clocks
-to 2 clocks before its ramp start (21 to 28 clocks for the first frame
-after a start), however short the loss.
+Frame 0 starts at the third clock edge after rst_n rises. The first two
+frames after reset or after enable rises report nothing. When enable
+falls, one more frame converts the last sample and reports it at clock 2
+of the frame after, then the ramps stay in reset and clear stays high. A
+conversion whose sample, or the eight clocks before it, saw BIAS_OK low
+keeps the ramps in reset and reports a timeout, however short the loss.
 
 4. Electrical characteristics
 =============================

@@ -597,3 +597,14 @@ which the ramp, extended back as a straight line through its 0.05 V and
 0.15 V crossings, leaves 0 V, which reads -0.23 to -0.46 ns at 5 uA. The
 model bench then gives at most 1.85% (ss_cold, 5 uA) on the extracted
 array.
+
+9.6 A large VBPC capacitor slowed the bias start
+------------------------------------------------
+Raising VBPC's decoupling from 1.5 to 12 pF cut the kick of finding 33 of
+doc/design_review.rst from +1.91% to +0.13%, but with 0.7 uA in its diode
+VBPC then took several microseconds to settle after a start, and
+bias_startup found one of its two cases unsettled at the end of the run at
+five crossings (ff 1.62 V 70 C, ss 1.98 V 70 C, fs 1.62 V 0 C, fs 1.62 V
+70 C, fs 1.98 V 70 C). VBPC now carries 6 pF and the diode 1.5 uA, which
+gives +0.37% on the same case and a start within the run at every
+crossing (make crossings bench list, development run).

@@ -723,9 +723,13 @@ development runs on the schematic.
        kicks VBPC (1.5 pF) by 19 mV as the samples freeze. The order is
        kept, since every channel moves alike.
      - degrades margin (the gain term of the model)
-     - VBPC decoupling raised to about 12 pF, and the cascode diode made
-       low-VT (finding 35).
-     - the reviewer's array deck at ss_cold: +0.13% instead of +1.91%
+     - VBPC decoupling raised to about 6 pF and the cascode diode's
+       current to 1.5 uA, and the diode made low-VT (finding 35). 12 pF
+       at 0.7 uA gave +0.13% but left VBPC settling for several
+       microseconds after a start, which bias_startup missed at five
+       crossings.
+     - the reviewer's array deck at ss_cold: +0.37% instead of +1.91%,
+       the same for both channels; bias_startup met at every crossing
    * - 34
      - With SAMPLE 0.5 ns ahead of PHASE at ff_hot, copier B's diode
        switch closed while its output switch was already on the ramp:
