@@ -29,7 +29,7 @@ def proof(runs, out):
     for channel in range(8):
         flags.plot(time, plot[f"v(xmacro.flag{channel})"] + 2.2 * channel, linewidth=0.6)
     flags.set_yticks([2.2 * k + 0.9 for k in range(8)], [f"FLAG{k}" for k in range(8)])
-    flags.set_title("proof, tt, 1.00 uA ladders, schematic")
+    flags.set_title("proof, tt, 1.00 uA ladders, extracted array")
     code = 4 * (plot["v(address2)"] > 0.9) + 2 * (plot["v(address1)"] > 0.9) \
         + (plot["v(address0)"] > 0.9)
     address.step(time, code, where="post", linewidth=0.8)
@@ -50,7 +50,7 @@ def mirror_loop(runs, out):
     magnitude.axhline(0, color="grey", linewidth=0.5)
     magnitude.set_ylabel("|T| (dB)")
     magnitude.legend()
-    magnitude.set_title("follower loop gain, tt, schematic")
+    magnitude.set_title("sampling copier loop gain, tt, schematic")
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     figure.tight_layout()
