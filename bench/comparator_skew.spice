@@ -14,7 +14,7 @@ comparator_skew testbench
 * ---------------------------------------------------------------------------
 * One transient of short frames. Ramp reset and clear open each frame, flags 2
 * to 7 rise at 3 ns, flag 0 at 6 ns and flag 1 at 6 ns plus the frame's skew.
-* The skew climbs from -80 ps to +80 ps in 5 ps steps and then falls back,
+* The skew climbs from -100 ps to +100 ps in 5 ps steps and then falls back,
 * so that near the decision the arbiter holds a 0 from the previous frame on
 * the way up and a 1 on the way down. All flags fall 0.3 ns into the next
 * frame, and the latched address is read at 9.5 ns.
@@ -66,15 +66,15 @@ set num_threads=1
 * skew schedule and flag 1 waveform
 setplot new
 set schedule = $curplot
-let steps  = 33
+let steps  = 41
 let frames = 2*steps
 let skew   = vector(frames)
 let frame  = 0
 while frame < frames
   if frame < steps
-    let skew[frame] = -80 + 5*frame
+    let skew[frame] = -100 + 5*frame
   else
-    let skew[frame] = 80 - 5*(frame - steps)
+    let skew[frame] = 100 - 5*(frame - steps)
   end
   let frame = frame + 1
 end
@@ -98,13 +98,13 @@ while frame < frames
 end
 alter @vf1[pwl] = [ $&wave ]
 
-tran 100p 660n
+tran 100p 820n
 linearize v(addr_q0) v(valid)
 set sampled = $curplot
 
 * latched levels, one row per skew step
 setplot new
-let steps  = 33
+let steps  = 41
 let frames = 2*steps
 let skew_ps       = vector(steps)
 let addr_q0_from0 = vector(steps)

@@ -76,10 +76,9 @@ stands pending.
 
 2.1 Bias-lost guard
 -------------------
-The plan expects the mirrors to turn off when IBIAS is absent. Without the
-reference, VBN sags only to between 0.1 and 0.45 V and the followers still
-hold the gates, so the mirrors would keep converting. The guard senses the
-reference current itself. A copy of the reference (XGC, the size of the
+The plan expects the mirrors to turn off when IBIAS is absent. The guard
+senses the reference current itself, because the bias lines alone do not
+fall far enough to stop the copies. A copy of the reference (XGC, the size of the
 reference diode) is compared with a fixed current of 0.18 to 0.52 uA from
 twelve 0.42/15 um NMOS in series with their gates on VDD. The kit's models
 stop at 20 um of length, and 0.42/20 fails the slow model's parameter check,
@@ -94,11 +93,9 @@ mean of the window because a higher trip catches a lost reference sooner.
 The devices on the IBIAS pin are small and short (0.15 pF in all), so that a
 removed reference discharges the pin within a frame.
 
-After the reference returns, a small reference copy boosts VBN while it is
-more than about 60 mV low, and a catch switch pulls VBPC down while its
-diode is starved. The catch is held off while the guard is tripped. The
-bias recovers in 0.2 to 0.75 us instead of about 3 us. The bias block draws
-4.92 uA at typical, 0.46 uA more than before.
+After the reference returns, a catch switch pulls VBPC down while its
+diode is starved, and it is held off while the guard is tripped. The VBN
+boost of the follower mirror is removed with the followers' sinks.
 
 3. Time-comparator tree
 =======================
@@ -255,37 +252,39 @@ in offset_sigma and offset_spread.
 6. Converter array layout
 =========================
 
-The array is drawn by layout/itc_array.py as the plan describes, with two
-departures. Both capacitors of a channel sit over the output end of its
-matched row on one VSS met3 plate, which puts the output cascode, the
-detector and the reset switch next to the ramp capacitor and holds the
-ramp wiring to 20.7 fF (20.5 fF without the equalising switch). The buses run the length of the array on met3 only,
-fed from each channel's met2 tracks, because met2 cannot run along the bus
-column where the IIN and bias tracks cross it. The estimated wire loads of
-the schematic benches are lower than the extracted wiring (8 against
-20.7 fF on the ramp, 20 against 39.5 fF on the input node, 10 against
-50.7 fF on the gate).
+The array is drawn by layout/itc_array.py as the plan describes. Each
+channel's two copier devices share one diffusion in the order D A A B B B
+B A A D (10/2 um fingers, gate-tied dummies at both ends), A's gates are
+contacted on a bar above the row and B's below it, and each copier's
+switches sit on its own side as a mirror image of the other's. The hold
+nodes are drawn in li only and shielded by VDD lines, a slotted VDD lid
+and a VSS tap from the drains, the ramp and the phase lines, so the two
+hold nodes of a channel differ by 0.13 fF of wiring and each meets the
+ramp through less than 0.01 fF. The ramp spine, the reset switch and the
+detector sit beside and under the channel's own MIM, which holds the ramp
+wiring to 15.7 fF in every channel. The twelve buses run the length of the
+array on met3.
 
-signoff/mintree.toml lists the drawn itc_array with its layout in place of
-the mirror, integrator and detector, so every bench that includes
-circuit/itc_array.spice (proof, pair, slew, bad_inputs, history,
-bias_startup, the model's delay and gain runs) simulates its
-capacitance-only extraction. The rail estimates of circuit/mintree.spice
-are gone. The benches that hold a single mirror or build the array from
-channel instances (mirror_loop, mirror_step, detector, offset,
-offset_spread, assist_margin, assist_step) stay on the schematic with
-their estimated wire loads, because the offset must keep its fixed-seed
-samples and a single mirror has no drawn cell of its own. One extracted
-proof run took 1.16 times the CPU time of the schematic run at tt.
+signoff/mintree.toml lists the drawn itc_array with its layout, so every
+bench that includes circuit/itc_array.spice (proof, pair, slew,
+bad_inputs, history, bias_startup, the model's sample, gain and delay
+runs) simulates its capacitance-only extraction. The benches that hold one
+channel or build the array from channel instances (copier, ramp_slope,
+mirror_loop, mirror_step, detector, offset, offset_spread) stay on the
+schematic with their estimated wire loads, because the offset must keep
+its fixed-seed samples and a single channel has no drawn cell of its own.
 
 7. History bench
 ================
 
-One channel (7) steps to its final current from 1.0, 2.0, 3.5 and 5.5 uA in
-frames 1, 3, 5 and 7, holds it in frame 8, steps by 2% in frame 9 and holds
-that in frame 10. Each crossing counts from its own ramp start. The shift
-against frame 8 is referred to the input through the difference between
-frames 8 and 10, so the 2% reference carries no history of its own. The
-other six inputs and channel 0 sit at the background current. The final
-current and the background are deck parameters, so the row runs six points
-at each corner.
+Each copier samples every second frame, so the history bench holds each
+previous value for two frames before the final one (P, P, F), and every
+measured frame and its references fall on one copier. Channels 7, 6 and 5
+run the same 21 frames at once, each to its own final current (1.03, 2.0
+and 5.0 uA): the final current through frames 0 to 3, 2% above it in
+frames 4 and 5, then each previous value of 1.0, 2.0, 2.3, 3.5 and 5.5 uA
+for two frames followed by the final current. Frames 2 and 3 are the held
+references of copiers A and B and frames 4 and 5 their steps. The other
+five inputs hold the background current, a deck parameter, so the row runs
+two points at each corner instead of six, and each point reports the
+worst of its three channels.

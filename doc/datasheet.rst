@@ -142,105 +142,92 @@ keeps the ramps in reset and reports a timeout, however short the loss.
 4. Electrical characteristics
 =============================
 
-The figures below come from the CI run unless the table names another run.
-Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, passives high) and
-ff_hot (ff, 1.98 V, 70 C, passives low).
+The figures below come from the CI run of this release unless the table
+names another run. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C,
+passives high) and ff_hot (ff, 1.98 V, 70 C, passives low).
 
-==============================================  ================  ==========  ==========  ==========  ========
-characteristic                                  bench             tt          ss_cold     ff_hot      limit
-==============================================  ================  ==========  ==========  ==========  ========
-correct frames, 3% ladders, 1.00 / 4.00 uA      proof             10 / 10     10 / 10     10 / 10     10
-correct frames, 2% pair at 5 uA                 pair              4           4           4           4 at tt
-latch delay after the decisive flag             proof             1.58 ns     2.69 ns     1.12 ns     6 ns
-1 uA conversion, ramp start to flag             model bench run   157.5 ns    170.1 ns    150.3 ns
-5 uA conversion, ramp start to flag             model bench run   37.7 ns     41.2 ns     35.3 ns
-model delay against the array, 1 / 5 uA         model             0.2 / 2.2%  0.5 / 1.8%  1.3 / 1.3%  3%
-arbiter decision point                          comparator_skew   7.5 ps      2.5 ps      7.5 ps      50 ps
-follower phase margin, 1 / 5.5 uA               mirror_loop       57 / 52°    54 / 51°    61 / 54°    45°
-jitter estimate at 1 / 5 uA (.noise)            model             156 / 23 ps 153 / 22 ps 159 / 24 ps
-history error, worst point                      history           30.5%       39.5%       24.5%       1%
-history error, 1.03 uA final                    history           1.6%        6.0%        10.5%       1%
-==============================================  ================  ==========  ==========  ==========  ========
+==============================================  ================  ============  ============  ============  ========
+characteristic                                  bench             tt            ss_cold       ff_hot        limit
+==============================================  ================  ============  ============  ============  ========
+correct frames, 3% ladders, 1.00 / 4.00 uA      proof             10 / 10       10 / 10       10 / 10       10
+correct frames, 2% pair at 5 uA                 pair              4             4             4             4 at tt
+correct frames, 1 to 5 uA steps held 2 frames   slew              6             6             6             6
+latch delay after the decisive flag             proof             1.58 ns       2.60 ns       1.12 ns       6 ns
+last flag to SAMPLE's fall                      proof             30.2 ns       18.3 ns       36.7 ns       10 ns
+model delay against the array, 1 / 5 uA         model             0.3 / 0.9%    0.4 / 1.2%    0.3 / 0.8%    3%
+history error, worst point                      history           0.27%        0.26%        0.27%        1%
+copier gain error, 1 / 5 uA                     copier            0.37 / 0.29%  0.20 / 0.11%  0.44 / 0.28%
+copier gain change across a 2% step             copier            0.002 pt     0.005 pt     0.004 pt     0.05 pt
+input pin at 5.5 uA                             copier            0.69 V        0.46 V        0.94 V        0.4 V
+sampling loop phase margin, 1 / 5.5 uA          mirror_loop       75 / 70 deg  74 / 70 deg  75 / 70 deg  45 deg
+ramp slope at the trip against 0.2 V, 5.5 uA    ramp_slope        10.0%        2.8%         16.4%        1%
+arbiter decision point                          comparator_skew   7.5 ps       2.5 ps       7.5 ps       50 ps
+==============================================  ================  ============  ============  ============  ========
 
-The proof, pair and history benches run the extracted array with the
-schematic bias generator and tree, and the conversion times come from the
-model bench's own run of the extracted array (doc/model.rst). The
-detector, arbiter and follower figures are schematic. The worst history error is that of a channel whose
-input rose from 1.0 to 5.0 uA, which crosses early and so cannot take a
-decision from a smaller input. The figures for a final of 1.03 uA, near
-which decisions are made, are given in the last row.
+The proof, pair, slew, history and model benches run the extracted array
+with the schematic bias generator and tree. The copier, mirror_loop,
+ramp_slope and comparator_skew figures are schematic. The worst history
+point is a fall to 1.03 uA from 3.5 uA, held two frames. The ramp slope
+misses its row because the detector's first inverter bends the ramp at
+the trip (doc/design_failures.rst 9.3), while the copier's own current
+stays straight.
 
 5. Supply current
 =================
 
-The supply current is the average current of VDD over the scored proof
-frames, less the eight input currents and the reference, at typical and
-4 MS/s. The sequencer runs in d_cosim during the macro's benches and draws
-nothing there, so its share comes from its routed netlist. The breakdown
-is given in the table below.
+The supply current is the average current of VDD over the frames in which
+the scored inputs are converted, less the eight input currents and the
+reference, at typical and 4 MS/s. The sequencer runs in d_cosim during the
+macro's benches and draws nothing there, so its share comes from its routed
+netlist. The breakdown is given in the table below.
 
 ========================================  ===========  ===================================
 consumer                                  current      run
 ========================================  ===========  ===================================
-analog macro, 1.00 uA ladder              60.4 uA      proof, CI, extracted array
-analog macro, 4.00 uA ladder              74.4 uA      proof, CI, extracted array
-analog macro, pair frames near 5 uA       77.1 uA      pair, CI, extracted array
-sequencer at 64 MHz                       28.4 uA      sequencer_flow, routed netlist
-macro, 4.00 uA ladder and sequencer       102.8 uA     sum of the two runs above
+analog macro, 1.00 uA ladder              29.3 uA      proof, CI, extracted array
+analog macro, 4.00 uA ladder              34.9 uA      proof, CI, extracted array
+analog macro, pair frames near 5 uA       36.2 uA      pair, CI, extracted array
+sequencer at 64 MHz                       32.5 uA      sequencer_flow, routed netlist
+macro, 4.00 uA ladder and sequencer       67.4 uA      sum of the two runs above
 ========================================  ===========  ===================================
 
-The specification's 80 uA row (supply_current) judges the analog part and
-is met. The plan's budgets of 60 uA for the analog part on the 4 uA ladder,
-65 uA near 5 uA and 15 uA for the sequencer are all missed, so the macro as
-a whole draws 103 uA. The sequencer's figure leaves out the 27 fF clock pin
-net (about 3 uA), which the host's clock driver charges.
+The analog part meets its budgets of 60 uA on the 4 uA ladder and 65 uA
+near 5 uA, and the macro as a whole meets the specification's 80 uA. The
+sequencer alone misses the plan's 15 uA share (doc/design_failures.rst 7).
+Its figure leaves out the 27 fF clock pin net (about 3 uA), which the
+host's clock driver charges.
 
 6. Matching
 ===========
 
-The channel-to-channel offset of the 300-sample run (make offset300, tt,
-schematic) is 1.20% at 1 uA and 0.66% at 5 uA, against the specification's
-1.5% (doc/offset.rst). That run was made before the equalisation was
-removed. The CI run of the present mirror gives 1.10% at 1 uA and 0.60%
-at 5 uA (30 samples, tt, schematic), and 1.13% at 1 uA with the other six
-inputs at 5 uA (offset_spread), against 2.87% with the equalisation.
-
-.. image:: plots/offset_300.png
+The channel-to-channel offset of the CI run (30 fixed-seed samples, tt,
+schematic, each sample the worse of copiers A and B) is 0.44% at 1 uA and
+0.41% at 5 uA, against the specification's 1.5% and the stretch row's
+0.8%, and 0.44% at 1 uA with the other six inputs at 5 uA
+(offset_spread). The 300-sample run of doc/offset.rst was made on the
+follower mirror of Release 3 and has not been rerun on the copier.
 
 7. Wrong-winner probability
 ===========================
 
-The model (doc/model.rst) predicts the probability that a frame reports
-another address than that of the smallest input, against the relative gap
-between the two smallest inputs, over random records of 10^5 frames a gap
-and corner. Its parameters come from block runs at each corner, and its
-conversion delay agrees with the extracted array within 2.3% at 1 uA and
-5 uA at every corner (model bench, CI run). The run below was made after
-the equalisation was removed (make wrong-winner).
-
-=======  ======  ======  ======
-corner   n = 1%  n = 2%  n = 3%
-=======  ======  ======  ======
-tt       43.8%   35.0%   28.7%
-ss_cold  48.2%   41.7%   37.2%
-ff_hot   27.5%   16.4%   12.3%
-=======  ======  ======  ======
-
-The history term, a table of the history bench's twelve steps on the
-extracted array, dominates these figures. A short transistor record of 16
-close frames at typical on the extracted array was right on 10, and the
-model agreed with it on all 16 frames (make model-record).
-
-.. image:: plots/wrong_winner.png
+The model's wrong-winner curve of doc/model.rst was computed for the
+follower mirror of Release 3, whose history dominated it, and has not been
+rerun on the dynamic mirror. The model bench itself runs on the copier and
+agrees with the extracted array within 1.2% at 1 uA and 5 uA at every
+corner (CI run). The copier's frozen kT/C noise, about 0.2% of a 1 uA copy
+by a hand estimate, is not in the model yet.
 
 8. Layout
 =========
 
-The converter array is drawn by layout/itc_array.py. It measures 90.0 by
-326.8 um (29,402 um2), passes DRC in KLayout and Magic and matches its
+The converter array is drawn by layout/itc_array.py. It measures 61.8 by
+268.8 um (16,605 um2), passes DRC in KLayout and Magic and matches its
 schematic in LVS (signoff run of signoff/itc_array.toml). Each channel's
-ramp carries 20.5 fF of extracted wiring (model bench). The sequencer's routed block comes from the stock OpenROAD
-flow on sky130hd (sequencer_flow).
+ramp carries 15.7 fF of extracted wiring, the same in every channel, and
+the two hold nodes of a channel differ by 0.13 fF of wiring. The two
+copier devices share one interdigitated row, D A A B B B B A A D, with
+gate-tied dummies. The sequencer's routed block comes from the stock
+OpenROAD flow on sky130hd (sequencer_flow).
 
 .. image:: plots/itc_array_layout.png
 
@@ -248,70 +235,53 @@ flow on sky130hd (sequencer_flow).
 ==========================
 
 Inputs outside the range give the behaviour in the table below (bad_inputs
-bench, extracted array, tt, ss_cold and ff_hot).
+bench, extracted array, tt, ss_cold and ff_hot, CI run: 0 wrong
+reports, recovery 1 frames).
 
 =======================================  ================================================================
 condition                                behaviour
 =======================================  ================================================================
 an input open or at 0.5 uA               no DONE in the window, timeout, address keeps its last value
+an input open for two frames and back    its next whole sample converts right, so a return just above
+                                         the smallest input is not reported
 two smallest inputs equal                one of the tied addresses
-IBIAS removed                            mirrors off, timeout every frame
-IBIAS restored                           timeout in the frame of its return and the next, then normal reports (recovery 2 frames)
-enable low                               the frame completes and is reported, then ramps in reset and clear high
-rst_n low                                ramps in reset, clear high, outputs low, no report from the first frame after release
+IBIAS removed                            cascodes off, timeout for every conversion that used it
+IBIAS restored                           a timeout or the right address in every frame until normal
+                                         reports resume
+enable low                               the last sample is converted and reported, then ramps in reset
+                                         and clear high
+rst_n low                                ramps in reset, clear high, outputs low, no report from the
+                                         first two frames after release
 =======================================  ================================================================
-
-An input that was open in one frame and returns just above the smallest
-input in the next can be reported in that frame, because its pin floats
-up while open and only its own current brings it back (doc/design_review.rst
-7, finding 27, a run on a copy with 1.25 uA against 1.2 uA at tt and
-ss_cold). The bench itself does not hold that case.
-
-At the crossings of the ranges (make crossings, doc/crossings.rst), in a
-run made before the equalisation was removed and the bias catch was
-added, the bench gave one or two wrong reports at ff, 1.62 V, 70 C and at sf, 70 C. A
-0.5 uA input converts inside the window at ff, 1.62 V, 70 C, where the
-ramp is fastest, and reports its own address. The frame in which the
-reference is removed still converts at the hot crossings, because the
-guard needs up to 191 ns to detect the loss, and it reports the right
-address instead of a timeout.
 
 10. Limits of use
 =================
 
-The macro remembers the previous frame. A channel whose input fell to
-1.03 uA reads by up to 1.6% at typical, 6.0% at ss_cold and 10.5% at
-ff_hot off its settled value, and one that rose from 1.0 to 5.0 uA reads
-up to 40% high (history bench, extracted array), so a decision between
-close inputs can go wrong after large input changes. The wrong-winner
-figures of section 7 include this history as the model takes it from the
-history bench. Inputs must change only at the frame strobe. After
-power-up, frames can report a timeout until the bias has been present for
-32 clocks, and rst_n should be held that long (doc/design_review.rst 7,
-finding 28).
-The supply current of the analog part on the 4 uA ladder and that of the
-sequencer exceed the budgets of the plan, so the macro as a whole draws
-more than the specification's 80 uA.
+Inputs must change only at the frame strobe, and the address of the
+inputs held through frame n comes at clock 2 of frame n + 2. The pin sits
+at the sampling copier's gate, 0.43 to 1.07 V over the corners and
+crossings and 1 to 5.5 uA, so the classifier's sink must stay saturated
+down to 0.4 V. After power-up, frames can report a timeout until the bias
+has been present for 32 clocks, and rst_n should be held that long
+(doc/design_review.rst 7, finding 28). The common gain of every copy moves
+by up to 0.4% with the other channels' previous-frame currents, the same
+in every channel (doc/design_review.rst 9, finding 33).
 
 11. Not verified
 ================
 
 The following were not run or are not met.
 
-- The CI run takes 33.9 minutes on 8 cores, against an aim of 30.
-- Findings 23 and 27 to 29 of doc/design_review.rst are open: the return
-  of IBIAS at the worst phase for the first frame after a start was not
-  run, an input returning from open next to the winner is reported, the
-  bias history has no reset at power-up, and the sequencer testbench does
-  not check the hold's exact bounds.
-- The history error (limit 1%), the analog supply budgets (60 and 65 uA),
-  the sequencer's supply share (15 uA) and the macro's total (80 uA) are
-  not met, and each stands in signoff/pending with its figure.
-- The crossings of the ranges (doc/crossings.rst) and the 300-sample
-  offset were run before the equalisation was removed and were not rerun.
-  The history bench and the pair bench were not run at the crossings. The
-  mirror's phase margin at 5.5 uA was 44.97 deg at sf, 1.98 V, 0 C,
-  against 45 deg.
+- ramp_slope (at most 1%) is missed at every corner and stands in
+  signoff/pending with its figures and three attempts.
+- The sequencer's supply share (15 uA) is missed, although the macro's
+  total meets 80 uA.
+- The crossings of the ranges are recorded in doc/crossings.rst with the
+  runs that made them.
+- The model's kT/C term, its wrong-winner curve and transistor record, and
+  the 300-sample offset are not rerun on the dynamic mirror.
+- Finding 23 of doc/design_review.rst (the bias return in the first frame
+  after a start) and finding 28 (power-up history) are open.
 - Noise is an estimate from .noise at fixed bias points, because ngspice
   has no periodic noise analysis and its devices are silent in transient.
 - The sequencer's timing and power come from OpenROAD's own RC extraction

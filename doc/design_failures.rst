@@ -608,3 +608,12 @@ five crossings (ff 1.62 V 70 C, ss 1.98 V 70 C, fs 1.62 V 0 C, fs 1.62 V
 70 C, fs 1.98 V 70 C). VBPC now carries 6 pF and the diode 1.5 uA, which
 gives +0.37% on the same case and a start within the run at every
 crossing (make crossings bench list, development run).
+
+9.7 A narrower arbiter sweep lost the planted fault
+---------------------------------------------------
+To save CPU time the comparator_skew sweep was cut from +-100 ps to
++-80 ps. Under the planted fault arbiter_delay_load the decision point
+lies beyond -80 ps at ss_cold, so the sweep never flipped there, the bench
+gave no value and signoff did not count the fault as caught (the first CI
+run of this release). The sweep is back to +-100 ps, where the fault reads
+57.5 ps at tt.

@@ -574,8 +574,8 @@ Releases 2 and 3 were read as built, and the dynamic mirror was planned
 from a one-channel feasibility run. Findings D1 to D8 come from that
 review and F1 to F4 from a reviewer who read the revised plan. The table
 gives each with the built fix and the run that covers it. Figures marked
-"development run" come from single `signoff sim` runs of the final
-circuit, and the CI run of this release repeats every row.
+"CI run" come from the clean-clone CI run of this release, and those
+marked "development run" from single `signoff sim` runs.
 
 .. list-table:: Findings on the follower mirror and on the plan of the copier
    :header-rows: 1
@@ -593,14 +593,14 @@ circuit, and the CI run of this release repeats every row.
      - blocks correct operation in use
      - The dynamic mirror of two cascoded PMOS copiers a channel in
        ping-pong (doc/architecture_changes.rst 1).
-     - history at every corner, extracted array: worst 0.39% (1.03 uA
-       after 3.5 uA, ff_hot, development run)
+     - history at every corner, extracted array: worst 0.27% (1.03 uA
+       after 3.5 uA, tt, CI run)
    * - D2
      - The macro with its sequencer drew 102.8 uA against 80 uA.
      - blocks the supply row for the macro
      - The copier needs no follower, assist or compensation.
-     - proof on the 4.00 uA ladder, tt, extracted array: 33.5 uA
-       (development run), with the sequencer's 32.5 uA 66 uA in all
+     - proof on the 4.00 uA ladder, tt, extracted array: 34.9 uA (CI
+       run), with the sequencer's 32.5 uA 67.4 uA in all
    * - D3
      - The sampling copier's gate is the pin, 0.18 V at 5.5 uA at ss_cold
        with a 6/4 um copier.
@@ -644,7 +644,8 @@ circuit, and the CI run of this release repeats every row.
      - degrades offset_sigma's trust
      - The offset deck starts from the sequencer's reset state, in which
        every hold node has a DC path.
-     - offset in the CI run, where signoff notes no fallback
+     - offset in the CI run, where signoff notes no fallback: 0.44% at
+       1 uA and 0.41% at 5 uA (30 samples, the worse copier)
    * - F1
      - A history bench that alternates previous and final values one frame
        at a time never steps the measured copier.
@@ -663,7 +664,7 @@ circuit, and the CI run of this release repeats every row.
        within 1% up to 0.7 V at every corner, but the detector's own gate
        bends the ramp at the trip (doc/design_failures.rst 9.3).
      - ramp_slope: 2.8 to 16.4% at the sign-off corners, missed and
-       pending; model_delay at ss_cold 1.85% (development run)
+       pending; model_delay at most 1.17% (ss_cold, 5 uA, CI run)
    * - F3
      - A long diode switch would raise the gain error's change across a
        2% step to 0.07 to 0.13 points.
@@ -676,8 +677,8 @@ circuit, and the CI run of this release repeats every row.
      - SAMPLE fell at clock 15 where the latest 1 uA crossing lands.
      - degrades proof_corners and array_order margin
      - Ramps start at clock 3.
-     - flag_to_sample_ns of the frame benches: 18.6 ns at ss_cold on the
-       1.00 uA ladder (proof, extracted array, development run)
+     - project row flag_to_sample (at least 10 ns): 18.3 ns at ss_cold on
+       the 1.00 uA ladder (proof, extracted array, CI run)
 
 8.1 Four times the hold capacitance
 -----------------------------------

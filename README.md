@@ -1,87 +1,83 @@
 # ravel_mintree
 
-ravel_mintree is an eight-input current-mode loser-take-all macro in SKY130 at 1.8 V (1.62 to 1.98 V, 0 to 70 C). Every 250 ns it reports the 3-bit address of the smallest of eight input currents between 1 and 5 uA. Each input is copied by a wide-swing cascoded PMOS mirror onto a 150 fF MIM ramp, so the smallest current gives the latest ramp crossing. Two inverters turn each crossing into a flag, and a three-layer tree of time comparators passes the later flag of each pair upward through an AND gate while a flip-flop arbiter records which flag came last. No analog signal is copied between layers. A SystemVerilog sequencer frames the conversions and hands the address to the host.
+ravel_mintree is an eight-input current-mode loser-take-all macro in SKY130 at 1.8 V (1.62 to 1.98 V, 0 to 70 C). Every 250 ns it reports the 3-bit address of the smallest of eight input currents between 1 and 5 uA. Each input is copied onto a 150 fF MIM ramp by a dynamic mirror: two cascoded PMOS copiers in ping-pong, one sampling the input through a whole frame while the other delivers what it sampled in the frame before. One device samples and delivers, so its mismatch drops out, and it settles within its frame, so the copy forgets the frame before. The smallest current gives the latest ramp crossing. Two inverters turn each crossing into a flag, and a three-layer tree of time comparators passes the later flag of each pair upward through an AND gate while a flip-flop arbiter records which flag came last. No analog signal is copied between layers. A SystemVerilog sequencer frames the conversions and hands the address to the host two frames after the inputs were held.
 
 ## 1. Block diagram
 
 ```
-            VBPC, VBN
- IBIAS ──► lta_bias ──────┐
-                          ▼
- IIN[k] ─────────────► itc_mirror ─────────► RAMP[k] ──► itc_detector ──► FLAG[k]   (k = 0..7)
+            VBPC, BIAS_OK            eight switch lines from PHASE and SAMPLE
+ IBIAS ──► lta_bias ──────┐            │
+                          ▼            ▼
+ IIN[k] ─────────────► itc_mirror (copiers A and B) ──► RAMP[k] ──► itc_detector ──► FLAG[k]   (k = 0..7)
                                                │
                                          itc_integrator ◄── RST
                                          (MIM, NMOS reset)
 
  FLAG[7:0] ──► lta_tree (4 + 2 + 1 time comparators, decision latch, encoder, drivers)
-                 │     ▲  RAMP_RESET, CLEAR
+                 │     ▲  RAMP_RESET, CLEAR, PHASE, SAMPLE
                  ▼     │
- DONE, VALID, ADDR_Q[2:0] ──► lta_sequencer (64 MHz) ──► address, ready, timeout, frame
+ DONE, VALID, ADDR_Q[2:0], BIAS_OK ──► lta_sequencer (64 MHz) ──► address, ready, timeout, frame
 ```
 
 The blocks are one file each.
 
 | block | file | kind |
 |---|---|---|
-| mirror with follower gate drive and slew assist | circuit/itc_mirror.spice | transistors |
+| dynamic mirror, two cascoded PMOS copiers | circuit/itc_mirror.spice | transistors |
 | ramp capacitor and reset switch | circuit/itc_integrator.spice | transistors |
 | threshold detector | circuit/itc_detector.spice | transistors |
-| time-comparator tree, latch, encoder, drivers | circuit/lta_tree.spice | transistors |
-| cascode and sink bias | circuit/lta_bias.spice | transistors |
+| time-comparator tree, latch, encoder, reset and copier switch drivers | circuit/lta_tree.spice | transistors |
+| copier cascode bias and bias-lost guard | circuit/lta_bias.spice | transistors |
 | channel, array and analog top | circuit/itc_channel.spice, itc_array.spice, mintree.spice | levels |
 | sequencer | rtl/lta_sequencer.sv | SystemVerilog |
 
 ## 2. Results
 
-The figures below come from `signoff run` in the clean-clone CI runs of this release (the last on commit 0cadf60, 33.9 minutes on 8 cores against an aim of 30, pending as ci_time). In the macro's benches the converter array is its capacitance-only extraction from layout/itc_array.py, with the bias generator and the tree as schematics and the sequencer in d_cosim (column "netlist"). Benches that hold a single mirror or build the array from channel instances stay on the schematic. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, cap high) and ff_hot (1.98 V, 70 C, cap low).
+The figures below come from `signoff run` in the clean-clone CI run of this release. In the macro's benches the converter array is its capacitance-only extraction from layout/itc_array.py, with the bias generator and the tree as schematics and the sequencer in d_cosim (column "netlist"). Benches that hold one channel or build the array from channel instances stay on the schematic. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, cap high) and ff_hot (1.98 V, 70 C, cap low).
 
 | figure | bench | netlist | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|---|---|
 | correct frames, 3% ladders from 1.00 / 4.00 uA | proof | extracted array | 10 / 10 | 10 / 10 | 10 / 10 | 10 | met |
 | last flag from the smallest input, 1.00 / 4.00 uA | array_proof | extracted array | 10 / 10 | 10 / 10 | 10 / 10 | 10 | met |
-| latch delay, worst frame, 1.00 / 4.00 uA | proof | extracted array | 1.53 / 1.58 ns | 2.69 / 2.52 ns | 1.12 / 1.08 ns | 6 ns | met |
-| supply current, 1.00 / 4.00 uA | proof | extracted array | 60.4 / 74.4 uA | | | 80 uA at tt | met |
-| supply current, 4.00 uA ladder (supply_budget) | proof | extracted array | 74.4 uA | | | 60 uA at tt | missed, pending |
-| supply current, pair frames (supply_top) | pair | extracted array | 77.1 uA | | | 65 uA at tt | missed, pending |
-| sequencer supply current | sequencer_flow | routed netlist | 28.4 uA | | | 15 uA | missed, pending |
-| macro total, analog at 4.00 uA plus sequencer (goal) | proof, sequencer_flow | | 102.8 uA | | | 80 uA | missed, pending |
+| latch delay, worst frame, 1.00 / 4.00 uA | proof | extracted array | 1.58 / 1.57 ns | 2.60 / 2.46 ns | 1.07 / 1.12 ns | 6 ns | met |
+| last flag to SAMPLE's fall, 1.00 uA ladder | proof | extracted array | 30.2 ns | 18.3 ns | 36.7 ns | 10 ns | met |
+| supply current, 1.00 / 4.00 uA | proof | extracted array | 29.3 / 34.9 uA | | | 80 uA at tt (budget 60 uA at 4.00 uA) | met |
+| supply current, pair frames (supply_top) | pair | extracted array | 36.2 uA | | | 65 uA at tt | met |
+| sequencer supply current | sequencer_flow | routed netlist | 32.5 uA | | | 15 uA | missed, pending |
+| macro total, analog at 4.00 uA plus sequencer (goal) | proof, sequencer_flow | | 67.4 uA | | | 80 uA | met |
 | correct frames, 2% pair at 5 uA | pair | extracted array | 4 | 4 | 4 | 4 (tt binding, corners stretch) | met |
-| offset sigma at 1 / 5 uA, 30 samples | offset | schematic | 1.10 / 0.60% | | | 1.5% (stretch 0.8%) | met, stretch missed at 1 uA |
-| offset sigma at 1 uA, other six at 5 uA, 30 samples | offset_spread | schematic | 1.13% | | | 1.5% | met |
-| history error, worst point (5.0 uA after 1.0 uA) | history | extracted array | 30.5% | 39.5% | 24.5% | 1% | missed, pending |
-| history error, 1.03 uA final | history | extracted array | 1.6% | 6.0% | 10.5% | 1% | missed, pending |
-| model conversion delay against the array, 1 / 5 uA | model | model, extracted array | 0.24 / 2.23% | 0.48 / 1.81% | 1.34 / 1.26% | 3% | met |
-| phase margin at 1 / 5.5 uA | mirror_loop | schematic | 57.1 / 52.5 deg | 53.9 / 50.7 deg | 61.5 / 53.5 deg | 45 deg | met |
-| assist copy over its reference, 30 samples, 5.5 uA | assist_margin | schematic | | 1.91 to 2.44 | | 1.1 | met |
-| assist pulses after a step / in steady frames | assist_step | schematic | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | met |
-| correct frames, 1 to 5 uA gate steps | slew | extracted array | 3 | 3 | 3 | 3 | met |
-| stepped channel above the 4.5 uA channel at ramp start | mirror_step | schematic | +40.8% | +60.1% | +26.9% | above 0% | met |
-| 1 uA crossing time | detector | schematic | 140.3 ns | 150.9 ns | 134.2 ns | 180 ns | met |
+| correct frames, 1 to 5 uA steps held two frames | slew | extracted array | 6 | 6 | 6 | 6 | met |
+| offset sigma at 1 / 5 uA, 30 samples, worse copier | offset | schematic | 0.44 / 0.41% | | | 1.5% (stretch 0.8%) | met, stretch met |
+| offset sigma at 1 uA, other six at 5 uA, 30 samples | offset_spread | schematic | 0.44% | | | 1.5% | met |
+| history error, worst point (1.03 uA after 3.5 uA) | history | extracted array | 0.27% | 0.26% | 0.27% | 1% | met |
+| model conversion delay against the array, 1 / 5 uA | model | model, extracted array | 0.28 / 0.89% | 0.38 / 1.17% | 0.31 / 0.83% | 3% | met |
+| sampling loop phase margin at 1 / 5.5 uA | mirror_loop | schematic | 74.6 / 70.4 deg | 74.3 / 70.2 deg | 74.7 / 70.5 deg | 45 deg | met |
+| copier gain change across a 2% step | copier | schematic | 0.002 pt | 0.005 pt | 0.004 pt | 0.05 pt | met |
+| input pin at 5.5 uA | copier | schematic | 0.69 V | 0.46 V | 0.94 V | 0.4 V | met |
+| ramp slope at the trip against 0.2 V, 5.5 uA | ramp_slope | schematic | 10.0% | 2.8% | 16.4% | 1% | missed, pending |
+| each copier above the 4.5 uA channel after a 1 to 5 uA step | mirror_step | schematic | +11.1% | +11.1% | +11.1% | above 0% | met |
+| 1 uA crossing time | detector | schematic | 153.7 ns | 164.3 ns | 147.9 ns | 180 ns | met |
 | arbiter decision point, magnitude | comparator_skew | schematic | 7.5 ps | 2.5 ps | 7.5 ps | 50 ps | met |
 | wrong tie frames, flags 3 and 4 | tree_tie | schematic | 0 | 0 | 0 | 0 | met |
 | bias guard, present / lost margin | bias_guard | schematic | 6.65 / 31.8 | 9.10 / 30.8 | 5.60 / 29.5 | 3 | met |
 | bias start-up, reference before and after VDD | bias_startup | extracted array | 2 | 2 | 2 | 2 cases | met |
-| wrong reports on bad inputs | bad_inputs | extracted array | 0 | 0 | 0 | 0 | met |
+| wrong reports on bad inputs, recovery frames | bad_inputs | extracted array | 0, 1 | 0, 1 | 0, 1 | 0 | met |
 | sequencer failures, unknown outputs | sequencer_sim | RTL | 0, 0 | | | 0, 0 | met |
-| setup / hold slack, slow and fast corners, 5% derate | sequencer_flow | routed netlist | 8.25 / 0.051 ns | | | 0 ns | met |
-| recovery / removal slack of the reset | sequencer_flow | routed netlist | 10.59 / 0.051 ns | | | 0 ns | met |
+| setup / hold slack, slow and fast corners, 5% derate | sequencer_flow | routed netlist | 7.75 / 0.033 ns | | | 0 ns | met |
+| recovery / removal slack of the reset | sequencer_flow | routed netlist | 10.47 / 0.033 ns | | | 0 ns | met |
 | route violations | sequencer_flow | routed netlist | 0 | | | 0 | met |
 
-The drawn array passes DRC in KLayout and Magic and matches its schematic in LVS. It measures 90.0 by 326.8 um (29,402 um2), and its extraction gives 20.5 fF of ramp wiring per channel (model bench).
+The drawn array passes DRC in KLayout and Magic and matches its schematic in LVS. It measures 61.8 by 268.8 um (16,605 um2), and its extraction gives 15.7 fF of ramp wiring in every channel.
 
-The mirror input nodes are no longer equalised at the frame start (doc/architecture_changes.rst 1.4). With the equalisation a channel held among unequal inputs was pulled to their level every frame, so the history bench read 204% at tt on the extracted array and the offset among unequal inputs 2.87%. Without it the offset among unequal inputs meets its row, and the history error is set by the mirror loop's own landing, worst after a rise from 1.0 to 5.0 uA, which crosses early. From the history bench's table the model predicts wrong winners on 44%, 48% and 27% of random frames whose two smallest inputs are 1% apart, at tt, ss_cold and ff_hot (make wrong-winner, doc/model.rst). The history error, the supply budgets of the analog part and of the sequencer and the macro's total miss their rows, and each stands in signoff/pending with its figure and its recorded attempts.
+The ramp slope misses its row because the detector's first inverter comes into inversion at the trip and bends the ramp there, while the copier's own current into the ramp stays within 1% up to 0.7 V (doc/design_failures.rst 9.3). The sequencer's own supply misses its 15 uA share, and the macro as a whole meets the 80 uA goal. Both stand in signoff/pending with their figures and recorded attempts. The first clean-clone CI run of this release took 48.7 minutes on 8 cores and 244 CPU-minutes, over the aims of 30 minutes and about 150 CPU-minutes (pending as ci_time).
 
-The plots below are written by `make plots`, `make layout-plot`, `make offset300-plot` and `make wrong-winner`. They show the eight flags and the reported address over the ten proof frames from 1.00 uA at typical (schematic array, Release 1), the follower loop gain at 1 uA and 5.5 uA, the drawn array, the 300-sample offset and the model's wrong-winner probability.
+The plots below are written by `make plots` (after `make test`) and `make layout-plot`. They show the eight flags and the reported address over the proof frames from 1.00 uA at typical, the sampling copier's loop gain at 1 uA and 5.5 uA, and the drawn array. The offset histogram and the wrong-winner curve of doc/offset.rst and doc/model.rst still show the follower mirror of Release 3.
 
 ![proof at typical](doc/plots/proof_tt.png)
 
-![follower loop gain](doc/plots/mirror_loop_tt.png)
+![copier loop gain](doc/plots/mirror_loop_tt.png)
 
 ![converter array layout](doc/plots/itc_array_layout.png)
-
-![offset, 300 samples](doc/plots/offset_300.png)
-
-![wrong-winner probability of the model](doc/plots/wrong_winner.png)
 
 ## 3. Use
 
@@ -89,7 +85,7 @@ Two commands do all set-up on a fresh machine with the tools of this project's m
 
 | command | what it does |
 |---|---|
-| `make proof` | builds the sequencer for d_cosim and runs the proof bench at typical from 1.00 uA and 4.00 uA, printing each frame's address |
+| `make proof` | builds the sequencer for d_cosim and the array's GDS, runs the proof bench at typical from 1.00 uA and 4.00 uA, prints each frame's address and the macro's figures, and exits 0 when every frame reported the right address |
 | `make test` | builds everything (the sequencer library and the array's GDS included), runs the pytest suite, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 
 Longer runs are make targets outside CI, and their results are recorded in doc/.
@@ -103,7 +99,7 @@ Longer runs are make targets outside CI, and their results are recorded in doc/.
 | `make wrong-winner` | reruns the model's block runs at each corner and writes the wrong-winner curve of the model |
 | `make model-record` | runs the whole macro on 16 random close frames at typical and sets its reports beside the model's |
 
-The project needs the sign-off tool `signoff`, with ngspice 45 (d_cosim), Verilator 5, Icarus Verilog 13, OpenROAD-flow-scripts under $FLOW_HOME with OpenSTA, and the sky130A PDK under $PDK_ROOT. Python 3.11 with numpy, pytest and matplotlib runs the measurements, and the klayout Python module draws the array. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is on the pending list in signoff/pending, which `make test` prints.
+The project needs the sign-off tool `signoff`, with ngspice 45 (d_cosim), Verilator 5, Icarus Verilog 13, OpenROAD-flow-scripts under $FLOW_HOME with OpenSTA, and the sky130A PDK under $PDK_ROOT. Python 3.11 with numpy, pytest and matplotlib runs the measurements, and the klayout Python module draws the array. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is on the pending list in signoff/pending, which `make test` prints. make proof judges only its frames; the rows of the proof bench, with their verdicts, are in build/signoff/mintree.sim.proof/spec/table.md after it, and `signoff sim signoff/mintree.toml BENCH --corner CORNER` prints those of any other bench.
 
 ## 4. Documents
 
