@@ -28,9 +28,12 @@ at 5.5 uA. The diode switch is 0.84/0.15 um with a 0.42/0.15 um dummy on
 the hold node, so the dummy is half its size as the plan asks while both
 stay at the kit's minimum width. The output switch is the plan's first
 lever, a low-VT NMOS of 1/0.5 um. With these sizes the gain error lies
-between +0.01% and +1.06% over the sign-off corners and the crossings, and
-it moves by at most 0.027 points across a 2% step (copier_gain, limit
-0.05). The sampling loop keeps 73 to 82 deg of phase margin.
+between -0.01% and +0.63% over the sign-off corners and the crossings, and it
+moves by at most 0.005 points across a 2% step (copier_gain, limit 0.05).
+The sampling loop keeps 64 to 75 deg of phase margin (mirror_loop, double
+injection), and the pin stays at 0.434 V or more at 5.5 uA (sf, 1.62 V,
+0 C). These figures come from the copier benches at the crossings
+(doc/crossings.rst 3.1) and the CI run.
 
 1.2 Switch lines and their order
 --------------------------------

@@ -52,209 +52,368 @@ block                    testbench     row                 limit
 =======================  ============  ==================  ==============
 mirror                   mirror_loop   mirror_stability    45 deg min
 mirror                   mirror_step   step_order          0% min
+mirror                   copier        copier_gain         0.05 pt max
+mirror                   copier        input_headroom      0.4 V min
+mirror and integrator    ramp_slope    ramp_slope          1% max
 integrator and detector  detector      detector_window     180 ns max
 tree                     tree_tie      tie_address         0 frames max
 bias generator           bias_guard    bias_guard_present  3 min
 bias generator           bias_guard    bias_guard_lost     3 min
 bias generator           bias_startup  bias_startup        2 cases min
-mirror slew assist       assist_step   assist_settle       1 pulse max
-mirror slew assist       assist_step   assist_idle         0 pulses max
 whole macro              bad_inputs    bad_inputs          0 frames max
+array, bias and tree     history       history_error       1% max
 =======================  ============  ==================  ==============
 
-The configuration is crossings/mintree_crossings.toml. It lies outside
-signoff/, so CI does not run it, and it does not include the locked limits
-file, whose corners would add to its own. The history testbench is not part of the
-crossings, because its row is not met at the sign-off corners.
+The history bench runs only at ff_caphigh_1v98_70c and ss_caplow_1v62_0c,
+where the off switches leak most and the copier settles slowest, because
+it is long. The configuration is crossings/mintree_crossings.toml. It lies
+outside signoff/, so CI does not run it, and it does not include the
+locked limits file, whose corners would add to its own.
 
 `make crossings` runs every testbench at every crossing with `signoff sim`,
 two ngspice processes at a time, into build/crossings. crossings/table.py
-then reads the configuration and build/crossings/spec/values.csv and writes
-build/crossings/table.rst, one line for each figure. A point with no figure
-is listed and fails the target, as does a missed limit.
+then copies signoff's verdict of each row from build/crossings/spec/table.md
+and lists every figure of values.csv, and judges no limit itself.
 
 3. Results
 ==========
 
-The table below was written by crossings/table.py from one run of `make
-crossings` (55 minutes, two ngspice processes) after the bias hold and the
-longer assist sense devices went in. The converter array is listed with its
-layout in the crossings configuration, so bad_inputs simulates the
-extracted array. The other benches hold the mirror, channel or tree as
-schematics.
+The tables below were written by crossings/table.py from four `signoff sim`
+runs of the crossings configuration on the final circuits of this release,
+each with a subset of the benches: the copier benches, the detector, tree
+and guard benches, bias_startup, and bad_inputs with history. The
+detector, tree_tie and bias_guard run was made while VBPC still carried
+12 pF and its diode 0.7 uA, before the final 6 pF and 1.5 uA, and was not
+repeated; the guard and the tree do not see VBPC, and the detector bench
+sees it only through its channel's copy. bad_inputs, bias_startup and
+history simulate the extracted array, the others the schematic. Each table gives signoff's worst figure and verdict of a row
+over the crossings it ran, and the figures of every crossing follow it.
 
-The run was made before the equalisation of the mirror input nodes was
-removed and before the bias catch of the sequencer went in
-(doc/architecture_changes.rst 1.4 and 4.4). It was not repeated after
-them, so mirror_step and bad_inputs, whose decks changed, and the other
-benches stand for the earlier design.
+3.1 Copier benches
+------------------
 
-===================  ============  =========================  =========  ================  ======
-corner               bench         figure                     value      limit             status
-===================  ============  =========================  =========  ================  ======
-ss_1v62_0c           mirror_loop   phase_margin_deg iin=1u    54.08 deg  at least 45 deg   met
-ss_1v62_0c           mirror_loop   phase_margin_deg iin=5.5u  50.88 deg  at least 45 deg   met
-ss_1v62_0c           mirror_step   order_margin_pct           78.57 %    at least 0 %      met
-ss_1v62_0c           detector      crossing_1u_ns             151.2 ns   at most 180 ns    met
-ss_1v62_0c           tree_tie      wrong_frames               0 frames   at most 0 frames  met
-ss_1v62_0c           bias_guard    present_margin             9.095      at least 3        met
-ss_1v62_0c           bias_guard    lost_margin                30.84      at least 3        met
-ss_1v62_0c           bias_startup  started                    2 cases    at least 2 cases  met
-ss_1v62_0c           bad_inputs    wrong_reports              0 frames   at most 0 frames  met
-ss_1v62_0c           assist_step   pulses_rise                1 pulses   at most 1 pulses  met
-ss_1v62_0c           assist_step   pulses_steady              0 pulses   at most 0 pulses  met
-ff_1v62_70c          mirror_loop   phase_margin_deg iin=1u    64.09 deg  at least 45 deg   met
-ff_1v62_70c          mirror_loop   phase_margin_deg iin=5.5u  54.54 deg  at least 45 deg   met
-ff_1v62_70c          mirror_step   order_margin_pct           46.23 %    at least 0 %      met
-ff_1v62_70c          detector      crossing_1u_ns             117.9 ns   at most 180 ns    met
-ff_1v62_70c          tree_tie      wrong_frames               0 frames   at most 0 frames  met
-ff_1v62_70c          bias_guard    present_margin             8.748      at least 3        met
-ff_1v62_70c          bias_guard    lost_margin                26.18      at least 3        met
-ff_1v62_70c          bias_startup  started                    2 cases    at least 2 cases  met
-ff_1v62_70c          bad_inputs    wrong_reports              2 frames   at most 0 frames  missed
-ff_1v62_70c          assist_step   pulses_rise                1 pulses   at most 1 pulses  met
-ff_1v62_70c          assist_step   pulses_steady              0 pulses   at most 0 pulses  met
-ss_1v98_70c          mirror_loop   phase_margin_deg iin=1u    57.66 deg  at least 45 deg   met
-ss_1v98_70c          mirror_loop   phase_margin_deg iin=5.5u  50.44 deg  at least 45 deg   met
-ss_1v98_70c          mirror_step   order_margin_pct           85.47 %    at least 0 %      met
-ss_1v98_70c          detector      crossing_1u_ns             166.4 ns   at most 180 ns    met
-ss_1v98_70c          tree_tie      wrong_frames               0 frames   at most 0 frames  met
-ss_1v98_70c          bias_guard    present_margin             7.148      at least 3        met
-ss_1v98_70c          bias_guard    lost_margin                23.56      at least 3        met
-ss_1v98_70c          bias_startup  started                    2 cases    at least 2 cases  met
-ss_1v98_70c          bad_inputs    wrong_reports              0 frames   at most 0 frames  met
-ss_1v98_70c          assist_step   pulses_rise                1 pulses   at most 1 pulses  met
-ss_1v98_70c          assist_step   pulses_steady              0 pulses   at most 0 pulses  met
-sf_1v62_0c           mirror_loop   phase_margin_deg iin=1u    51.99 deg  at least 45 deg   met
-sf_1v62_0c           mirror_loop   phase_margin_deg iin=5.5u  50.66 deg  at least 45 deg   met
-sf_1v62_0c           mirror_step   order_margin_pct           56.71 %    at least 0 %      met
-sf_1v62_0c           detector      crossing_1u_ns             128.7 ns   at most 180 ns    met
-sf_1v62_0c           tree_tie      wrong_frames               0 frames   at most 0 frames  met
-sf_1v62_0c           bias_guard    present_margin             7.829      at least 3        met
-sf_1v62_0c           bias_guard    lost_margin                37.31      at least 3        met
-sf_1v62_0c           bias_startup  started                    2 cases    at least 2 cases  met
-sf_1v62_0c           bad_inputs    wrong_reports              0 frames   at most 0 frames  met
-sf_1v62_0c           assist_step   pulses_rise                1 pulses   at most 1 pulses  met
-sf_1v62_0c           assist_step   pulses_steady              0 pulses   at most 0 pulses  met
-sf_1v62_70c          mirror_loop   phase_margin_deg iin=1u    57.47 deg  at least 45 deg   met
-sf_1v62_70c          mirror_loop   phase_margin_deg iin=5.5u  52.14 deg  at least 45 deg   met
-sf_1v62_70c          mirror_step   order_margin_pct           69.71 %    at least 0 %      met
-sf_1v62_70c          detector      crossing_1u_ns             124.8 ns   at most 180 ns    met
-sf_1v62_70c          tree_tie      wrong_frames               0 frames   at most 0 frames  met
-sf_1v62_70c          bias_guard    present_margin             10.06      at least 3        met
-sf_1v62_70c          bias_guard    lost_margin                24.19      at least 3        met
-sf_1v62_70c          bias_startup  started                    2 cases    at least 2 cases  met
-sf_1v62_70c          bad_inputs    wrong_reports              1 frames   at most 0 frames  missed
-sf_1v62_70c          assist_step   pulses_rise                1 pulses   at most 1 pulses  met
-sf_1v62_70c          assist_step   pulses_steady              0 pulses   at most 0 pulses  met
-sf_1v98_0c           mirror_loop   phase_margin_deg iin=1u    50.66 deg  at least 45 deg   met
-sf_1v98_0c           mirror_loop   phase_margin_deg iin=5.5u  44.97 deg  at least 45 deg   missed
-sf_1v98_0c           mirror_step   order_margin_pct           57.78 %    at least 0 %      met
-sf_1v98_0c           detector      crossing_1u_ns             144.2 ns   at most 180 ns    met
-sf_1v98_0c           tree_tie      wrong_frames               0 frames   at most 0 frames  met
-sf_1v98_0c           bias_guard    present_margin             4.884      at least 3        met
-sf_1v98_0c           bias_guard    lost_margin                40.12      at least 3        met
-sf_1v98_0c           bias_startup  started                    2 cases    at least 2 cases  met
-sf_1v98_0c           bad_inputs    wrong_reports              0 frames   at most 0 frames  met
-sf_1v98_0c           assist_step   pulses_rise                1 pulses   at most 1 pulses  met
-sf_1v98_0c           assist_step   pulses_steady              0 pulses   at most 0 pulses  met
-sf_1v98_70c          mirror_loop   phase_margin_deg iin=1u    55.9 deg   at least 45 deg   met
-sf_1v98_70c          mirror_loop   phase_margin_deg iin=5.5u  49.43 deg  at least 45 deg   met
-sf_1v98_70c          mirror_step   order_margin_pct           75.68 %    at least 0 %      met
-sf_1v98_70c          detector      crossing_1u_ns             143.6 ns   at most 180 ns    met
-sf_1v98_70c          tree_tie      wrong_frames               0 frames   at most 0 frames  met
-sf_1v98_70c          bias_guard    present_margin             6.463      at least 3        met
-sf_1v98_70c          bias_guard    lost_margin                26.71      at least 3        met
-sf_1v98_70c          bias_startup  started                    2 cases    at least 2 cases  met
-sf_1v98_70c          bad_inputs    wrong_reports              1 frames   at most 0 frames  missed
-sf_1v98_70c          assist_step   pulses_rise                1 pulses   at most 1 pulses  met
-sf_1v98_70c          assist_step   pulses_steady              0 pulses   at most 0 pulses  met
-fs_1v62_0c           mirror_loop   phase_margin_deg iin=1u    60.72 deg  at least 45 deg   met
-fs_1v62_0c           mirror_loop   phase_margin_deg iin=5.5u  55.42 deg  at least 45 deg   met
-fs_1v62_0c           mirror_step   order_margin_pct           45.26 %    at least 0 %      met
-fs_1v62_0c           detector      crossing_1u_ns             141.3 ns   at most 180 ns    met
-fs_1v62_0c           tree_tie      wrong_frames               0 frames   at most 0 frames  met
-fs_1v62_0c           bias_guard    present_margin             8.255      at least 3        met
-fs_1v62_0c           bias_guard    lost_margin                31.72      at least 3        met
-fs_1v62_0c           bias_startup  started                    2 cases    at least 2 cases  met
-fs_1v62_0c           bad_inputs    wrong_reports              0 frames   at most 0 frames  met
-fs_1v62_0c           assist_step   pulses_rise                1 pulses   at most 1 pulses  met
-fs_1v62_0c           assist_step   pulses_steady              0 pulses   at most 0 pulses  met
-fs_1v62_70c          mirror_loop   phase_margin_deg iin=1u    64.62 deg  at least 45 deg   met
-fs_1v62_70c          mirror_loop   phase_margin_deg iin=5.5u  55.78 deg  at least 45 deg   met
-fs_1v62_70c          mirror_step   order_margin_pct           54.1 %     at least 0 %      met
-fs_1v62_70c          detector      crossing_1u_ns             137.8 ns   at most 180 ns    met
-fs_1v62_70c          tree_tie      wrong_frames               0 frames   at most 0 frames  met
-fs_1v62_70c          bias_guard    present_margin             10.44      at least 3        met
-fs_1v62_70c          bias_guard    lost_margin                21.25      at least 3        met
-fs_1v62_70c          bias_startup  started                    2 cases    at least 2 cases  met
-fs_1v62_70c          bad_inputs    wrong_reports              0 frames   at most 0 frames  met
-fs_1v62_70c          assist_step   pulses_rise                1 pulses   at most 1 pulses  met
-fs_1v62_70c          assist_step   pulses_steady              0 pulses   at most 0 pulses  met
-fs_1v98_0c           mirror_loop   phase_margin_deg iin=1u    57.45 deg  at least 45 deg   met
-fs_1v98_0c           mirror_loop   phase_margin_deg iin=5.5u  53.86 deg  at least 45 deg   met
-fs_1v98_0c           mirror_step   order_margin_pct           41.88 %    at least 0 %      met
-fs_1v98_0c           detector      crossing_1u_ns             157.8 ns   at most 180 ns    met
-fs_1v98_0c           tree_tie      wrong_frames               0 frames   at most 0 frames  met
-fs_1v98_0c           bias_guard    present_margin             4.848      at least 3        met
-fs_1v98_0c           bias_guard    lost_margin                37.46      at least 3        met
-fs_1v98_0c           bias_startup  started                    2 cases    at least 2 cases  met
-fs_1v98_0c           bad_inputs    wrong_reports              0 frames   at most 0 frames  met
-fs_1v98_0c           assist_step   pulses_rise                1 pulses   at most 1 pulses  met
-fs_1v98_0c           assist_step   pulses_steady              0 pulses   at most 0 pulses  met
-fs_1v98_70c          mirror_loop   phase_margin_deg iin=1u    62.29 deg  at least 45 deg   met
-fs_1v98_70c          mirror_loop   phase_margin_deg iin=5.5u  55.22 deg  at least 45 deg   met
-fs_1v98_70c          mirror_step   order_margin_pct           52.56 %    at least 0 %      met
-fs_1v98_70c          detector      crossing_1u_ns             156.8 ns   at most 180 ns    met
-fs_1v98_70c          tree_tie      wrong_frames               0 frames   at most 0 frames  met
-fs_1v98_70c          bias_guard    present_margin             6.354      at least 3        met
-fs_1v98_70c          bias_guard    lost_margin                25.4       at least 3        met
-fs_1v98_70c          bias_startup  started                    2 cases    at least 2 cases  met
-fs_1v98_70c          bad_inputs    wrong_reports              0 frames   at most 0 frames  met
-fs_1v98_70c          assist_step   pulses_rise                1 pulses   at most 1 pulses  met
-fs_1v98_70c          assist_step   pulses_steady              0 pulses   at most 0 pulses  met
-ff_caphigh_1v98_70c  mirror_loop   phase_margin_deg iin=1u    63.2 deg   at least 45 deg   met
-ff_caphigh_1v98_70c  mirror_loop   phase_margin_deg iin=5.5u  55.11 deg  at least 45 deg   met
-ff_caphigh_1v98_70c  mirror_step   order_margin_pct           46.5 %     at least 0 %      met
-ff_caphigh_1v98_70c  detector      crossing_1u_ns             161.9 ns   at most 180 ns    met
-ff_caphigh_1v98_70c  tree_tie      wrong_frames               0 frames   at most 0 frames  met
-ff_caphigh_1v98_70c  bias_guard    present_margin             5.595      at least 3        met
-ff_caphigh_1v98_70c  bias_guard    lost_margin                29.52      at least 3        met
-ff_caphigh_1v98_70c  bias_startup  started                    2 cases    at least 2 cases  met
-ff_caphigh_1v98_70c  bad_inputs    wrong_reports              0 frames   at most 0 frames  met
-ff_caphigh_1v98_70c  assist_step   pulses_rise                1 pulses   at most 1 pulses  met
-ff_caphigh_1v98_70c  assist_step   pulses_steady              0 pulses   at most 0 pulses  met
-ss_caplow_1v62_0c    mirror_loop   phase_margin_deg iin=1u    51.22 deg  at least 45 deg   met
-ss_caplow_1v62_0c    mirror_loop   phase_margin_deg iin=5.5u  49.05 deg  at least 45 deg   met
-ss_caplow_1v62_0c    mirror_step   order_margin_pct           80.53 %    at least 0 %      met
-ss_caplow_1v62_0c    detector      crossing_1u_ns             126.5 ns   at most 180 ns    met
-ss_caplow_1v62_0c    tree_tie      wrong_frames               0 frames   at most 0 frames  met
-ss_caplow_1v62_0c    bias_guard    present_margin             9.095      at least 3        met
-ss_caplow_1v62_0c    bias_guard    lost_margin                30.84      at least 3        met
-ss_caplow_1v62_0c    bias_startup  started                    2 cases    at least 2 cases  met
-ss_caplow_1v62_0c    bad_inputs    wrong_reports              0 frames   at most 0 frames  met
-ss_caplow_1v62_0c    assist_step   pulses_rise                1 pulses   at most 1 pulses  met
-ss_caplow_1v62_0c    assist_step   pulses_steady              0 pulses   at most 0 pulses  met
-sf_caphigh_1v98_0c   mirror_loop   phase_margin_deg iin=1u    52.21 deg  at least 45 deg   met
-sf_caphigh_1v98_0c   mirror_loop   phase_margin_deg iin=5.5u  46.09 deg  at least 45 deg   met
-sf_caphigh_1v98_0c   mirror_step   order_margin_pct           57.85 %    at least 0 %      met
-sf_caphigh_1v98_0c   detector      crossing_1u_ns             157.5 ns   at most 180 ns    met
-sf_caphigh_1v98_0c   tree_tie      wrong_frames               0 frames   at most 0 frames  met
-sf_caphigh_1v98_0c   bias_guard    present_margin             4.884      at least 3        met
-sf_caphigh_1v98_0c   bias_guard    lost_margin                40.12      at least 3        met
-sf_caphigh_1v98_0c   bias_startup  started                    2 cases    at least 2 cases  met
-sf_caphigh_1v98_0c   bad_inputs    wrong_reports              0 frames   at most 0 frames  met
-sf_caphigh_1v98_0c   assist_step   pulses_rise                1 pulses   at most 1 pulses  met
-sf_caphigh_1v98_0c   assist_step   pulses_steady              0 pulses   at most 0 pulses  met
-===================  ============  =========================  =========  ================  ======
+Signoff's verdicts over the fourteen crossings are given in the table below, and the figure of each crossing in the one after it.
 
-Every row is met at every crossing except three. mirror_stability keeps
-44.97 deg at 5.5 uA at sf_1v98_0c, where the margin falls with a fast PMOS,
-a slow NMOS, high supply and low temperature. bad_inputs gives wrong
-reports at three hot crossings. At ff_1v62_70c the ramp is fastest, so a
-0.5 uA input converts inside the window and reports its own address
-instead of a timeout. At ff_1v62_70c, sf_1v62_70c and sf_1v98_70c the frame
-in which IBIAS is removed still converts and reports the right address,
-because the guard needs up to 191 ns to see the loss. Every frame after the
-reference returns is right or a timeout at every crossing, with a recovery
-of 2 frames. These cases stand in signoff/pending.
+================  ===================  ================  ====================  =======================
+row               limit                worst             where                 status                 
+================  ===================  ================  ====================  =======================
+mirror_stability  at least 45 deg      64.433 deg        fs_1v98_70c iin=5.5u  met on the schematic
+step_order        at least 0 %         11.07 %           fs_1v98_70c           met on the schematic
+copier_gain       at most 0.05 points  0.0048152 points  ss_1v62_0c            met on the schematic
+input_headroom    at least 0.4 V       0.43423 V         sf_1v62_0c            met on the schematic
+ramp_slope        at most 1 %          15.444 %          fs_1v98_70c           missed on the schematic
+================  ===================  ================  ====================  =======================
+
+================  ============================  ===============  =========
+row               where                         value            netlist  
+================  ============================  ===============  =========
+mirror_stability  ss_1v62_0c iin=1u             74.28 deg        schematic
+mirror_stability  ss_1v62_0c iin=5.5u           70.16 deg        schematic
+mirror_stability  ff_1v62_70c iin=1u            75.09 deg        schematic
+mirror_stability  ff_1v62_70c iin=5.5u          70.86 deg        schematic
+mirror_stability  ss_1v98_70c iin=1u            72.41 deg        schematic
+mirror_stability  ss_1v98_70c iin=5.5u          68.2 deg         schematic
+mirror_stability  sf_1v62_0c iin=1u             74.72 deg        schematic
+mirror_stability  sf_1v62_0c iin=5.5u           71.2 deg         schematic
+mirror_stability  sf_1v62_70c iin=1u            75.31 deg        schematic
+mirror_stability  sf_1v62_70c iin=5.5u          71.21 deg        schematic
+mirror_stability  sf_1v98_0c iin=1u             74.64 deg        schematic
+mirror_stability  sf_1v98_0c iin=5.5u           71.08 deg        schematic
+mirror_stability  sf_1v98_70c iin=1u            75.13 deg        schematic
+mirror_stability  sf_1v98_70c iin=5.5u          70.97 deg        schematic
+mirror_stability  fs_1v62_0c iin=1u             73.69 deg        schematic
+mirror_stability  fs_1v62_0c iin=5.5u           69.36 deg        schematic
+mirror_stability  fs_1v62_70c iin=1u            69.61 deg        schematic
+mirror_stability  fs_1v62_70c iin=5.5u          66.75 deg        schematic
+mirror_stability  fs_1v98_0c iin=1u             72.67 deg        schematic
+mirror_stability  fs_1v98_0c iin=5.5u           68.41 deg        schematic
+mirror_stability  fs_1v98_70c iin=1u            65.32 deg        schematic
+mirror_stability  fs_1v98_70c iin=5.5u          64.43 deg        schematic
+mirror_stability  ff_caphigh_1v98_70c iin=1u    74.68 deg        schematic
+mirror_stability  ff_caphigh_1v98_70c iin=5.5u  70.45 deg        schematic
+mirror_stability  ss_caplow_1v62_0c iin=1u      74.28 deg        schematic
+mirror_stability  ss_caplow_1v62_0c iin=5.5u    70.16 deg        schematic
+mirror_stability  sf_caphigh_1v98_0c iin=1u     74.64 deg        schematic
+mirror_stability  sf_caphigh_1v98_0c iin=5.5u   71.08 deg        schematic
+step_order        ss_1v62_0c                    11.09 %          schematic
+step_order        ff_1v62_70c                   11.08 %          schematic
+step_order        ss_1v98_70c                   11.08 %          schematic
+step_order        sf_1v62_0c                    11.08 %          schematic
+step_order        sf_1v62_70c                   11.09 %          schematic
+step_order        sf_1v98_0c                    11.09 %          schematic
+step_order        sf_1v98_70c                   11.08 %          schematic
+step_order        fs_1v62_0c                    11.08 %          schematic
+step_order        fs_1v62_70c                   11.08 %          schematic
+step_order        fs_1v98_0c                    11.07 %          schematic
+step_order        fs_1v98_70c                   11.07 %          schematic
+step_order        ff_caphigh_1v98_70c           11.08 %          schematic
+step_order        ss_caplow_1v62_0c             11.09 %          schematic
+step_order        sf_caphigh_1v98_0c            11.09 %          schematic
+copier_gain       ss_1v62_0c                    0.004815 points  schematic
+copier_gain       ff_1v62_70c                   0.003385 points  schematic
+copier_gain       ss_1v98_70c                   0.002893 points  schematic
+copier_gain       sf_1v62_0c                    0.002388 points  schematic
+copier_gain       sf_1v62_70c                   0.002238 points  schematic
+copier_gain       sf_1v98_0c                    0.001361 points  schematic
+copier_gain       sf_1v98_70c                   0.002929 points  schematic
+copier_gain       fs_1v62_0c                    0.00234 points   schematic
+copier_gain       fs_1v62_70c                   0.003884 points  schematic
+copier_gain       fs_1v98_0c                    0.002862 points  schematic
+copier_gain       fs_1v98_70c                   0.004012 points  schematic
+copier_gain       ff_caphigh_1v98_70c           0.003828 points  schematic
+copier_gain       ss_caplow_1v62_0c             0.001476 points  schematic
+copier_gain       sf_caphigh_1v98_0c            0.001331 points  schematic
+input_headroom    ss_1v62_0c                    0.4593 V         schematic
+input_headroom    ff_1v62_70c                   0.5865 V         schematic
+input_headroom    ss_1v98_70c                   0.916 V          schematic
+input_headroom    sf_1v62_0c                    0.4342 V         schematic
+input_headroom    sf_1v62_70c                   0.5393 V         schematic
+input_headroom    sf_1v98_0c                    0.7927 V         schematic
+input_headroom    sf_1v98_70c                   0.8962 V         schematic
+input_headroom    fs_1v62_0c                    0.5068 V         schematic
+input_headroom    fs_1v62_70c                   0.6058 V         schematic
+input_headroom    fs_1v98_0c                    0.8631 V         schematic
+input_headroom    fs_1v98_70c                   0.957 V          schematic
+input_headroom    ff_caphigh_1v98_70c           0.9418 V         schematic
+input_headroom    ss_caplow_1v62_0c             0.4593 V         schematic
+input_headroom    sf_caphigh_1v98_0c            0.7927 V         schematic
+ramp_slope        ss_1v62_0c                    2.84 %           schematic
+ramp_slope        ff_1v62_70c                   7.467 %          schematic
+ramp_slope        ss_1v98_70c                   13.52 %          schematic
+ramp_slope        sf_1v62_0c                    3.244 %          schematic
+ramp_slope        sf_1v62_70c                   5.887 %          schematic
+ramp_slope        sf_1v98_0c                    13.71 %          schematic
+ramp_slope        sf_1v98_70c                   14.44 %          schematic
+ramp_slope        fs_1v62_0c                    4.075 %          schematic
+ramp_slope        fs_1v62_70c                   7.087 %          schematic
+ramp_slope        fs_1v98_0c                    14.16 %          schematic
+ramp_slope        fs_1v98_70c                   15.44 %          schematic
+ramp_slope        ff_caphigh_1v98_70c           14.78 %          schematic
+ramp_slope        ss_caplow_1v62_0c             3.104 %          schematic
+ramp_slope        sf_caphigh_1v98_0c            12.68 %          schematic
+================  ============================  ===============  =========
+
+3.2 Detector, tree and guard
+----------------------------
+
+The verdicts and figures of this run are given in the two tables below.
+
+==================  ================  =========  ===========  ====================
+row                 limit             worst      where        status              
+==================  ================  =========  ===========  ====================
+detector_window     at most 180 ns    179.55 ns  ss_1v98_70c  met on the schematic
+tie_address         at most 0 frames  0 frames   ss_1v62_0c   met on the schematic
+bias_guard_present  at least 3        4.8483     fs_1v98_0c   met on the schematic
+bias_guard_lost     at least 3        21.254     fs_1v62_70c  met on the schematic
+==================  ================  =========  ===========  ====================
+
+==================  ============================  ================  =========
+row                 where                         value             netlist  
+==================  ============================  ================  =========
+mirror_stability    ss_1v62_0c iin=1u             73.99 deg         schematic
+mirror_stability    ss_1v62_0c iin=5.5u           69 deg            schematic
+mirror_stability    ff_1v62_70c iin=1u            74.86 deg         schematic
+mirror_stability    ff_1v62_70c iin=5.5u          70.16 deg         schematic
+mirror_stability    ss_1v98_70c iin=1u            72.14 deg         schematic
+mirror_stability    ss_1v98_70c iin=5.5u          67.35 deg         schematic
+mirror_stability    sf_1v62_0c iin=1u             74.44 deg         schematic
+mirror_stability    sf_1v62_0c iin=5.5u           70.05 deg         schematic
+mirror_stability    sf_1v62_70c iin=1u            75.05 deg         schematic
+mirror_stability    sf_1v62_70c iin=5.5u          70.29 deg         schematic
+mirror_stability    sf_1v98_0c iin=1u             74.37 deg         schematic
+mirror_stability    sf_1v98_0c iin=5.5u           69.97 deg         schematic
+mirror_stability    sf_1v98_70c iin=1u            74.87 deg         schematic
+mirror_stability    sf_1v98_70c iin=5.5u          70.08 deg         schematic
+mirror_stability    fs_1v62_0c iin=1u             73.45 deg         schematic
+mirror_stability    fs_1v62_0c iin=5.5u           68.54 deg         schematic
+mirror_stability    fs_1v62_70c iin=1u            69.4 deg          schematic
+mirror_stability    fs_1v62_70c iin=5.5u          66.13 deg         schematic
+mirror_stability    fs_1v98_0c iin=1u             72.43 deg         schematic
+mirror_stability    fs_1v98_0c iin=5.5u           67.66 deg         schematic
+mirror_stability    fs_1v98_70c iin=1u            65.13 deg         schematic
+mirror_stability    fs_1v98_70c iin=5.5u          63.89 deg         schematic
+mirror_stability    ff_caphigh_1v98_70c iin=1u    74.44 deg         schematic
+mirror_stability    ff_caphigh_1v98_70c iin=5.5u  69.78 deg         schematic
+mirror_stability    ss_caplow_1v62_0c iin=1u      73.99 deg         schematic
+mirror_stability    ss_caplow_1v62_0c iin=5.5u    69 deg            schematic
+mirror_stability    sf_caphigh_1v98_0c iin=1u     74.37 deg         schematic
+mirror_stability    sf_caphigh_1v98_0c iin=5.5u   69.97 deg         schematic
+step_order          ss_1v62_0c                    11.14 %           schematic
+step_order          ff_1v62_70c                   11.12 %           schematic
+step_order          ss_1v98_70c                   11.17 %           schematic
+step_order          sf_1v62_0c                    11.13 %           schematic
+step_order          sf_1v62_70c                   11.14 %           schematic
+step_order          sf_1v98_0c                    11.19 %           schematic
+step_order          sf_1v98_70c                   11.17 %           schematic
+step_order          fs_1v62_0c                    11.12 %           schematic
+step_order          fs_1v62_70c                   11.11 %           schematic
+step_order          fs_1v98_0c                    11.13 %           schematic
+step_order          fs_1v98_70c                   11.12 %           schematic
+step_order          ff_caphigh_1v98_70c           11.13 %           schematic
+step_order          ss_caplow_1v62_0c             11.14 %           schematic
+step_order          sf_caphigh_1v98_0c            11.19 %           schematic
+copier_gain         ss_1v62_0c                    0.004236 points   schematic
+copier_gain         ff_1v62_70c                   0.002825 points   schematic
+copier_gain         ss_1v98_70c                   0.01331 points    schematic
+copier_gain         sf_1v62_0c                    0.0005118 points  schematic
+copier_gain         sf_1v62_70c                   0.005067 points   schematic
+copier_gain         sf_1v98_0c                    0.01571 points    schematic
+copier_gain         sf_1v98_70c                   0.01365 points    schematic
+copier_gain         fs_1v62_0c                    0.002167 points   schematic
+copier_gain         fs_1v62_70c                   0.002874 points   schematic
+copier_gain         fs_1v98_0c                    0.00795 points    schematic
+copier_gain         fs_1v98_70c                   0.03373 points    schematic
+copier_gain         ff_caphigh_1v98_70c           0.007979 points   schematic
+copier_gain         ss_caplow_1v62_0c             0.002838 points   schematic
+copier_gain         sf_caphigh_1v98_0c            0.01579 points    schematic
+input_headroom      ss_1v62_0c                    0.4586 V          schematic
+input_headroom      ff_1v62_70c                   0.586 V           schematic
+input_headroom      ss_1v98_70c                   0.9154 V          schematic
+input_headroom      sf_1v62_0c                    0.4336 V          schematic
+input_headroom      sf_1v62_70c                   0.5387 V          schematic
+input_headroom      sf_1v98_0c                    0.7921 V          schematic
+input_headroom      sf_1v98_70c                   0.8955 V          schematic
+input_headroom      fs_1v62_0c                    0.5063 V          schematic
+input_headroom      fs_1v62_70c                   0.6053 V          schematic
+input_headroom      fs_1v98_0c                    0.8626 V          schematic
+input_headroom      fs_1v98_70c                   0.9565 V          schematic
+input_headroom      ff_caphigh_1v98_70c           0.9414 V          schematic
+input_headroom      ss_caplow_1v62_0c             0.4586 V          schematic
+input_headroom      sf_caphigh_1v98_0c            0.7921 V          schematic
+ramp_slope          ss_1v62_0c                    3.363 %           schematic
+ramp_slope          ff_1v62_70c                   7.605 %           schematic
+ramp_slope          ss_1v98_70c                   13.76 %           schematic
+ramp_slope          sf_1v62_0c                    3.693 %           schematic
+ramp_slope          sf_1v62_70c                   6.128 %           schematic
+ramp_slope          sf_1v98_0c                    14.19 %           schematic
+ramp_slope          sf_1v98_70c                   14.6 %            schematic
+ramp_slope          fs_1v62_0c                    4.367 %           schematic
+ramp_slope          fs_1v62_70c                   7.176 %           schematic
+ramp_slope          fs_1v98_0c                    14.39 %           schematic
+ramp_slope          fs_1v98_70c                   15.55 %           schematic
+ramp_slope          ff_caphigh_1v98_70c           15.02 %           schematic
+ramp_slope          ss_caplow_1v62_0c             3.659 %           schematic
+ramp_slope          sf_caphigh_1v98_0c            13.16 %           schematic
+detector_window     ss_1v62_0c                    164.2 ns          schematic
+detector_window     ff_1v62_70c                   129 ns            schematic
+detector_window     ss_1v98_70c                   179.6 ns          schematic
+detector_window     sf_1v62_0c                    140.4 ns          schematic
+detector_window     sf_1v62_70c                   136 ns            schematic
+detector_window     sf_1v98_0c                    156.3 ns          schematic
+detector_window     sf_1v98_70c                   155.4 ns          schematic
+detector_window     fs_1v62_0c                    154.4 ns          schematic
+detector_window     fs_1v62_70c                   150.3 ns          schematic
+detector_window     fs_1v98_0c                    171.4 ns          schematic
+detector_window     fs_1v98_70c                   170.5 ns          schematic
+detector_window     ff_caphigh_1v98_70c           174.1 ns          schematic
+detector_window     ss_caplow_1v62_0c             139.6 ns          schematic
+detector_window     sf_caphigh_1v98_0c            169.6 ns          schematic
+tie_address         ss_1v62_0c                    0 frames          schematic
+tie_address         ff_1v62_70c                   0 frames          schematic
+tie_address         ss_1v98_70c                   0 frames          schematic
+tie_address         sf_1v62_0c                    0 frames          schematic
+tie_address         sf_1v62_70c                   0 frames          schematic
+tie_address         sf_1v98_0c                    0 frames          schematic
+tie_address         sf_1v98_70c                   0 frames          schematic
+tie_address         fs_1v62_0c                    0 frames          schematic
+tie_address         fs_1v62_70c                   0 frames          schematic
+tie_address         fs_1v98_0c                    0 frames          schematic
+tie_address         fs_1v98_70c                   0 frames          schematic
+tie_address         ff_caphigh_1v98_70c           0 frames          schematic
+tie_address         ss_caplow_1v62_0c             0 frames          schematic
+tie_address         sf_caphigh_1v98_0c            0 frames          schematic
+bias_guard_present  ss_1v62_0c                    9.095             schematic
+bias_guard_present  ff_1v62_70c                   8.748             schematic
+bias_guard_present  ss_1v98_70c                   7.148             schematic
+bias_guard_present  sf_1v62_0c                    7.829             schematic
+bias_guard_present  sf_1v62_70c                   10.06             schematic
+bias_guard_present  sf_1v98_0c                    4.884             schematic
+bias_guard_present  sf_1v98_70c                   6.463             schematic
+bias_guard_present  fs_1v62_0c                    8.255             schematic
+bias_guard_present  fs_1v62_70c                   10.44             schematic
+bias_guard_present  fs_1v98_0c                    4.848             schematic
+bias_guard_present  fs_1v98_70c                   6.354             schematic
+bias_guard_present  ff_caphigh_1v98_70c           5.595             schematic
+bias_guard_present  ss_caplow_1v62_0c             9.095             schematic
+bias_guard_present  sf_caphigh_1v98_0c            4.884             schematic
+bias_guard_lost     ss_1v62_0c                    30.84             schematic
+bias_guard_lost     ff_1v62_70c                   26.18             schematic
+bias_guard_lost     ss_1v98_70c                   23.56             schematic
+bias_guard_lost     sf_1v62_0c                    37.31             schematic
+bias_guard_lost     sf_1v62_70c                   24.19             schematic
+bias_guard_lost     sf_1v98_0c                    40.12             schematic
+bias_guard_lost     sf_1v98_70c                   26.71             schematic
+bias_guard_lost     fs_1v62_0c                    31.72             schematic
+bias_guard_lost     fs_1v62_70c                   21.25             schematic
+bias_guard_lost     fs_1v98_0c                    37.46             schematic
+bias_guard_lost     fs_1v98_70c                   25.4              schematic
+bias_guard_lost     ff_caphigh_1v98_70c           29.52             schematic
+bias_guard_lost     ss_caplow_1v62_0c             30.84             schematic
+bias_guard_lost     sf_caphigh_1v98_0c            40.12             schematic
+bias_startup        ss_1v62_0c                    2 cases           schematic
+bias_startup        ff_1v62_70c                   1 cases           schematic
+bias_startup        ss_1v98_70c                   1 cases           schematic
+bias_startup        sf_1v62_0c                    2 cases           schematic
+bias_startup        sf_1v62_70c                   2 cases           schematic
+bias_startup        sf_1v98_0c                    2 cases           schematic
+bias_startup        sf_1v98_70c                   2 cases           schematic
+bias_startup        fs_1v62_0c                    1 cases           schematic
+bias_startup        fs_1v62_70c                   1 cases           schematic
+bias_startup        fs_1v98_0c                    2 cases           schematic
+bias_startup        fs_1v98_70c                   1 cases           schematic
+bias_startup        ff_caphigh_1v98_70c           2 cases           schematic
+bias_startup        ss_caplow_1v62_0c             2 cases           schematic
+bias_startup        sf_caphigh_1v98_0c            2 cases           schematic
+==================  ============================  ================  =========
+
+3.3 Bias start-up
+-----------------
+
+The verdict and figures of the bias_startup run are given in the two tables below.
+
+============  ================  =======  ==========  ====================
+row           limit             worst    where       status              
+============  ================  =======  ==========  ====================
+bias_startup  at least 2 cases  2 cases  ss_1v62_0c  met on the schematic
+============  ================  =======  ==========  ====================
+
+============  ===================  =======  =========
+row           where                value    netlist  
+============  ===================  =======  =========
+bias_startup  ss_1v62_0c           2 cases  schematic
+bias_startup  ff_1v62_70c          2 cases  schematic
+bias_startup  ss_1v98_70c          2 cases  schematic
+bias_startup  sf_1v62_0c           2 cases  schematic
+bias_startup  sf_1v62_70c          2 cases  schematic
+bias_startup  sf_1v98_0c           2 cases  schematic
+bias_startup  sf_1v98_70c          2 cases  schematic
+bias_startup  fs_1v62_0c           2 cases  schematic
+bias_startup  fs_1v62_70c          2 cases  schematic
+bias_startup  fs_1v98_0c           2 cases  schematic
+bias_startup  fs_1v98_70c          2 cases  schematic
+bias_startup  ff_caphigh_1v98_70c  2 cases  schematic
+bias_startup  ss_caplow_1v62_0c    2 cases  schematic
+bias_startup  sf_caphigh_1v98_0c   2 cases  schematic
+============  ===================  =======  =========
+
+3.4 Bad inputs and history
+--------------------------
+
+The verdicts and figures of the bad_inputs and history run are given in the two tables below. At ff_caphigh_1v98_70c bad_inputs ran past signoff's 30-minute limit and gave no value, because the run was made at low priority beside a CI run on a loaded machine; that crossing was not repeated. signoff therefore wrote no figure of the row, and the post-processing logs of the other thirteen crossings each read 0 wrong reports and a recovery of 1 frame (ss_1v62_0c, ff_1v62_70c, ss_1v98_70c, the four sf and four fs crossings, ss_caplow_1v62_0c and sf_caphigh_1v98_0c).
+
+=============  ================  =========  ===============================  ====================
+row            limit             worst      where                            status              
+=============  ================  =========  ===============================  ====================
+bad_inputs     at most 0 frames  frames                                      not measured
+history_error  at most 1 %       0.49361 %  ff_caphigh_1v98_70c others=1.0u  met on the schematic
+=============  ================  =========  ===============================  ====================
+
+=============  ===============================  ========  =========
+row            where                            value     netlist  
+=============  ===============================  ========  =========
+history_error  ff_caphigh_1v98_70c others=5.5u  0.4767 %  schematic
+history_error  ff_caphigh_1v98_70c others=1.0u  0.4936 %  schematic
+history_error  ss_caplow_1v62_0c others=5.5u    0.3717 %  schematic
+history_error  ss_caplow_1v62_0c others=1.0u    0.3761 %  schematic
+=============  ===============================  ========  =========
+

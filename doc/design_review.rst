@@ -671,8 +671,8 @@ marked "development run" from single `signoff sim` runs.
      - blocks copier_gain if applied
      - Diode switch 0.84/0.15 um with a 0.42/0.15 um dummy on the
        complementary phase.
-     - copier_gain: at most 0.035 points over the sign-off corners and
-       the crossings (copier bench, schematic)
+     - copier_gain: at most 0.005 points over the sign-off corners and
+       the crossings (copier bench, schematic, doc/crossings.rst 3.1)
    * - F4
      - SAMPLE fell at clock 15 where the latest 1 uA crossing lands.
      - degrades proof_corners and array_order margin
@@ -754,7 +754,7 @@ development runs on the schematic.
        below VDD over the currents and corners run.
      - operating points: cascode drain-source voltage at least 0.50 V at
        1 uA and the copier's at least 0.19 V at 5.5 uA over the corners
-       run; copier_gain at most 0.035 points over the crossings
+       run; copier_gain at most 0.005 points over the crossings
    * - 36
      - The mirror_loop replica drove the sampling gate from an ideal
        source and returned through a copier in triode, which overstated

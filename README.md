@@ -33,7 +33,7 @@ The blocks are one file each.
 
 ## 2. Results
 
-The figures below come from `signoff run` in the clean-clone CI run of this release. In the macro's benches the converter array is its capacitance-only extraction from layout/itc_array.py, with the bias generator and the tree as schematics and the sequencer in d_cosim (column "netlist"). Benches that hold one channel or build the array from channel instances stay on the schematic. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, cap high) and ff_hot (1.98 V, 70 C, cap low).
+The figures below come from `signoff run` in the clean-clone CI run of this release (commit 89133fd). In the macro's benches the converter array is its capacitance-only extraction from layout/itc_array.py, with the bias generator and the tree as schematics and the sequencer in d_cosim (column "netlist"). Benches that hold one channel or build the array from channel instances stay on the schematic. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, cap high) and ff_hot (1.98 V, 70 C, cap low).
 
 | figure | bench | netlist | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The figures below come from `signoff run` in the clean-clone CI run of this rele
 
 The drawn array passes DRC in KLayout and Magic and matches its schematic in LVS. It measures 61.8 by 268.8 um (16,605 um2), and its extraction gives 15.7 fF of ramp wiring in every channel.
 
-The ramp slope misses its row because the detector's first inverter comes into inversion at the trip and bends the ramp there, while the copier's own current into the ramp stays within 1% up to 0.7 V (doc/design_failures.rst 9.3). The sequencer's own supply misses its 15 uA share, and the macro as a whole meets the 80 uA goal. Both stand in signoff/pending with their figures and recorded attempts. The first clean-clone CI run of this release took 48.7 minutes on 8 cores and 244 CPU-minutes, over the aims of 30 minutes and about 150 CPU-minutes (pending as ci_time).
+The ramp slope misses its row because the detector's first inverter comes into inversion at the trip and bends the ramp there, while the copier's own current into the ramp stays within 1% up to 0.7 V (doc/design_failures.rst 9.3). The sequencer's own supply misses its 15 uA share, and the macro as a whole meets the 80 uA goal. Both stand in signoff/pending with their figures and recorded attempts. The last clean-clone CI run of this release (commit 89133fd) took 42.9 minutes on 8 cores and 226 CPU-minutes of user time, over the aims of 30 minutes and about 150 CPU-minutes (pending as ci_time). It ended with SIGNOFF PASS for itc_array and SIGNOFF OPEN for mintree, whose two open rows, ramp_slope and sequencer_supply, stand in signoff/pending.
 
 The plots below are written by `make plots` (after `make test`) and `make layout-plot`. They show the eight flags and the reported address over the proof frames from 1.00 uA at typical, the sampling copier's loop gain at 1 uA and 5.5 uA, and the drawn array. The offset histogram and the wrong-winner curve of doc/offset.rst and doc/model.rst still show the follower mirror of Release 3.
 
