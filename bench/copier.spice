@@ -63,12 +63,18 @@ CWIRE_RAMP  ramp 0 20f
 CWIRE_GA    xmirror.ga   0 5f
 CWIRE_GB    xmirror.gb   0 5f
 
+* The copy moves by a few tenths of a percent with the time step, because
+* the charge that the diode switch leaves on the hold node depends on how
+* its gate edge is resolved. With reltol 1e-4 and a 0.05 ns step the
+* copies of A and B agree within 0.001 points; at the default reltol and
+* 0.2 ns single copies jumped by up to 0.34 points.
 .control
 set num_threads=1
+option reltol=1e-4
 .option savecurrents
 save v(vdd) v(iin) v(ramp) v(phase)
 + @m.xmirror.xa.xm.msky130_fd_pr__pfet_01v8[id] @m.xmirror.xb.xm.msky130_fd_pr__pfet_01v8[id]
-tran 0.2n 4.25u
+tran 0.05n 4.25u
 set filetype=binary
 write copier.raw v(vdd) v(iin) v(ramp) v(phase)
 + @m.xmirror.xa.xm.msky130_fd_pr__pfet_01v8[id] @m.xmirror.xb.xm.msky130_fd_pr__pfet_01v8[id]

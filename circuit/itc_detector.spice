@@ -5,11 +5,13 @@
 .subckt itc_detector RAMP FLAG VDD VSS
 
 * first inverter
-* long devices: trip sigma about 1.5 mV a channel (0.34% between two
-* channels) and a small crowbar current; the wide NMOS holds the trip near
-* 0.61 V so that a 1 uA ramp crosses inside the window at the cap-high corner
+* long NMOS: its area sets the trip mismatch and keeps the crowbar current
+* small. The minimum-width long PMOS is about ten times weaker, so the trip
+* sits near the NMOS threshold and rises little with VDD, and its gate, which
+* loads the ramp all the way up, is only 1.7 um2. A 1 uA ramp flags by
+* 164 ns at ss, 1.98 V, 0 C with passives high, the latest of the ranges
 XMN1 TRIP_B RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP1 TRIP_B RAMP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP1 TRIP_B RAMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * second inverter
 * restores a sharp edge for the tree's arbiters

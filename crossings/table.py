@@ -1,14 +1,16 @@
 # ---------------------------------------------------------------------------
 # table.py    crossing results as reStructuredText tables
 # ---------------------------------------------------------------------------
-"""python3 crossings/table.py CONFIG SPEC_FOLDER
+"""python3 crossings/table.py CONFIG SPEC_FOLDER [ROW ...]
 
 Prints two tables from what `signoff sim` left in SPEC_FOLDER: each row of
 CONFIG with signoff's own limit, worst figure and verdict (table.md), then
 every figure that signoff recorded at each corner and point (values.csv).
-No limit is judged here. A row of CONFIG that table.md lacks, or a file
-that is missing or cannot be read, is an error. The exit status is non-zero
-when any verdict is other than met.
+Named ROWs restrict both tables to those rows of CONFIG, for a run of some
+of its benches. No limit is judged here. A row of CONFIG (or a named ROW)
+that table.md lacks, a named ROW that CONFIG lacks, or a file that is
+missing or cannot be read, is an error. The exit status is non-zero when
+any verdict is other than met.
 """
 
 import csv
@@ -62,11 +64,18 @@ def read_verdicts(path):
     return verdicts
 
 
-def summary(config, verdicts):
-    """One line for each row of the configuration, in its order."""
+def summary(config, verdicts, only=()):
+    """One line for each row of the configuration, in its order, or for
+    each row named in only."""
     specs = config.get("spec", [])
     if not specs:
         raise TableError("the configuration has no rows")
+    if only:
+        names = {spec["name"] for spec in specs}
+        unknown = [name for name in only if name not in names]
+        if unknown:
+            raise TableError(f"the configuration has no row {', '.join(unknown)}")
+        specs = [spec for spec in specs if spec["name"] in only]
     rows = []
     for spec in specs:
         words = spec.get("about", spec["name"])
@@ -84,7 +93,9 @@ def summary(config, verdicts):
     return rows
 
 
-def figures(values):
+def figures(values, only=()):
+    if only:
+        values = [line for line in values if line["row"] in only]
     return [{
         "row": line["row"],
         "where": line["where"].strip(),
@@ -105,17 +116,18 @@ def render(rows, columns):
 
 
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) < 2:
         print(__doc__.strip(), file=sys.stderr)
         return 2
+    only = tuple(argv[2:])
     try:
         config_path = Path(argv[0])
         if not config_path.is_file():
             raise TableError(f"{config_path} is missing")
         config = tomllib.loads(config_path.read_text())
         folder = Path(argv[1])
-        rows = summary(config, read_verdicts(folder / "table.md"))
-        points = figures(read_values(folder / "values.csv"))
+        rows = summary(config, read_verdicts(folder / "table.md"), only)
+        points = figures(read_values(folder / "values.csv"), only)
     except (TableError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"table: {error}", file=sys.stderr)
         return 1

@@ -142,9 +142,9 @@ ramps. In reset both outputs are low.
 The plan asks VALID to rise before clock 16 and discards a conversion
 that has not finished by clock 15. The VALID synchroniser now takes VALID
 at the edge into clock 15, where SAMPLE falls, so a conversion that ends
-after the sample freezes is reported as a timeout. The latest crossing of
-the sign-off corners (1 uA at ss_cold) latches about 20 ns before that
-edge.
+after the sample freezes is reported as a timeout. The latest 1 uA
+conversion of the ranges, at ss, 1.98 V, 0 C with passives high, latches
+17.0 ns before that edge (proof_pin, extracted array, 1.00 uA at the pin).
 
 4.3 Hold after the bias returns
 -------------------------------

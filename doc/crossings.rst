@@ -32,10 +32,11 @@ fs_1v98_70c          fs       1.98 V  70 C    nominal
 ff_caphigh_1v98_70c  ff       1.98 V  70 C    high
 ss_caplow_1v62_0c    ss       1.62 V  0 C     low
 sf_caphigh_1v98_0c   sf       1.98 V  0 C     high
+ss_1v98_0c           ss       1.98 V  0 C     high
 ===================  =======  ======  ======  ==============
 
 ss_1v62_0c is the ss_cold corner, repeated so that the table is complete.
-sf_caphigh_1v98_0c gives the latest ramp crossing that the plan expects.
+ss at 1.98 V and 0 C with passives high gives the latest ramp crossing.
 signoff takes res and cap of sky130 together, either both nominal or each
 low or high, so a corner cannot raise the cap alone. The crossed corners
 therefore move res with cap. The macro contains no resistor, so only the

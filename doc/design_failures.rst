@@ -617,3 +617,77 @@ lies beyond -80 ps at ss_cold, so the sweep never flipped there, the bench
 gave no value and signoff did not count the fault as caught (the first CI
 run of this release). The sweep is back to +-100 ps, where the fault reads
 57.5 ps at tt.
+
+9.8 A 1 uA input timed out at ss, 1.98 V, 0 C
+----------------------------------------------
+At ss, 1.98 V, 0 C with passives high, the proof ladder from 1.00 uA
+with 10 GOhm sources (proof_pin, so that each pin carries the programmed
+current) read 0 of 10 frames right: every frame reported a timeout, the
+last flag 1.26 ns before SAMPLE's fall and the latch 1.5 ns after it
+(development run, extracted array). The detector bench read 181.2 ns
+there against detector_window's 180 ns. The first inverter's trip rises
+with VDD (ramp level at the flag 0.662 V at 1.62 V and 0.715 V at 1.98 V,
+ss, 0 C), the MIM sits at its high corner, and the inverter's 1/4 um PMOS
+put 4 um2 of gate on the ramp through the whole conversion. The plan had
+named sf with passives high at 1.98 V, 0 C as the latest crossing, which
+came 12 ns earlier, the crossings configuration held ss only at 1.62 V,
+0 C and at 1.98 V, 70 C, and the proof bench's 100 MOhm sources add about
+8 nA to a 1.00 uA input.
+
+The PMOS is now 0.42/4 um. Its weaker pull-up lowers the trip towards the
+NMOS threshold and its gate is 1.7 um2. The NMOS, whose area sets the
+trip mismatch, is kept. The sizes run on copies of the detector are given
+in the table below (detector bench, schematic, development runs).
+
+.. table:: 1 uA ramp start to flag, and 5.5 uA at ff, 1.62 V, 70 C, in ns
+
+   =========================  ==============  =======  =====  ===========
+   first inverter (NMOS,      ss, 1.98 V,     ss_cold  tt     5.5 uA, ff,
+   PMOS)                      0 C                             1.62 V, 70 C
+   =========================  ==============  =======  =====  ===========
+   2/3 and 1/4 um, before     181.2           164.3    153.7  27.3
+   2/3 and 0.42/4 um, built   164.0           153.0    139.4  24.8
+   3/2 and 0.42/4 um          157.3           148.0    133.5  23.3
+   2/3 and 0.42/6 um          166.9           157.7    142.5  25.9
+   1.5/2 and 0.5/4 um         160.1           148.6    134.9  23.4
+   =========================  ==============  =======  =====  ===========
+
+The built sizes keep the NMOS as it was, so the trip mismatch stays that
+of the measured offset, and leave 16 ns below detector_window. With them
+the offset bench read 0.47% at 1 uA and 0.43% at 5 uA (30 samples, tt,
+schematic, development run) against 0.44% and 0.41% before, and
+proof_pin at ss, 1.98 V, 0 C read 10 of 10 frames right with the last
+flag 18.6 ns before SAMPLE's fall. The crossing is now in the crossings
+configuration, and the rows proof_latest, flag_to_sample_latest and
+detector_window_latest hold ss_cold moved to 1.98 V.
+
+9.9 The copier bench's copy moved with the time step
+----------------------------------------------------
+After the detector change of 9.8 the copier bench read copier_gain of
+0.34 points at sf, 1.98 V, 0 C with passives high, against 0.0013 before,
+because one copy of copier B at 1 uA came out 0.34 points above copier
+A's. The detector does not enter the copy. The same deck gave different
+copies with the time step and reltol, as the table below shows (sf,
+1.98 V, 0 C, nominal and high passives, development runs).
+
+.. table:: Copier gain error at 1 / 5 uA and single-copy jumps
+
+   ======================  ============  ===================================
+   settings                gain error    jumps of one copy
+   ======================  ============  ===================================
+   0.2 ns, reltol 1e-3     0.22 / 0.20%  +0.34 points (B, 1 uA, cap high)
+   0.1 ns, reltol 1e-3     0.14 / 0.15%  none seen
+   0.05 ns, reltol 1e-3    0.17 / 0.16%  none seen
+   0.025 ns, reltol 1e-3   0.41 / 0.36%  none seen
+   0.2 ns, reltol 1e-4     0.40 / 0.45%  -0.11 points (B, 5 uA, cap high)
+   0.1 ns, reltol 1e-4     0.37 / 0.34%  +0.11 and +0.08 points (B, 5 uA)
+   0.05 ns, reltol 1e-4    0.45 / 0.45%  none seen
+   ======================  ============  ===================================
+
+The charge that the diode switch leaves on the hold node depends on how
+the solver resolves its gate edge, which comes from the drivers' inverter
+chain and not from a source breakpoint. The copier bench now runs with
+reltol 1e-4 and a 0.05 ns step, where A and B agree within 0.001 points.
+The gain error itself is uncertain by about 0.05 points from these
+settings, the change across a 2% step by far less. The frame benches keep
+their own steps; their copies were not checked this way.

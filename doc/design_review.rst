@@ -703,7 +703,8 @@ a reviewer who had no part in them. It simulated its cases on copies of
 the benches (schematic, one channel or the eight-channel array with the
 tree's drivers, at the sign-off corners and at fs 1.98 V 70 C, sf and
 fs 1.62 V 0 C, ff 1.62 V 70 C and ss 1.62 V 70 C). The ninth table holds
-its findings and what was done with each. The runs after the fixes are
+its findings, row 38 a later one on the whole macro, and what was done with
+each. The runs after the fixes are
 development runs on the schematic.
 
 .. list-table:: Findings on the built dynamic mirror
@@ -771,6 +772,12 @@ development runs on the schematic.
      - cosmetic
      - Comment corrected.
      - reading
+   * - 38
+     - At ss, 1.98 V, 0 C with passives high every 1.00 uA conversion
+       latched after clock 15 and reported a timeout.
+     - blocked the proof there
+     - First inverter's PMOS 0.42/4 um (doc/design_failures.rst 9.8).
+     - proof_latest, flag_to_sample_latest, detector_window_latest
 
 The reviewer found the following sound: off-switch leakage at ff_hot
 (15, 7.9 and 4.7 pA, at most 0.002% of 1 uA); the pin at 5.5 uA (0.460 V

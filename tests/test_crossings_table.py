@@ -108,6 +108,20 @@ def test_garbled_files_fail(tmp_path, capsys):
     assert "lacks the columns" in capsys.readouterr().err
 
 
+def test_named_rows_restrict_both_tables(tmp_path, capsys):
+    lines = [line for line in VERDICTS.splitlines() if not line.startswith("| loop")]
+    config, folder = write(tmp_path, verdicts="\n".join(lines) + "\n")
+    assert table.main([config, folder, "window"]) == 0
+    out = capsys.readouterr().out
+    assert "window" in out and "margin" not in out and "181 ns" in out
+    # the whole configuration still needs every row
+    assert table.main([config, folder]) == 1
+    assert table.main([config, folder, "margin"]) == 1
+    assert "no line for row margin" in capsys.readouterr().err
+    assert table.main([config, folder, "nosuchrow"]) == 1
+    assert "no row nosuchrow" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("argv", [[], ["only_one"]])
 def test_usage(argv):
     assert table.main(argv) == 2

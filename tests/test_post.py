@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import numpy as np
 import pytest
+from pathlib import Path
 
 import rawfile
 from postrun import run_post
@@ -514,6 +515,20 @@ def test_history_stimulus_follows_the_frame_table():
         assert "{tf0+1501.000n} 1.0000e-06" in source
         assert f"{{tf0+2001.000n}} {{final{channel}}}" in source
         assert source.count("{tf0+") == 2 * 11
+
+
+def test_stimulus_source_resistance_is_a_parameter_of_100_megohm():
+    text = deck_text("proof")
+    assert ".subckt stimulus_proof IIN0 IIN1 IIN2 IIN3 IIN4 IIN5 IIN6 IIN7 IBENCH params: rsrc=100meg" in text
+    for channel in range(8):
+        assert f"RSRC{channel} IIN{channel} IBENCH {{rsrc}}" in text
+    assert "100meg" not in text.split("params:")[1].split("\n", 1)[1]
+
+
+def test_proof_pin_sets_ten_gigohm_sources():
+    deck = (Path(__file__).resolve().parent.parent / "bench" / "proof_pin.spice").read_text()
+    assert "stimulus_proof rsrc=10g" in deck
+    assert "write proof.raw" in deck
 
 
 def test_stimulus_refuses_frames_that_start_without_reference():
