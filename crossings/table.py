@@ -105,7 +105,7 @@ def figures(values, only=()):
 
 
 def render(rows, columns):
-    widths = [max(len(column), *(len(row[column]) for row in rows)) for column in columns]
+    widths = [max([len(column)] + [len(row[column]) for row in rows]) for column in columns]
     rule = "  ".join("=" * width for width in widths)
     lines = [rule, "  ".join(column.ljust(width) for column, width in zip(columns, widths)), rule]
     for row in rows:

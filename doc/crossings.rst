@@ -66,8 +66,8 @@ array, bias and tree     history       history_error       1% max
 =======================  ============  ==================  ==============
 
 The history bench runs only at ff_caphigh_1v98_70c and ss_caplow_1v62_0c,
-where the off switches leak most and the copier settles slowest, because
-it is long. The configuration is crossings/mintree_crossings.toml. It lies
+where the off switches leak most and the copier settles slowest, and at
+ss_1v98_0c, where the conversion ends latest, because it is long. The configuration is crossings/mintree_crossings.toml. It lies
 outside signoff/, so CI does not run it, and it does not include the
 locked limits file, whose corners would add to its own.
 
@@ -79,298 +79,254 @@ and lists every figure of values.csv, and judges no limit itself.
 3. Results
 ==========
 
-The tables below were written by crossings/table.py from four `signoff sim`
-runs of the crossings configuration on the final circuits of this release,
-each with a subset of the benches: the copier benches, the detector, tree
-and guard benches, bias_startup, and bad_inputs with history. The
-detector, tree_tie and bias_guard run was made while VBPC still carried
-12 pF and its diode 0.7 uA, before the final 6 pF and 1.5 uA, and was not
-repeated; the guard and the tree do not see VBPC, and the detector bench
-sees it only through its channel's copy. bad_inputs, bias_startup and
-history simulate the extracted array, the others the schematic. Each table gives signoff's worst figure and verdict of a row
-over the crossings it ran, and the figures of every crossing follow it.
+The tables below were written by crossings/table.py from `signoff sim`
+runs of the crossings configuration on the circuits of commit de5f9ca,
+whose detector has the 0.42/4 um pull-up (doc/design_failures.rst 9.8).
+Each run held some of the benches, and table.py was given the rows of
+that run. The runs were: mirror_loop, mirror_step, tree_tie, bias_guard
+and bias_startup at all fifteen crossings; copier at all fifteen, with
+its reltol of 1e-4 and 0.05 ns step (doc/design_failures.rst 9.9);
+detector and ramp_slope at all fifteen; bad_inputs at fourteen and, in a
+run of its own, with history at ss_1v98_0c. bad_inputs, bias_startup and
+history simulate the extracted array, the others the schematic. Each
+table gives signoff's worst figure and verdict of a row over the
+crossings of its run, and the figures of every crossing follow it.
 
 3.1 Copier benches
 ------------------
 
-Signoff's verdicts over the fourteen crossings are given in the table below, and the figure of each crossing in the one after it.
+The verdicts and figures of mirror_loop and mirror_step are given in the
+two tables below.
 
-================  ===================  ================  ====================  =======================
-row               limit                worst             where                 status                 
-================  ===================  ================  ====================  =======================
-mirror_stability  at least 45 deg      64.433 deg        fs_1v98_70c iin=5.5u  met on the schematic
-step_order        at least 0 %         11.07 %           fs_1v98_70c           met on the schematic
-copier_gain       at most 0.05 points  0.0048152 points  ss_1v62_0c            met on the schematic
-input_headroom    at least 0.4 V       0.43423 V         sf_1v62_0c            met on the schematic
-ramp_slope        at most 1 %          15.444 %          fs_1v98_70c           missed on the schematic
-================  ===================  ================  ====================  =======================
+================  ===============  ==========  ====================  ====================
+row               limit            worst       where                 status              
+================  ===============  ==========  ====================  ====================
+mirror_stability  at least 45 deg  64.433 deg  fs_1v98_70c iin=5.5u  met on the schematic
+step_order        at least 0 %     11.07 %     fs_1v98_70c           met on the schematic
+================  ===============  ==========  ====================  ====================
 
-================  ============================  ===============  =========
-row               where                         value            netlist  
-================  ============================  ===============  =========
-mirror_stability  ss_1v62_0c iin=1u             74.28 deg        schematic
-mirror_stability  ss_1v62_0c iin=5.5u           70.16 deg        schematic
-mirror_stability  ff_1v62_70c iin=1u            75.09 deg        schematic
-mirror_stability  ff_1v62_70c iin=5.5u          70.86 deg        schematic
-mirror_stability  ss_1v98_70c iin=1u            72.41 deg        schematic
-mirror_stability  ss_1v98_70c iin=5.5u          68.2 deg         schematic
-mirror_stability  sf_1v62_0c iin=1u             74.72 deg        schematic
-mirror_stability  sf_1v62_0c iin=5.5u           71.2 deg         schematic
-mirror_stability  sf_1v62_70c iin=1u            75.31 deg        schematic
-mirror_stability  sf_1v62_70c iin=5.5u          71.21 deg        schematic
-mirror_stability  sf_1v98_0c iin=1u             74.64 deg        schematic
-mirror_stability  sf_1v98_0c iin=5.5u           71.08 deg        schematic
-mirror_stability  sf_1v98_70c iin=1u            75.13 deg        schematic
-mirror_stability  sf_1v98_70c iin=5.5u          70.97 deg        schematic
-mirror_stability  fs_1v62_0c iin=1u             73.69 deg        schematic
-mirror_stability  fs_1v62_0c iin=5.5u           69.36 deg        schematic
-mirror_stability  fs_1v62_70c iin=1u            69.61 deg        schematic
-mirror_stability  fs_1v62_70c iin=5.5u          66.75 deg        schematic
-mirror_stability  fs_1v98_0c iin=1u             72.67 deg        schematic
-mirror_stability  fs_1v98_0c iin=5.5u           68.41 deg        schematic
-mirror_stability  fs_1v98_70c iin=1u            65.32 deg        schematic
-mirror_stability  fs_1v98_70c iin=5.5u          64.43 deg        schematic
-mirror_stability  ff_caphigh_1v98_70c iin=1u    74.68 deg        schematic
-mirror_stability  ff_caphigh_1v98_70c iin=5.5u  70.45 deg        schematic
-mirror_stability  ss_caplow_1v62_0c iin=1u      74.28 deg        schematic
-mirror_stability  ss_caplow_1v62_0c iin=5.5u    70.16 deg        schematic
-mirror_stability  sf_caphigh_1v98_0c iin=1u     74.64 deg        schematic
-mirror_stability  sf_caphigh_1v98_0c iin=5.5u   71.08 deg        schematic
-step_order        ss_1v62_0c                    11.09 %          schematic
-step_order        ff_1v62_70c                   11.08 %          schematic
-step_order        ss_1v98_70c                   11.08 %          schematic
-step_order        sf_1v62_0c                    11.08 %          schematic
-step_order        sf_1v62_70c                   11.09 %          schematic
-step_order        sf_1v98_0c                    11.09 %          schematic
-step_order        sf_1v98_70c                   11.08 %          schematic
-step_order        fs_1v62_0c                    11.08 %          schematic
-step_order        fs_1v62_70c                   11.08 %          schematic
-step_order        fs_1v98_0c                    11.07 %          schematic
-step_order        fs_1v98_70c                   11.07 %          schematic
-step_order        ff_caphigh_1v98_70c           11.08 %          schematic
-step_order        ss_caplow_1v62_0c             11.09 %          schematic
-step_order        sf_caphigh_1v98_0c            11.09 %          schematic
-copier_gain       ss_1v62_0c                    0.004815 points  schematic
-copier_gain       ff_1v62_70c                   0.003385 points  schematic
-copier_gain       ss_1v98_70c                   0.002893 points  schematic
-copier_gain       sf_1v62_0c                    0.002388 points  schematic
-copier_gain       sf_1v62_70c                   0.002238 points  schematic
-copier_gain       sf_1v98_0c                    0.001361 points  schematic
-copier_gain       sf_1v98_70c                   0.002929 points  schematic
-copier_gain       fs_1v62_0c                    0.00234 points   schematic
-copier_gain       fs_1v62_70c                   0.003884 points  schematic
-copier_gain       fs_1v98_0c                    0.002862 points  schematic
-copier_gain       fs_1v98_70c                   0.004012 points  schematic
-copier_gain       ff_caphigh_1v98_70c           0.003828 points  schematic
-copier_gain       ss_caplow_1v62_0c             0.001476 points  schematic
-copier_gain       sf_caphigh_1v98_0c            0.001331 points  schematic
-input_headroom    ss_1v62_0c                    0.4593 V         schematic
-input_headroom    ff_1v62_70c                   0.5865 V         schematic
-input_headroom    ss_1v98_70c                   0.916 V          schematic
-input_headroom    sf_1v62_0c                    0.4342 V         schematic
-input_headroom    sf_1v62_70c                   0.5393 V         schematic
-input_headroom    sf_1v98_0c                    0.7927 V         schematic
-input_headroom    sf_1v98_70c                   0.8962 V         schematic
-input_headroom    fs_1v62_0c                    0.5068 V         schematic
-input_headroom    fs_1v62_70c                   0.6058 V         schematic
-input_headroom    fs_1v98_0c                    0.8631 V         schematic
-input_headroom    fs_1v98_70c                   0.957 V          schematic
-input_headroom    ff_caphigh_1v98_70c           0.9418 V         schematic
-input_headroom    ss_caplow_1v62_0c             0.4593 V         schematic
-input_headroom    sf_caphigh_1v98_0c            0.7927 V         schematic
-ramp_slope        ss_1v62_0c                    2.84 %           schematic
-ramp_slope        ff_1v62_70c                   7.467 %          schematic
-ramp_slope        ss_1v98_70c                   13.52 %          schematic
-ramp_slope        sf_1v62_0c                    3.244 %          schematic
-ramp_slope        sf_1v62_70c                   5.887 %          schematic
-ramp_slope        sf_1v98_0c                    13.71 %          schematic
-ramp_slope        sf_1v98_70c                   14.44 %          schematic
-ramp_slope        fs_1v62_0c                    4.075 %          schematic
-ramp_slope        fs_1v62_70c                   7.087 %          schematic
-ramp_slope        fs_1v98_0c                    14.16 %          schematic
-ramp_slope        fs_1v98_70c                   15.44 %          schematic
-ramp_slope        ff_caphigh_1v98_70c           14.78 %          schematic
-ramp_slope        ss_caplow_1v62_0c             3.104 %          schematic
-ramp_slope        sf_caphigh_1v98_0c            12.68 %          schematic
-================  ============================  ===============  =========
+================  ============================  =========  =========
+row               where                         value      netlist  
+================  ============================  =========  =========
+mirror_stability  ss_1v62_0c iin=1u             74.28 deg  schematic
+mirror_stability  ss_1v62_0c iin=5.5u           70.16 deg  schematic
+mirror_stability  ff_1v62_70c iin=1u            75.09 deg  schematic
+mirror_stability  ff_1v62_70c iin=5.5u          70.86 deg  schematic
+mirror_stability  ss_1v98_70c iin=1u            72.41 deg  schematic
+mirror_stability  ss_1v98_70c iin=5.5u          68.2 deg   schematic
+mirror_stability  sf_1v62_0c iin=1u             74.72 deg  schematic
+mirror_stability  sf_1v62_0c iin=5.5u           71.2 deg   schematic
+mirror_stability  sf_1v62_70c iin=1u            75.31 deg  schematic
+mirror_stability  sf_1v62_70c iin=5.5u          71.21 deg  schematic
+mirror_stability  sf_1v98_0c iin=1u             74.64 deg  schematic
+mirror_stability  sf_1v98_0c iin=5.5u           71.08 deg  schematic
+mirror_stability  sf_1v98_70c iin=1u            75.13 deg  schematic
+mirror_stability  sf_1v98_70c iin=5.5u          70.97 deg  schematic
+mirror_stability  fs_1v62_0c iin=1u             73.69 deg  schematic
+mirror_stability  fs_1v62_0c iin=5.5u           69.36 deg  schematic
+mirror_stability  fs_1v62_70c iin=1u            69.61 deg  schematic
+mirror_stability  fs_1v62_70c iin=5.5u          66.75 deg  schematic
+mirror_stability  fs_1v98_0c iin=1u             72.67 deg  schematic
+mirror_stability  fs_1v98_0c iin=5.5u           68.41 deg  schematic
+mirror_stability  fs_1v98_70c iin=1u            65.32 deg  schematic
+mirror_stability  fs_1v98_70c iin=5.5u          64.43 deg  schematic
+mirror_stability  ff_caphigh_1v98_70c iin=1u    74.68 deg  schematic
+mirror_stability  ff_caphigh_1v98_70c iin=5.5u  70.45 deg  schematic
+mirror_stability  ss_caplow_1v62_0c iin=1u      74.28 deg  schematic
+mirror_stability  ss_caplow_1v62_0c iin=5.5u    70.16 deg  schematic
+mirror_stability  sf_caphigh_1v98_0c iin=1u     74.64 deg  schematic
+mirror_stability  sf_caphigh_1v98_0c iin=5.5u   71.08 deg  schematic
+mirror_stability  ss_1v98_0c iin=1u             73.92 deg  schematic
+mirror_stability  ss_1v98_0c iin=5.5u           69.69 deg  schematic
+step_order        ss_1v62_0c                    11.09 %    schematic
+step_order        ff_1v62_70c                   11.08 %    schematic
+step_order        ss_1v98_70c                   11.08 %    schematic
+step_order        sf_1v62_0c                    11.08 %    schematic
+step_order        sf_1v62_70c                   11.09 %    schematic
+step_order        sf_1v98_0c                    11.09 %    schematic
+step_order        sf_1v98_70c                   11.08 %    schematic
+step_order        fs_1v62_0c                    11.08 %    schematic
+step_order        fs_1v62_70c                   11.08 %    schematic
+step_order        fs_1v98_0c                    11.07 %    schematic
+step_order        fs_1v98_70c                   11.07 %    schematic
+step_order        ff_caphigh_1v98_70c           11.08 %    schematic
+step_order        ss_caplow_1v62_0c             11.09 %    schematic
+step_order        sf_caphigh_1v98_0c            11.09 %    schematic
+step_order        ss_1v98_0c                    11.08 %    schematic
+================  ============================  =========  =========
+
+The verdicts and figures of the copier bench are given in the two tables
+below.
+
+==============  ===================  ================  ===========  ====================
+row             limit                worst             where        status              
+==============  ===================  ================  ===========  ====================
+copier_gain     at most 0.05 points  0.0042695 points  fs_1v98_70c  met on the schematic
+input_headroom  at least 0.4 V       0.43423 V         sf_1v62_0c   met on the schematic
+==============  ===================  ================  ===========  ====================
+
+==============  ===================  ================  =========
+row             where                value             netlist  
+==============  ===================  ================  =========
+copier_gain     ss_1v62_0c           0.001895 points   schematic
+copier_gain     ff_1v62_70c          0.002941 points   schematic
+copier_gain     ss_1v98_70c          0.003227 points   schematic
+copier_gain     sf_1v62_0c           0.001111 points   schematic
+copier_gain     sf_1v62_70c          0.001327 points   schematic
+copier_gain     sf_1v98_0c           0.0002863 points  schematic
+copier_gain     sf_1v98_70c          0.002434 points   schematic
+copier_gain     fs_1v62_0c           0.001347 points   schematic
+copier_gain     fs_1v62_70c          0.002606 points   schematic
+copier_gain     fs_1v98_0c           0.002365 points   schematic
+copier_gain     fs_1v98_70c          0.00427 points    schematic
+copier_gain     ff_caphigh_1v98_70c  0.003641 points   schematic
+copier_gain     ss_caplow_1v62_0c    0.004023 points   schematic
+copier_gain     sf_caphigh_1v98_0c   0.0003168 points  schematic
+copier_gain     ss_1v98_0c           0.001163 points   schematic
+input_headroom  ss_1v62_0c           0.4593 V          schematic
+input_headroom  ff_1v62_70c          0.5865 V          schematic
+input_headroom  ss_1v98_70c          0.916 V           schematic
+input_headroom  sf_1v62_0c           0.4342 V          schematic
+input_headroom  sf_1v62_70c          0.5393 V          schematic
+input_headroom  sf_1v98_0c           0.7927 V          schematic
+input_headroom  sf_1v98_70c          0.8962 V          schematic
+input_headroom  fs_1v62_0c           0.5068 V          schematic
+input_headroom  fs_1v62_70c          0.6058 V          schematic
+input_headroom  fs_1v98_0c           0.8631 V          schematic
+input_headroom  fs_1v98_70c          0.957 V           schematic
+input_headroom  ff_caphigh_1v98_70c  0.9418 V          schematic
+input_headroom  ss_caplow_1v62_0c    0.4593 V          schematic
+input_headroom  sf_caphigh_1v98_0c   0.7927 V          schematic
+input_headroom  ss_1v98_0c           0.8168 V          schematic
+==============  ===================  ================  =========
+
+The verdict and figures of ramp_slope, which misses its row at every
+crossing and stands in signoff/pending, are given in the two tables below.
+
+==========  ===========  ========  ==========  =======================
+row         limit        worst     where       status                 
+==========  ===========  ========  ==========  =======================
+ramp_slope  at most 1 %  12.297 %  fs_1v98_0c  missed on the schematic
+==========  ===========  ========  ==========  =======================
+
+==========  ===================  =======  =========
+row         where                value    netlist  
+==========  ===================  =======  =========
+ramp_slope  ss_1v62_0c           5.171 %  schematic
+ramp_slope  ff_1v62_70c          7.699 %  schematic
+ramp_slope  ss_1v98_70c          10.38 %  schematic
+ramp_slope  sf_1v62_0c           5.52 %   schematic
+ramp_slope  sf_1v62_70c          6.14 %   schematic
+ramp_slope  sf_1v98_0c           11.79 %  schematic
+ramp_slope  sf_1v98_70c          10.92 %  schematic
+ramp_slope  fs_1v62_0c           6.62 %   schematic
+ramp_slope  fs_1v62_70c          7.469 %  schematic
+ramp_slope  fs_1v98_0c           12.3 %   schematic
+ramp_slope  fs_1v98_70c          11.93 %  schematic
+ramp_slope  ff_caphigh_1v98_70c  11.33 %  schematic
+ramp_slope  ss_caplow_1v62_0c    5.978 %  schematic
+ramp_slope  sf_caphigh_1v98_0c   10.86 %  schematic
+ramp_slope  ss_1v98_0c           10.79 %  schematic
+==========  ===================  =======  =========
 
 3.2 Detector, tree and guard
 ----------------------------
 
-The verdicts and figures of this run are given in the two tables below.
+The verdict and figures of the detector bench are given in the two tables
+below. The latest 1 uA crossing is at ss_1v98_0c.
 
-==================  ================  =========  ===========  ====================
-row                 limit             worst      where        status              
-==================  ================  =========  ===========  ====================
-detector_window     at most 180 ns    179.55 ns  ss_1v98_70c  met on the schematic
-tie_address         at most 0 frames  0 frames   ss_1v62_0c   met on the schematic
-bias_guard_present  at least 3        4.8483     fs_1v98_0c   met on the schematic
-bias_guard_lost     at least 3        21.254     fs_1v62_70c  met on the schematic
-==================  ================  =========  ===========  ====================
+===============  ==============  =========  ==========  ====================
+row              limit           worst      where       status              
+===============  ==============  =========  ==========  ====================
+detector_window  at most 180 ns  163.96 ns  ss_1v98_0c  met on the schematic
+===============  ==============  =========  ==========  ====================
 
-==================  ============================  ================  =========
-row                 where                         value             netlist  
-==================  ============================  ================  =========
-mirror_stability    ss_1v62_0c iin=1u             73.99 deg         schematic
-mirror_stability    ss_1v62_0c iin=5.5u           69 deg            schematic
-mirror_stability    ff_1v62_70c iin=1u            74.86 deg         schematic
-mirror_stability    ff_1v62_70c iin=5.5u          70.16 deg         schematic
-mirror_stability    ss_1v98_70c iin=1u            72.14 deg         schematic
-mirror_stability    ss_1v98_70c iin=5.5u          67.35 deg         schematic
-mirror_stability    sf_1v62_0c iin=1u             74.44 deg         schematic
-mirror_stability    sf_1v62_0c iin=5.5u           70.05 deg         schematic
-mirror_stability    sf_1v62_70c iin=1u            75.05 deg         schematic
-mirror_stability    sf_1v62_70c iin=5.5u          70.29 deg         schematic
-mirror_stability    sf_1v98_0c iin=1u             74.37 deg         schematic
-mirror_stability    sf_1v98_0c iin=5.5u           69.97 deg         schematic
-mirror_stability    sf_1v98_70c iin=1u            74.87 deg         schematic
-mirror_stability    sf_1v98_70c iin=5.5u          70.08 deg         schematic
-mirror_stability    fs_1v62_0c iin=1u             73.45 deg         schematic
-mirror_stability    fs_1v62_0c iin=5.5u           68.54 deg         schematic
-mirror_stability    fs_1v62_70c iin=1u            69.4 deg          schematic
-mirror_stability    fs_1v62_70c iin=5.5u          66.13 deg         schematic
-mirror_stability    fs_1v98_0c iin=1u             72.43 deg         schematic
-mirror_stability    fs_1v98_0c iin=5.5u           67.66 deg         schematic
-mirror_stability    fs_1v98_70c iin=1u            65.13 deg         schematic
-mirror_stability    fs_1v98_70c iin=5.5u          63.89 deg         schematic
-mirror_stability    ff_caphigh_1v98_70c iin=1u    74.44 deg         schematic
-mirror_stability    ff_caphigh_1v98_70c iin=5.5u  69.78 deg         schematic
-mirror_stability    ss_caplow_1v62_0c iin=1u      73.99 deg         schematic
-mirror_stability    ss_caplow_1v62_0c iin=5.5u    69 deg            schematic
-mirror_stability    sf_caphigh_1v98_0c iin=1u     74.37 deg         schematic
-mirror_stability    sf_caphigh_1v98_0c iin=5.5u   69.97 deg         schematic
-step_order          ss_1v62_0c                    11.14 %           schematic
-step_order          ff_1v62_70c                   11.12 %           schematic
-step_order          ss_1v98_70c                   11.17 %           schematic
-step_order          sf_1v62_0c                    11.13 %           schematic
-step_order          sf_1v62_70c                   11.14 %           schematic
-step_order          sf_1v98_0c                    11.19 %           schematic
-step_order          sf_1v98_70c                   11.17 %           schematic
-step_order          fs_1v62_0c                    11.12 %           schematic
-step_order          fs_1v62_70c                   11.11 %           schematic
-step_order          fs_1v98_0c                    11.13 %           schematic
-step_order          fs_1v98_70c                   11.12 %           schematic
-step_order          ff_caphigh_1v98_70c           11.13 %           schematic
-step_order          ss_caplow_1v62_0c             11.14 %           schematic
-step_order          sf_caphigh_1v98_0c            11.19 %           schematic
-copier_gain         ss_1v62_0c                    0.004236 points   schematic
-copier_gain         ff_1v62_70c                   0.002825 points   schematic
-copier_gain         ss_1v98_70c                   0.01331 points    schematic
-copier_gain         sf_1v62_0c                    0.0005118 points  schematic
-copier_gain         sf_1v62_70c                   0.005067 points   schematic
-copier_gain         sf_1v98_0c                    0.01571 points    schematic
-copier_gain         sf_1v98_70c                   0.01365 points    schematic
-copier_gain         fs_1v62_0c                    0.002167 points   schematic
-copier_gain         fs_1v62_70c                   0.002874 points   schematic
-copier_gain         fs_1v98_0c                    0.00795 points    schematic
-copier_gain         fs_1v98_70c                   0.03373 points    schematic
-copier_gain         ff_caphigh_1v98_70c           0.007979 points   schematic
-copier_gain         ss_caplow_1v62_0c             0.002838 points   schematic
-copier_gain         sf_caphigh_1v98_0c            0.01579 points    schematic
-input_headroom      ss_1v62_0c                    0.4586 V          schematic
-input_headroom      ff_1v62_70c                   0.586 V           schematic
-input_headroom      ss_1v98_70c                   0.9154 V          schematic
-input_headroom      sf_1v62_0c                    0.4336 V          schematic
-input_headroom      sf_1v62_70c                   0.5387 V          schematic
-input_headroom      sf_1v98_0c                    0.7921 V          schematic
-input_headroom      sf_1v98_70c                   0.8955 V          schematic
-input_headroom      fs_1v62_0c                    0.5063 V          schematic
-input_headroom      fs_1v62_70c                   0.6053 V          schematic
-input_headroom      fs_1v98_0c                    0.8626 V          schematic
-input_headroom      fs_1v98_70c                   0.9565 V          schematic
-input_headroom      ff_caphigh_1v98_70c           0.9414 V          schematic
-input_headroom      ss_caplow_1v62_0c             0.4586 V          schematic
-input_headroom      sf_caphigh_1v98_0c            0.7921 V          schematic
-ramp_slope          ss_1v62_0c                    3.363 %           schematic
-ramp_slope          ff_1v62_70c                   7.605 %           schematic
-ramp_slope          ss_1v98_70c                   13.76 %           schematic
-ramp_slope          sf_1v62_0c                    3.693 %           schematic
-ramp_slope          sf_1v62_70c                   6.128 %           schematic
-ramp_slope          sf_1v98_0c                    14.19 %           schematic
-ramp_slope          sf_1v98_70c                   14.6 %            schematic
-ramp_slope          fs_1v62_0c                    4.367 %           schematic
-ramp_slope          fs_1v62_70c                   7.176 %           schematic
-ramp_slope          fs_1v98_0c                    14.39 %           schematic
-ramp_slope          fs_1v98_70c                   15.55 %           schematic
-ramp_slope          ff_caphigh_1v98_70c           15.02 %           schematic
-ramp_slope          ss_caplow_1v62_0c             3.659 %           schematic
-ramp_slope          sf_caphigh_1v98_0c            13.16 %           schematic
-detector_window     ss_1v62_0c                    164.2 ns          schematic
-detector_window     ff_1v62_70c                   129 ns            schematic
-detector_window     ss_1v98_70c                   179.6 ns          schematic
-detector_window     sf_1v62_0c                    140.4 ns          schematic
-detector_window     sf_1v62_70c                   136 ns            schematic
-detector_window     sf_1v98_0c                    156.3 ns          schematic
-detector_window     sf_1v98_70c                   155.4 ns          schematic
-detector_window     fs_1v62_0c                    154.4 ns          schematic
-detector_window     fs_1v62_70c                   150.3 ns          schematic
-detector_window     fs_1v98_0c                    171.4 ns          schematic
-detector_window     fs_1v98_70c                   170.5 ns          schematic
-detector_window     ff_caphigh_1v98_70c           174.1 ns          schematic
-detector_window     ss_caplow_1v62_0c             139.6 ns          schematic
-detector_window     sf_caphigh_1v98_0c            169.6 ns          schematic
-tie_address         ss_1v62_0c                    0 frames          schematic
-tie_address         ff_1v62_70c                   0 frames          schematic
-tie_address         ss_1v98_70c                   0 frames          schematic
-tie_address         sf_1v62_0c                    0 frames          schematic
-tie_address         sf_1v62_70c                   0 frames          schematic
-tie_address         sf_1v98_0c                    0 frames          schematic
-tie_address         sf_1v98_70c                   0 frames          schematic
-tie_address         fs_1v62_0c                    0 frames          schematic
-tie_address         fs_1v62_70c                   0 frames          schematic
-tie_address         fs_1v98_0c                    0 frames          schematic
-tie_address         fs_1v98_70c                   0 frames          schematic
-tie_address         ff_caphigh_1v98_70c           0 frames          schematic
-tie_address         ss_caplow_1v62_0c             0 frames          schematic
-tie_address         sf_caphigh_1v98_0c            0 frames          schematic
-bias_guard_present  ss_1v62_0c                    9.095             schematic
-bias_guard_present  ff_1v62_70c                   8.748             schematic
-bias_guard_present  ss_1v98_70c                   7.148             schematic
-bias_guard_present  sf_1v62_0c                    7.829             schematic
-bias_guard_present  sf_1v62_70c                   10.06             schematic
-bias_guard_present  sf_1v98_0c                    4.884             schematic
-bias_guard_present  sf_1v98_70c                   6.463             schematic
-bias_guard_present  fs_1v62_0c                    8.255             schematic
-bias_guard_present  fs_1v62_70c                   10.44             schematic
-bias_guard_present  fs_1v98_0c                    4.848             schematic
-bias_guard_present  fs_1v98_70c                   6.354             schematic
-bias_guard_present  ff_caphigh_1v98_70c           5.595             schematic
-bias_guard_present  ss_caplow_1v62_0c             9.095             schematic
-bias_guard_present  sf_caphigh_1v98_0c            4.884             schematic
-bias_guard_lost     ss_1v62_0c                    30.84             schematic
-bias_guard_lost     ff_1v62_70c                   26.18             schematic
-bias_guard_lost     ss_1v98_70c                   23.56             schematic
-bias_guard_lost     sf_1v62_0c                    37.31             schematic
-bias_guard_lost     sf_1v62_70c                   24.19             schematic
-bias_guard_lost     sf_1v98_0c                    40.12             schematic
-bias_guard_lost     sf_1v98_70c                   26.71             schematic
-bias_guard_lost     fs_1v62_0c                    31.72             schematic
-bias_guard_lost     fs_1v62_70c                   21.25             schematic
-bias_guard_lost     fs_1v98_0c                    37.46             schematic
-bias_guard_lost     fs_1v98_70c                   25.4              schematic
-bias_guard_lost     ff_caphigh_1v98_70c           29.52             schematic
-bias_guard_lost     ss_caplow_1v62_0c             30.84             schematic
-bias_guard_lost     sf_caphigh_1v98_0c            40.12             schematic
-bias_startup        ss_1v62_0c                    2 cases           schematic
-bias_startup        ff_1v62_70c                   1 cases           schematic
-bias_startup        ss_1v98_70c                   1 cases           schematic
-bias_startup        sf_1v62_0c                    2 cases           schematic
-bias_startup        sf_1v62_70c                   2 cases           schematic
-bias_startup        sf_1v98_0c                    2 cases           schematic
-bias_startup        sf_1v98_70c                   2 cases           schematic
-bias_startup        fs_1v62_0c                    1 cases           schematic
-bias_startup        fs_1v62_70c                   1 cases           schematic
-bias_startup        fs_1v98_0c                    2 cases           schematic
-bias_startup        fs_1v98_70c                   1 cases           schematic
-bias_startup        ff_caphigh_1v98_70c           2 cases           schematic
-bias_startup        ss_caplow_1v62_0c             2 cases           schematic
-bias_startup        sf_caphigh_1v98_0c            2 cases           schematic
-==================  ============================  ================  =========
+===============  ===================  ========  =========
+row              where                value     netlist  
+===============  ===================  ========  =========
+detector_window  ss_1v62_0c           153 ns    schematic
+detector_window  ff_1v62_70c          116.6 ns  schematic
+detector_window  ss_1v98_70c          159 ns    schematic
+detector_window  sf_1v62_0c           129.9 ns  schematic
+detector_window  sf_1v62_70c          123.7 ns  schematic
+detector_window  sf_1v98_0c           140.2 ns  schematic
+detector_window  sf_1v98_70c          136.2 ns  schematic
+detector_window  fs_1v62_0c           143 ns    schematic
+detector_window  fs_1v62_70c          137.2 ns  schematic
+detector_window  fs_1v98_0c           154.2 ns  schematic
+detector_window  fs_1v98_70c          150.1 ns  schematic
+detector_window  ff_caphigh_1v98_70c  153.7 ns  schematic
+detector_window  ss_caplow_1v62_0c    128.5 ns  schematic
+detector_window  sf_caphigh_1v98_0c   153.1 ns  schematic
+detector_window  ss_1v98_0c           164 ns    schematic
+===============  ===================  ========  =========
+
+The verdicts and figures of tree_tie and bias_guard are given in the two
+tables below.
+
+==================  ================  ========  ===========  ====================
+row                 limit             worst     where        status              
+==================  ================  ========  ===========  ====================
+tie_address         at most 0 frames  0 frames  ss_1v62_0c   met on the schematic
+bias_guard_present  at least 3        4.8483    fs_1v98_0c   met on the schematic
+bias_guard_lost     at least 3        21.254    fs_1v62_70c  met on the schematic
+==================  ================  ========  ===========  ====================
+
+==================  ===================  ========  =========
+row                 where                value     netlist  
+==================  ===================  ========  =========
+tie_address         ss_1v62_0c           0 frames  schematic
+tie_address         ff_1v62_70c          0 frames  schematic
+tie_address         ss_1v98_70c          0 frames  schematic
+tie_address         sf_1v62_0c           0 frames  schematic
+tie_address         sf_1v62_70c          0 frames  schematic
+tie_address         sf_1v98_0c           0 frames  schematic
+tie_address         sf_1v98_70c          0 frames  schematic
+tie_address         fs_1v62_0c           0 frames  schematic
+tie_address         fs_1v62_70c          0 frames  schematic
+tie_address         fs_1v98_0c           0 frames  schematic
+tie_address         fs_1v98_70c          0 frames  schematic
+tie_address         ff_caphigh_1v98_70c  0 frames  schematic
+tie_address         ss_caplow_1v62_0c    0 frames  schematic
+tie_address         sf_caphigh_1v98_0c   0 frames  schematic
+tie_address         ss_1v98_0c           0 frames  schematic
+bias_guard_present  ss_1v62_0c           9.095     schematic
+bias_guard_present  ff_1v62_70c          8.748     schematic
+bias_guard_present  ss_1v98_70c          7.148     schematic
+bias_guard_present  sf_1v62_0c           7.829     schematic
+bias_guard_present  sf_1v62_70c          10.06     schematic
+bias_guard_present  sf_1v98_0c           4.884     schematic
+bias_guard_present  sf_1v98_70c          6.463     schematic
+bias_guard_present  fs_1v62_0c           8.255     schematic
+bias_guard_present  fs_1v62_70c          10.44     schematic
+bias_guard_present  fs_1v98_0c           4.848     schematic
+bias_guard_present  fs_1v98_70c          6.354     schematic
+bias_guard_present  ff_caphigh_1v98_70c  5.595     schematic
+bias_guard_present  ss_caplow_1v62_0c    9.095     schematic
+bias_guard_present  sf_caphigh_1v98_0c   4.884     schematic
+bias_guard_present  ss_1v98_0c           5.462     schematic
+bias_guard_lost     ss_1v62_0c           30.84     schematic
+bias_guard_lost     ff_1v62_70c          26.18     schematic
+bias_guard_lost     ss_1v98_70c          23.56     schematic
+bias_guard_lost     sf_1v62_0c           37.31     schematic
+bias_guard_lost     sf_1v62_70c          24.19     schematic
+bias_guard_lost     sf_1v98_0c           40.12     schematic
+bias_guard_lost     sf_1v98_70c          26.71     schematic
+bias_guard_lost     fs_1v62_0c           31.72     schematic
+bias_guard_lost     fs_1v62_70c          21.25     schematic
+bias_guard_lost     fs_1v98_0c           37.46     schematic
+bias_guard_lost     fs_1v98_70c          25.4      schematic
+bias_guard_lost     ff_caphigh_1v98_70c  29.52     schematic
+bias_guard_lost     ss_caplow_1v62_0c    30.84     schematic
+bias_guard_lost     sf_caphigh_1v98_0c   40.12     schematic
+bias_guard_lost     ss_1v98_0c           34.89     schematic
+==================  ===================  ========  =========
 
 3.3 Bias start-up
 -----------------
 
-The verdict and figures of the bias_startup run are given in the two tables below.
+The verdict and figures of the bias_startup run are given in the two
+tables below.
 
 ============  ================  =======  ==========  ====================
 row           limit             worst    where       status              
@@ -395,19 +351,49 @@ bias_startup  fs_1v98_70c          2 cases  schematic
 bias_startup  ff_caphigh_1v98_70c  2 cases  schematic
 bias_startup  ss_caplow_1v62_0c    2 cases  schematic
 bias_startup  sf_caphigh_1v98_0c   2 cases  schematic
+bias_startup  ss_1v98_0c           2 cases  schematic
 ============  ===================  =======  =========
 
 3.4 Bad inputs and history
 --------------------------
 
-The verdicts and figures of the bad_inputs and history run are given in the two tables below. At ff_caphigh_1v98_70c bad_inputs ran past signoff's 30-minute limit and gave no value, because the run was made at low priority beside a CI run on a loaded machine; that crossing was not repeated. signoff therefore wrote no figure of the row, and the post-processing logs of the other thirteen crossings each read 0 wrong reports and a recovery of 1 frame (ss_1v62_0c, ff_1v62_70c, ss_1v98_70c, the four sf and four fs crossings, ss_caplow_1v62_0c and sf_caphigh_1v98_0c).
+The verdict of the bad_inputs run at fourteen crossings is given in the
+table below. Six of its runs (sf_1v62_0c, sf_1v62_70c, sf_1v98_0c,
+fs_1v98_0c, fs_1v98_70c and ff_caphigh_1v98_70c) passed signoff's
+30-minute limit and gave no value, because they ran beside a CI run on a
+loaded machine; they were not repeated, so signoff wrote no figure of the
+row. The post-processing logs of the other eight each read 0 wrong
+reports and a recovery of 1 frame (ss_1v62_0c, ff_1v62_70c, ss_1v98_70c,
+sf_1v98_70c, fs_1v62_0c, fs_1v62_70c, ss_caplow_1v62_0c and
+sf_caphigh_1v98_0c).
 
-=============  ================  =========  ===============================  ====================
-row            limit             worst      where                            status              
-=============  ================  =========  ===============================  ====================
-bad_inputs     at most 0 frames  frames                                      not measured
-history_error  at most 1 %       0.49361 %  ff_caphigh_1v98_70c others=1.0u  met on the schematic
-=============  ================  =========  ===============================  ====================
+==========  ================  ======  =====  ============
+row         limit             worst   where  status      
+==========  ================  ======  =====  ============
+bad_inputs  at most 0 frames  frames         not measured
+==========  ================  ======  =====  ============
+
+The verdicts and figures of bad_inputs and history at ss_1v98_0c, from a
+run of their own, are given in the two tables below.
+
+=============  ================  =========  ======================  ====================
+row            limit             worst      where                   status              
+=============  ================  =========  ======================  ====================
+bad_inputs     at most 0 frames  0 frames   ss_1v98_0c              met on the schematic
+history_error  at most 1 %       0.24026 %  ss_1v98_0c others=1.0u  met on the schematic
+=============  ================  =========  ======================  ====================
+
+=============  ======================  ========  =========
+row            where                   value     netlist  
+=============  ======================  ========  =========
+bad_inputs     ss_1v98_0c              0 frames  schematic
+history_error  ss_1v98_0c others=5.5u  0.2396 %  schematic
+history_error  ss_1v98_0c others=1.0u  0.2403 %  schematic
+=============  ======================  ========  =========
+
+History was not rerun at ff_caphigh_1v98_70c and ss_caplow_1v62_0c on
+the 0.42/4 um pull-up. The figures below come from the run of the
+earlier detector, with the 1/4 um pull-up.
 
 =============  ===============================  ========  =========
 row            where                            value     netlist  
@@ -417,4 +403,3 @@ history_error  ff_caphigh_1v98_70c others=1.0u  0.4936 %  schematic
 history_error  ss_caplow_1v62_0c others=5.5u    0.3717 %  schematic
 history_error  ss_caplow_1v62_0c others=1.0u    0.3761 %  schematic
 =============  ===============================  ========  =========
-

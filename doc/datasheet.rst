@@ -164,6 +164,18 @@ ramp slope at the trip against 0.2 V, 5.5 uA    ramp_slope        10.0%        2
 arbiter decision point                          comparator_skew   7.5 ps       2.5 ps       7.5 ps       50 ps
 ==============================================  ================  ============  ============  ============  ========
 
+The table is from the CI run of 89133fd, before the detector's pull-up
+became 0.42/4 um (doc/design_failures.rst 9.8). At ss, 1.98 V, 0 C with
+passives high, where a 1 uA input converts latest, the 3% ladder from
+1.00 uA with 10 GOhm sources (proof_pin, rows proof_latest and
+flag_to_sample_latest) read 10 of 10 frames right, the last flag 18.6 ns
+before SAMPLE's fall and the latch 17.0 ns before the edge into clock 15,
+and the detector bench's 1 uA crossing was 164.0 ns against 180 ns
+(development runs of de5f9ca). On that commit the 1 uA crossing is
+139.4 / 153.0 / 128.8 ns at tt / ss_cold / ff_hot and the earliest 5.5 uA
+crossing 24.8 ns (ff, 1.62 V, 70 C); the other figures of the table were
+not rerun on the new detector.
+
 The proof, pair, slew, history and model benches run the extracted array
 with the schematic bias generator and tree. The copier, mirror_loop,
 ramp_slope and comparator_skew figures are schematic. The worst history
@@ -276,8 +288,10 @@ The following were not run or are not met.
   signoff/pending with its figures and three attempts.
 - The sequencer's supply share (15 uA) is missed, although the macro's
   total meets 80 uA.
-- The crossings of the ranges are recorded in doc/crossings.rst with the
-  runs that made them.
+- The crossings of the ranges, ss at 1.98 V and 0 C with passives high
+  among them, are recorded in doc/crossings.rst with the runs that made
+  them. There bad_inputs gave no value at six crossings, and history at
+  two crossings comes from the detector before its 0.42/4 um pull-up.
 - The model's kT/C term, its wrong-winner curve and transistor record, and
   the 300-sample offset are not rerun on the dynamic mirror.
 - Finding 23 of doc/design_review.rst (the bias return in the first frame

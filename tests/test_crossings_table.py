@@ -122,6 +122,13 @@ def test_named_rows_restrict_both_tables(tmp_path, capsys):
     assert "no row nosuchrow" in capsys.readouterr().err
 
 
+def test_row_without_figures_prints_an_empty_table(tmp_path, capsys):
+    config, folder = write(tmp_path, values="row,where,value,unit,netlist\n")
+    assert table.main([config, folder, "window"]) == 0
+    out = capsys.readouterr().out
+    assert "window" in out and "row  where  value  netlist" in out
+
+
 @pytest.mark.parametrize("argv", [[], ["only_one"]])
 def test_usage(argv):
     assert table.main(argv) == 2

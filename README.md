@@ -67,6 +67,8 @@ The figures below come from `signoff run` in the clean-clone CI run of this rele
 | recovery / removal slack of the reset | sequencer_flow | routed netlist | 10.47 / 0.033 ns | | | 0 ns | met |
 | route violations | sequencer_flow | routed netlist | 0 | | | 0 | met |
 
+The table above is from the CI run of 89133fd. Since then the detector's first inverter has a 0.42/4 um pull-up (commit de5f9ca, doc/design_failures.rst 9.8), so that a 1 uA input converts inside the window at ss, 1.98 V, 0 C with passives high, the latest crossing of the ranges. Development runs (`signoff sim`) of that commit read: 1 uA crossing time 139.4 / 153.0 / 128.8 ns at tt / ss_cold / ff_hot and 164.0 ns at ss, 1.98 V, 0 C (detector, schematic, limit 180 ns); the 1.00 uA ladder with 10 GOhm sources at ss, 1.98 V, 0 C 10 of 10 frames right, last flag 18.6 ns before SAMPLE's fall, latch 1.54 ns (proof_pin, extracted array; rows proof_latest and flag_to_sample_latest), 17.9 to 18.1 ns over four mismatch samples; earliest 5.5 uA crossing 24.8 ns (ff, 1.62 V, 70 C); offset 0.47 / 0.43% at 1 / 5 uA (30 samples, tt, schematic); model_delay at most 1.03% at ss_cold; pair 4 of 4 at ff_hot; copier_gain at most 0.0038 points with the copier bench's finer step (doc/design_failures.rst 9.9); ramp_slope 5.2 to 12.3% over the crossings (still missed). A clean-clone CI run of de5f9ca was started and had not finished when these documents were written, so the table's other figures have not been rerun on the new detector.
+
 The drawn array passes DRC in KLayout and Magic and matches its schematic in LVS. It measures 61.8 by 268.8 um (16,605 um2), and its extraction gives 15.7 fF of ramp wiring in every channel.
 
 The ramp slope misses its row because the detector's first inverter comes into inversion at the trip and bends the ramp there, while the copier's own current into the ramp stays within 1% up to 0.7 V (doc/design_failures.rst 9.3). The sequencer's own supply misses its 15 uA share, and the macro as a whole meets the 80 uA goal. Both stand in signoff/pending with their figures and recorded attempts. The last clean-clone CI run of this release (commit 89133fd) took 42.9 minutes on 8 cores and 226 CPU-minutes of user time, over the aims of 30 minutes and about 150 CPU-minutes (pending as ci_time). It ended with SIGNOFF PASS for itc_array and SIGNOFF OPEN for mintree, whose two open rows, ramp_slope and sequencer_supply, stand in signoff/pending.
