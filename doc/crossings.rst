@@ -86,8 +86,10 @@ Each run held some of the benches, and table.py was given the rows of
 that run. The runs were: mirror_loop, mirror_step, tree_tie, bias_guard
 and bias_startup at all fifteen crossings; copier at all fifteen, with
 its reltol of 1e-4 and 0.05 ns step (doc/design_failures.rst 9.9);
-detector and ramp_slope at all fifteen; bad_inputs at fourteen and, in a
-run of its own, with history at ss_1v98_0c. bad_inputs, bias_startup and
+detector and ramp_slope at all fifteen; bad_inputs at all fifteen in
+three runs (section 3.4); history at ss_1v98_0c in a run with bad_inputs,
+and at ff_caphigh_1v98_70c and ss_caplow_1v62_0c in a run of its own.
+bad_inputs, bias_startup and
 history simulate the extracted array, the others the schematic. Each
 table gives signoff's worst figure and verdict of a row over the
 crossings of its run, and the figures of every crossing follow it.
@@ -357,21 +359,33 @@ bias_startup  ss_1v98_0c           2 cases  schematic
 3.4 Bad inputs and history
 --------------------------
 
-The verdict of the bad_inputs run at fourteen crossings is given in the
-table below. Six of its runs (sf_1v62_0c, sf_1v62_70c, sf_1v98_0c,
-fs_1v98_0c, fs_1v98_70c and ff_caphigh_1v98_70c) passed signoff's
-30-minute limit and gave no value, because they ran beside a CI run on a
-loaded machine; they were not repeated, so signoff wrote no figure of the
-row. The post-processing logs of the other eight each read 0 wrong
-reports and a recovery of 1 frame (ss_1v62_0c, ff_1v62_70c, ss_1v98_70c,
-sf_1v98_70c, fs_1v62_0c, fs_1v62_70c, ss_caplow_1v62_0c and
-sf_caphigh_1v98_0c).
+bad_inputs ran at all fifteen crossings in three runs. The first held
+fourteen crossings; at eight of them (ss_1v62_0c, ff_1v62_70c,
+ss_1v98_70c, sf_1v98_70c, fs_1v62_0c, fs_1v62_70c, ss_caplow_1v62_0c and
+sf_caphigh_1v98_0c) the post-processing logs each read 0 wrong reports and
+a recovery of 1 frame. The other six passed signoff's 30-minute limit,
+because that run shared the machine with a CI run, so signoff wrote no
+verdict of the row for it. Those six ran again on their own, six ngspice
+processes at a time, in about 20 minutes; their verdict and figures are
+given in the two tables below, and each post-processing log read a
+recovery of 1 frame.
 
-==========  ================  ======  =====  ============
-row         limit             worst   where  status      
-==========  ================  ======  =====  ============
-bad_inputs  at most 0 frames  frames         not measured
-==========  ================  ======  =====  ============
+==========  ================  ========  ==========  ====================
+row         limit             worst     where       status              
+==========  ================  ========  ==========  ====================
+bad_inputs  at most 0 frames  0 frames  sf_1v62_0c  met on the schematic
+==========  ================  ========  ==========  ====================
+
+==========  ===================  ========  =========
+row         where                value     netlist  
+==========  ===================  ========  =========
+bad_inputs  sf_1v62_0c           0 frames  schematic
+bad_inputs  sf_1v62_70c          0 frames  schematic
+bad_inputs  sf_1v98_0c           0 frames  schematic
+bad_inputs  fs_1v98_0c           0 frames  schematic
+bad_inputs  fs_1v98_70c          0 frames  schematic
+bad_inputs  ff_caphigh_1v98_70c  0 frames  schematic
+==========  ===================  ========  =========
 
 The verdicts and figures of bad_inputs and history at ss_1v98_0c, from a
 run of their own, are given in the two tables below.
@@ -391,15 +405,25 @@ history_error  ss_1v98_0c others=5.5u  0.2396 %  schematic
 history_error  ss_1v98_0c others=1.0u  0.2403 %  schematic
 =============  ======================  ========  =========
 
-History was not rerun at ff_caphigh_1v98_70c and ss_caplow_1v62_0c on
-the 0.42/4 um pull-up. The figures below come from the run of the
-earlier detector, with the 1/4 um pull-up.
+The verdict and figures of history at ff_caphigh_1v98_70c and
+ss_caplow_1v62_0c, from a run of their own, are given in the two tables
+below.
+
+=============  ===========  =========  =============================  ====================
+row            limit        worst      where                          status              
+=============  ===========  =========  =============================  ====================
+history_error  at most 1 %  0.62666 %  ss_caplow_1v62_0c others=1.0u  met on the schematic
+=============  ===========  =========  =============================  ====================
 
 =============  ===============================  ========  =========
 row            where                            value     netlist  
 =============  ===============================  ========  =========
-history_error  ff_caphigh_1v98_70c others=5.5u  0.4767 %  schematic
-history_error  ff_caphigh_1v98_70c others=1.0u  0.4936 %  schematic
-history_error  ss_caplow_1v62_0c others=5.5u    0.3717 %  schematic
-history_error  ss_caplow_1v62_0c others=1.0u    0.3761 %  schematic
+history_error  ff_caphigh_1v98_70c others=5.5u  0.3435 %  schematic
+history_error  ff_caphigh_1v98_70c others=1.0u  0.3434 %  schematic
+history_error  ss_caplow_1v62_0c others=5.5u    0.6234 %  schematic
+history_error  ss_caplow_1v62_0c others=1.0u    0.6267 %  schematic
 =============  ===============================  ========  =========
+
+At ss_caplow_1v62_0c the worst point is a fall to 1.03 uA from 3.5 uA,
+and every fall to 1.03 uA from 2.0 uA or more reads 0.57 to 0.63%; at
+ff_caphigh_1v98_70c it is a fall to 2.0 uA from 3.5 uA.

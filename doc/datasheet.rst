@@ -19,7 +19,8 @@ hands the address to the host.
 Every figure below names the run that made it and says whether it comes
 from the model, the schematic or the extracted array. The CI run is one
 `signoff run` of signoff/mintree.toml and signoff/itc_array.toml on a clean
-clone. In the macro's benches the converter array is its capacitance-only
+clone of commit de5f9ca, whose circuits, benches and rows are those of this
+release. In the macro's benches the converter array is its capacitance-only
 extraction and the bias generator, the tree and the sequencer (in d_cosim)
 are schematics or RTL.
 
@@ -152,29 +153,32 @@ characteristic                                  bench             tt            
 correct frames, 3% ladders, 1.00 / 4.00 uA      proof             10 / 10       10 / 10       10 / 10       10
 correct frames, 2% pair at 5 uA                 pair              4             4             4             4 at tt
 correct frames, 1 to 5 uA steps held 2 frames   slew              6             6             6             6
-latch delay after the decisive flag             proof             1.58 ns       2.60 ns       1.12 ns       6 ns
-last flag to SAMPLE's fall                      proof             30.2 ns       18.3 ns       36.7 ns       10 ns
-model delay against the array, 1 / 5 uA         model             0.3 / 0.9%    0.4 / 1.2%    0.3 / 0.8%    3%
-history error, worst point                      history           0.27%        0.26%        0.27%        1%
-copier gain error, 1 / 5 uA                     copier            0.37 / 0.29%  0.20 / 0.11%  0.44 / 0.28%
-copier gain change across a 2% step             copier            0.002 pt     0.005 pt     0.004 pt     0.05 pt
+latch delay after the decisive flag             proof             1.57 ns       2.59 ns       1.11 ns       6 ns
+last flag to SAMPLE's fall, 1.00 uA ladder      proof             44.5 ns       29.2 ns       55.8 ns       10 ns
+model delay against the array, 1 / 5 uA         model             0.3 / 0.8%    0.4 / 1.0%    0.3 / 0.7%    3%
+history error, worst point                      history           0.28%         0.27%         0.29%         1%
+copier gain error, 1 / 5 uA                     copier            0.37 / 0.31%  0.26 / 0.18%  0.47 / 0.34%
+copier gain change across a 2% step             copier            0.002 pt      0.002 pt      0.004 pt      0.05 pt
 input pin at 5.5 uA                             copier            0.69 V        0.46 V        0.94 V        0.4 V
-sampling loop phase margin, 1 / 5.5 uA          mirror_loop       75 / 70 deg  74 / 70 deg  75 / 70 deg  45 deg
-ramp slope at the trip against 0.2 V, 5.5 uA    ramp_slope        10.0%        2.8%         16.4%        1%
-arbiter decision point                          comparator_skew   7.5 ps       2.5 ps       7.5 ps       50 ps
+sampling loop phase margin, 1 / 5.5 uA          mirror_loop       75 / 70 deg   74 / 70 deg   75 / 70 deg   45 deg
+ramp slope at the trip against 0.2 V, 5.5 uA    ramp_slope        9.4%          5.2%          12.7%         1%
+1 uA ramp start to flag                         detector          139.4 ns      153.0 ns      128.8 ns      180 ns
+arbiter decision point                          comparator_skew   7.5 ps        2.5 ps        7.5 ps        50 ps
 ==============================================  ================  ============  ============  ============  ========
 
-The table is from the CI run of 89133fd, before the detector's pull-up
-became 0.42/4 um (doc/design_failures.rst 9.8). At ss, 1.98 V, 0 C with
-passives high, where a 1 uA input converts latest, the 3% ladder from
-1.00 uA with 10 GOhm sources (proof_pin, rows proof_latest and
-flag_to_sample_latest) read 10 of 10 frames right, the last flag 18.6 ns
-before SAMPLE's fall and the latch 17.0 ns before the edge into clock 15,
-and the detector bench's 1 uA crossing was 164.0 ns against 180 ns
-(development runs of de5f9ca). On that commit the 1 uA crossing is
-139.4 / 153.0 / 128.8 ns at tt / ss_cold / ff_hot and the earliest 5.5 uA
-crossing 24.8 ns (ff, 1.62 V, 70 C); the other figures of the table were
-not rerun on the new detector.
+The table is from the CI run of commit de5f9ca, whose circuits are those
+of this release. A 1 uA input converts latest at ss, 1.98 V, 0 C with
+passives high, ss_cold moved to the top of the supply range. There, in
+the same run, the 3% ladder from 1.00 uA with 10 GOhm sources, so that
+each pin carries the programmed current (proof_pin), gave 10 of 10
+frames right with the last flag 18.6 ns before SAMPLE's fall and the
+latch 17.0 ns before the edge into clock 15, and the detector bench's
+1 uA crossing was 164.0 ns against 180 ns. With mismatch (four fixed-seed
+samples, development runs of de5f9ca) proof_pin gave 10 of 10 frames in
+each sample and the last flag 17.9 to 18.1 ns before SAMPLE's fall. A
+5.5 uA input crosses 24.8 ns after the ramp starts at ff, 1.62 V, 70 C
+(detector bench on a copy with a 5.5 uA source, schematic,
+doc/design_failures.rst 9.8).
 
 The proof, pair, slew, history and model benches run the extracted array
 with the schematic bias generator and tree. The copier, mirror_loop,
@@ -196,11 +200,11 @@ netlist. The breakdown is given in the table below.
 ========================================  ===========  ===================================
 consumer                                  current      run
 ========================================  ===========  ===================================
-analog macro, 1.00 uA ladder              29.3 uA      proof, CI, extracted array
-analog macro, 4.00 uA ladder              34.9 uA      proof, CI, extracted array
-analog macro, pair frames near 5 uA       36.2 uA      pair, CI, extracted array
+analog macro, 1.00 uA ladder              29.4 uA      proof, CI, extracted array
+analog macro, 4.00 uA ladder              34.5 uA      proof, CI, extracted array
+analog macro, pair frames near 5 uA       35.1 uA      pair, CI, extracted array
 sequencer at 64 MHz                       32.5 uA      sequencer_flow, routed netlist
-macro, 4.00 uA ladder and sequencer       67.4 uA      sum of the two runs above
+macro, 4.00 uA ladder and sequencer       67.0 uA      sum of the two runs above
 ========================================  ===========  ===================================
 
 The analog part meets its budgets of 60 uA on the 4 uA ladder and 65 uA
@@ -213,9 +217,9 @@ host's clock driver charges.
 ===========
 
 The channel-to-channel offset of the CI run (30 fixed-seed samples, tt,
-schematic, each sample the worse of copiers A and B) is 0.44% at 1 uA and
-0.41% at 5 uA, against the specification's 1.5% and the stretch row's
-0.8%, and 0.44% at 1 uA with the other six inputs at 5 uA
+schematic, each sample the worse of copiers A and B) is 0.47% at 1 uA and
+0.43% at 5 uA, against the specification's 1.5% and the stretch row's
+0.8%, and 0.47% at 1 uA with the other six inputs at 5 uA
 (offset_spread). The 300-sample run of doc/offset.rst was made on the
 follower mirror of Release 3 and has not been rerun on the copier.
 
@@ -225,7 +229,7 @@ follower mirror of Release 3 and has not been rerun on the copier.
 The model's wrong-winner curve of doc/model.rst was computed for the
 follower mirror of Release 3, whose history dominated it, and has not been
 rerun on the dynamic mirror. The model bench itself runs on the copier and
-agrees with the extracted array within 1.2% at 1 uA and 5 uA at every
+agrees with the extracted array within 1.1% at 1 uA and 5 uA at every
 corner (CI run). The copier's frozen kT/C noise, about 0.2% of a 1 uA copy
 by a hand estimate, is not in the model yet.
 
@@ -288,12 +292,14 @@ The following were not run or are not met.
   signoff/pending with its figures and three attempts.
 - The sequencer's supply share (15 uA) is missed, although the macro's
   total meets 80 uA.
-- The crossings of the ranges, ss at 1.98 V and 0 C with passives high
-  among them, are recorded in doc/crossings.rst with the runs that made
-  them. There bad_inputs gave no value at six crossings, and history at
-  two crossings comes from the detector before its 0.42/4 um pull-up.
-- The model's kT/C term, its wrong-winner curve and transistor record, and
-  the 300-sample offset are not rerun on the dynamic mirror.
+- The block benches at the fifteen crossings of the ranges, ss at 1.98 V
+  and 0 C with passives high among them, run outside CI (`make
+  crossings`); their runs are recorded in doc/crossings.rst. There every
+  row but ramp_slope is met, and history runs at three crossings only.
+- The model's kT/C term is not built, and its recorded offset and history
+  tables are still those of the follower mirror, so its wrong-winner curve
+  and transistor record are not rerun on the dynamic mirror. Nor is the
+  300-sample offset.
 - Finding 23 of doc/design_review.rst (the bias return in the first frame
   after a start) and finding 28 (power-up history) are open.
 - Noise is an estimate from .noise at fixed bias points, because ngspice

@@ -574,7 +574,7 @@ Releases 2 and 3 were read as built, and the dynamic mirror was planned
 from a one-channel feasibility run. Findings D1 to D8 come from that
 review and F1 to F4 from a reviewer who read the revised plan. The table
 gives each with the built fix and the run that covers it. Figures marked
-"CI run" come from the clean-clone CI run of this release, and those
+"CI run" come from the clean-clone CI run of commit 89133fd, and those
 marked "development run" from single `signoff sim` runs.
 
 .. list-table:: Findings on the follower mirror and on the plan of the copier
@@ -621,7 +621,7 @@ marked "development run" from single `signoff sim` runs.
        which no transient run shows.
      - degrades the wrong-winner figure at 1% gaps
      - A random term of the model estimated from .noise of the sampling
-       loop. Not built in this release (pending model_kTC_noise).
+       loop. Not built in this release (pending model_sampled_noise).
      - hand figure of the fresh review: 0.117 mV on 0.305 pF, 0.20 to
        0.21% of a 1 uA copy
    * - D6

@@ -52,50 +52,55 @@ corner, except the three recorded figures at the end of the table.
 
 .. table:: Parameters and the runs that give them
 
-   ===================== ================================= ====================================
-   parameter             run (deck)                        circuit
-   ===================== ================================= ====================================
-   C_k(V), I_out,k(V)    bench/model_gain.spice            extracted array, ramps held 0 to 0.9 V, op and 1 MHz AC each 25 mV
-   copy noise            bench/model_gain.spice            extracted array, .noise of channel 0
-   V_trip, detector noise bench/model_trip.spice           schematic detector, DC sweep and .noise
-   t_start, t_det        bench/model_detector.spice        schematic channel with the extracted wiring of channel 0, one ramp
-   measured delay        bench/model_delay.spice           extracted array, bias and tree, all inputs at IIN, second frame
-   gain sigma            recorded                          offset bench, 1.10% / 0.60% at 1 / 5 uA (CI run, 30 samples, tt, schematic), over √2
-   history table         recorded                          history bench, 12 steps a corner, the larger magnitude of the two backgrounds (CI run, extracted array)
-   arbiter offset, window comparator_skew bench            tree schematic, decision points swept up and down
-   ===================== ================================= ====================================
+   ======================  ==========================  ===================================================================================================================================
+   parameter               run (deck)                  circuit
+   ======================  ==========================  ===================================================================================================================================
+   C_k(V), I_out,k(V)      bench/model_gain.spice      extracted array, ramps held 0 to 0.9 V, op and 1 MHz AC each 25 mV
+   copy noise              bench/model_gain.spice      extracted array, .noise of channel 0
+   V_trip, detector noise  bench/model_trip.spice      schematic detector, DC sweep and .noise
+   t_start, t_det          bench/model_detector.spice  schematic channel with the extracted wiring of channel 0, one ramp
+   measured delay          bench/model_delay.spice     extracted array, bias and tree, all inputs at IIN, second frame
+   gain sigma              recorded                    offset bench, 1.10% / 0.60% at 1 / 5 uA (CI run of 0cadf60, follower mirror, 30 samples, tt, schematic), over √2
+   history table           recorded                    history bench, 12 steps a corner, the larger magnitude of the two backgrounds (CI run of 0cadf60, follower mirror, extracted array)
+   arbiter offset, window  comparator_skew bench       tree schematic, decision points swept up and down
+   ======================  ==========================  ===================================================================================================================================
 
 The wiring of channel 0 (ramp, detector, mirror and pin nets) is read from
 the extracted netlist and added to the schematic channel, coupling
-capacitors included. The extracted ramp wiring is 20.5 fF at every corner.
+capacitors included. The extracted ramp wiring is 15.6 fF at every corner
+(CI run of de5f9ca).
 The history table holds only the twelve steps of the history bench, so a
 step between its grid points is an interpolation, and its edges are held
 for inputs outside 1.03 to 5.0 uA. The gain sigma is the typical figure at
-every corner.
+every corner. Both recorded tables are still those of the follower mirror
+and have not been measured again on the dynamic mirror, whose offset is
+0.47% / 0.43% and whose history error is at most 0.29% in the CI run of
+de5f9ca; sections 3 and 4 use them.
 
-The model bench printed the following values in the CI run of this release
-(extracted array, schematic detector, tree and bias).
+The model bench printed the values in the table below in the CI run of
+commit de5f9ca (extracted array, schematic detector, tree and bias).
 
 .. table:: Model bench results per corner
 
-   ============================== ============ ============ ============ ============ ============ ============
-   figure                         tt, 1 uA     tt, 5 uA     ss_cold, 1u  ss_cold, 5u  ff_hot, 1u   ff_hot, 5u
-   ============================== ============ ============ ============ ============ ============ ============
-   gain error (%)                 1.46         0.27         1.14         0.24         1.86         0.37
-   effective ramp capacitance (fF) 226.2       226.2        242.0        242.2        214.8        215.0
-   static trip (V)                0.610        0.610        0.556        0.556        0.648        0.648
-   ramp start lag (ns)            1.26         0            0.97         0            1.47         0
-   detector delay (ns)            20.58        9.30         36.76        13.54        14.29        7.12
-   jitter estimate (ps)           156          23           153          22           159          24
-   model delay (ns)               157.93       36.84        170.88       40.44        152.31       34.86
-   extracted array delay (ns)     157.54       37.68        170.06       41.18        150.31       35.31
-   delay_error_pct (limit 3%)     0.24         2.23         0.48         1.81         1.34         1.26
-   ============================== ============ ============ ============ ============ ============ ============
+   ================================  ===========  ===========  ===========  ===========  ===========  ===========
+   figure                            tt, 1 uA     tt, 5 uA     ss_cold, 1u  ss_cold, 5u  ff_hot, 1u   ff_hot, 5u
+   ================================  ===========  ===========  ===========  ===========  ===========  ===========
+   gain error (%)                    1.67         0.87         1.30         0.76         2.13         0.99
+   effective ramp capacitance (fF)   213.1        213.4        232.2        232.6        195.9        196.1
+   static trip (V)                   0.594        0.594        0.557        0.557        0.613        0.613
+   ramp start lag (ns)               0.25         -0.25        0.04         -0.39        0.38         -0.17
+   detector delay (ns)               38.77        11.96        52.68        15.90        32.57        9.88
+   jitter estimate (ps)              94           21           94           21           94           20
+   model delay (ns)                  142.65       32.63        157.42       36.59        131.44       29.65
+   extracted array delay (ns)        142.26       32.37        156.85       36.22        131.02       29.44
+   delay_error_pct (limit 3%)        0.28         0.80         0.37         1.03         0.32         0.74
+   ================================  ===========  ===========  ===========  ===========  ===========  ===========
 
-At 5 uA the ramp never dips below 0 V after its reset, so the start lag
-reads zero. The detector delay is large on a slow ramp, because the long
-first inverter has little gain to spare, and it is measured at the same
-input as the delay it enters. One run of the model bench took 65 to 76 s of
+The start lag is negative at 5 uA because the copy lifts the ramp above
+0 V across the reset switch's resistance before the reset opens. The
+detector delay is large on a slow ramp, because the long first inverter
+has little gain to spare, and it is measured at the same input as the
+delay it enters. One run of the model bench took 65 to 76 s of
 CPU time (tt, on a shared machine).
 
 3. Wrong winners
@@ -180,9 +185,10 @@ row arbiter_decision (at most 50 ps) catches it. Twice the width gave
 22.5 ps and three times 37.5 ps at tt, which that row would not catch.
 
 A first fault, detector_low_vt_pullup, draws the pull-up of the detector's
-first inverter as a low-VT PMOS. The trip moves from 0.61 to 0.75 V at tt
-on the schematic, but detector_window still holds at 166.9 ns against
-180 ns at ss_cold (detector bench on a patched copy, every corner). Under
+first inverter as a low-VT PMOS. On the 0.42/4 um pull-up detector_window
+still holds under it, at 161.3 ns at ss_cold and 174.7 ns at ss_cold moved
+to 1.98 V against 180 ns (detector bench on a patched copy, schematic,
+development runs). Under
 it the model bench stops at every corner, because the drawn array no longer
 matches its schematic and the extraction loses the net names that the
 bench probes. That is no catch, so the patch is kept in tests/faults/ as a

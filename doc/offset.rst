@@ -69,15 +69,15 @@ entry, which runs the same deck.
 3. Results
 ==========
 
-The CI run of this release gave the figures in the table below (30
+The CI run of commit de5f9ca gave the figures in the table below (30
 samples each, tt, schematic).
 
 =================================  =================  =======  ======
 row                                point              samples  sigma
 =================================  =================  =======  ======
-offset_sigma                       1 uA               30       0.44%
-offset_sigma                       5 uA               30       0.41%
-offset_spread                      1 uA, others 5 uA  30       0.44%
+offset_sigma                       1 uA               30       0.47%
+offset_sigma                       5 uA               30       0.43%
+offset_spread                      1 uA, others 5 uA  30       0.47%
 =================================  =================  =======  ======
 
 All three meet the specification's 1.5%, and offset_sigma meets the 0.8%
@@ -86,8 +86,9 @@ so the offset is left to the ramp capacitor, the detector's trip and the
 diode switch's charge. Copiers A and B of one channel differ by 0.3% rms
 at 1 uA in a development run of 30 samples (B against A of the
 channel 0 to 7 offset), more than the 0.1% that the plan expected, which
-is why each sample reports the worse of the two. One sample takes about
-30 s of CPU time on one thread (1000 ns of simulation).
+is why each sample reports the worse of the two. One sample (1000 ns of
+simulation) took about 85 s in that CI run, by its run folder's times,
+with eight ngspice processes at a time on 8 cores.
 
 4. Long run
 ===========

@@ -21,16 +21,18 @@ from mintree.measure import MeasureError
 # ---------------------------------------------------------------------------
 # Recorded figures
 # ---------------------------------------------------------------------------
-# Channel-to-channel offset sigma of the offset bench (CI run, 30 samples,
-# tt, schematic), which is the difference of two channels, so one channel's
-# gain sigma is the offset over sqrt(2). The same values serve every corner.
+# Channel-to-channel offset sigma of the offset bench (CI run of 0cadf60 on
+# the follower mirror, 30 samples, tt, schematic), which is the difference of
+# two channels, so one channel's gain sigma is the offset over sqrt(2). The
+# same values serve every corner.
 
 OFFSET_SIGMA_PCT = {1e-6: 1.10, 5e-6: 0.60}
 
 # History errors of the history bench in % of the input, a row for each
 # final current and a column for each previous one. Each entry is the larger
-# magnitude of the two backgrounds (CI run, extracted array). Positive reads
-# as a larger input, so the channel crosses early.
+# magnitude of the two backgrounds (CI run of 0cadf60 on the follower mirror,
+# extracted array). Positive reads as a larger input, so the channel crosses
+# early.
 HISTORY_FINALS = (1.03e-6, 2.0e-6, 5.0e-6)
 HISTORY_PREVIOUS = (1.0e-6, 2.0e-6, 3.5e-6, 5.5e-6)
 HISTORY_PCT = {

@@ -33,30 +33,33 @@ The blocks are one file each.
 
 ## 2. Results
 
-The figures below come from `signoff run` in the clean-clone CI run of this release (commit 89133fd). In the macro's benches the converter array is its capacitance-only extraction from layout/itc_array.py, with the bias generator and the tree as schematics and the sequencer in d_cosim (column "netlist"). Benches that hold one channel or build the array from channel instances stay on the schematic. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, cap high) and ff_hot (1.98 V, 70 C, cap low).
+The figures below come from `signoff run` in the clean-clone CI run of commit de5f9ca, whose circuits, benches and rows are those of this release. In the macro's benches the converter array is its capacitance-only extraction from layout/itc_array.py, with the bias generator and the tree as schematics and the sequencer in d_cosim (column "netlist"). Benches that hold one channel or build the array from channel instances stay on the schematic. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, cap high) and ff_hot (1.98 V, 70 C, cap low).
 
 | figure | bench | netlist | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|---|---|
 | correct frames, 3% ladders from 1.00 / 4.00 uA | proof | extracted array | 10 / 10 | 10 / 10 | 10 / 10 | 10 | met |
 | last flag from the smallest input, 1.00 / 4.00 uA | array_proof | extracted array | 10 / 10 | 10 / 10 | 10 / 10 | 10 | met |
-| latch delay, worst frame, 1.00 / 4.00 uA | proof | extracted array | 1.58 / 1.57 ns | 2.60 / 2.46 ns | 1.07 / 1.12 ns | 6 ns | met |
-| last flag to SAMPLE's fall, 1.00 uA ladder | proof | extracted array | 30.2 ns | 18.3 ns | 36.7 ns | 10 ns | met |
-| supply current, 1.00 / 4.00 uA | proof | extracted array | 29.3 / 34.9 uA | | | 80 uA at tt (budget 60 uA at 4.00 uA) | met |
-| supply current, pair frames (supply_top) | pair | extracted array | 36.2 uA | | | 65 uA at tt | met |
+| latch delay, worst frame, 1.00 / 4.00 uA | proof | extracted array | 1.57 / 1.57 ns | 2.59 / 2.45 ns | 1.06 / 1.11 ns | 6 ns | met |
+| last flag to SAMPLE's fall, 1.00 uA ladder | proof | extracted array | 44.5 ns | 29.2 ns | 55.8 ns | 10 ns | met |
+| correct frames, 3% ladder from 1.00 uA at the pin, ss_cold moved to 1.98 V | proof_pin | extracted array | | 10 | | 10 | met |
+| last flag to SAMPLE's fall there | proof_pin | extracted array | | 18.6 ns | | 10 ns | met |
+| supply current, 1.00 / 4.00 uA | proof | extracted array | 29.4 / 34.5 uA | | | 80 uA at tt (budget 60 uA at 4.00 uA) | met |
+| supply current, pair frames (supply_top) | pair | extracted array | 35.1 uA | | | 65 uA at tt | met |
 | sequencer supply current | sequencer_flow | routed netlist | 32.5 uA | | | 15 uA | missed, pending |
-| macro total, analog at 4.00 uA plus sequencer (goal) | proof, sequencer_flow | | 67.4 uA | | | 80 uA | met |
+| macro total, analog at 4.00 uA plus sequencer (goal) | proof, sequencer_flow | | 67.0 uA | | | 80 uA | met |
 | correct frames, 2% pair at 5 uA | pair | extracted array | 4 | 4 | 4 | 4 (tt binding, corners stretch) | met |
 | correct frames, 1 to 5 uA steps held two frames | slew | extracted array | 6 | 6 | 6 | 6 | met |
-| offset sigma at 1 / 5 uA, 30 samples, worse copier | offset | schematic | 0.44 / 0.41% | | | 1.5% (stretch 0.8%) | met, stretch met |
-| offset sigma at 1 uA, other six at 5 uA, 30 samples | offset_spread | schematic | 0.44% | | | 1.5% | met |
-| history error, worst point (1.03 uA after 3.5 uA) | history | extracted array | 0.27% | 0.26% | 0.27% | 1% | met |
-| model conversion delay against the array, 1 / 5 uA | model | model, extracted array | 0.28 / 0.89% | 0.38 / 1.17% | 0.31 / 0.83% | 3% | met |
+| offset sigma at 1 / 5 uA, 30 samples, worse copier | offset | schematic | 0.47 / 0.43% | | | 1.5% (stretch 0.8%) | met, stretch met |
+| offset sigma at 1 uA, other six at 5 uA, 30 samples | offset_spread | schematic | 0.47% | | | 1.5% | met |
+| history error, worst point (1.03 uA after 3.5 uA) | history | extracted array | 0.28% | 0.27% | 0.29% | 1% | met |
+| model conversion delay against the array, 1 / 5 uA | model | model, extracted array | 0.28 / 0.80% | 0.37 / 1.03% | 0.32 / 0.74% | 3% | met |
 | sampling loop phase margin at 1 / 5.5 uA | mirror_loop | schematic | 74.6 / 70.4 deg | 74.3 / 70.2 deg | 74.7 / 70.5 deg | 45 deg | met |
-| copier gain change across a 2% step | copier | schematic | 0.002 pt | 0.005 pt | 0.004 pt | 0.05 pt | met |
+| copier gain change across a 2% step | copier | schematic | 0.002 pt | 0.002 pt | 0.004 pt | 0.05 pt | met |
 | input pin at 5.5 uA | copier | schematic | 0.69 V | 0.46 V | 0.94 V | 0.4 V | met |
-| ramp slope at the trip against 0.2 V, 5.5 uA | ramp_slope | schematic | 10.0% | 2.8% | 16.4% | 1% | missed, pending |
+| ramp slope at the trip against 0.2 V, 5.5 uA | ramp_slope | schematic | 9.4% | 5.2% | 12.7% | 1% | missed, pending |
 | each copier above the 4.5 uA channel after a 1 to 5 uA step | mirror_step | schematic | +11.1% | +11.1% | +11.1% | above 0% | met |
-| 1 uA crossing time | detector | schematic | 153.7 ns | 164.3 ns | 147.9 ns | 180 ns | met |
+| 1 uA crossing time | detector | schematic | 139.4 ns | 153.0 ns | 128.8 ns | 180 ns | met |
+| 1 uA crossing time, ss_cold moved to 1.98 V | detector | schematic | | 164.0 ns | | 180 ns | met |
 | arbiter decision point, magnitude | comparator_skew | schematic | 7.5 ps | 2.5 ps | 7.5 ps | 50 ps | met |
 | wrong tie frames, flags 3 and 4 | tree_tie | schematic | 0 | 0 | 0 | 0 | met |
 | bias guard, present / lost margin | bias_guard | schematic | 6.65 / 31.8 | 9.10 / 30.8 | 5.60 / 29.5 | 3 | met |
@@ -67,13 +70,13 @@ The figures below come from `signoff run` in the clean-clone CI run of this rele
 | recovery / removal slack of the reset | sequencer_flow | routed netlist | 10.47 / 0.033 ns | | | 0 ns | met |
 | route violations | sequencer_flow | routed netlist | 0 | | | 0 | met |
 
-The table above is from the CI run of 89133fd. Since then the detector's first inverter has a 0.42/4 um pull-up (commit de5f9ca, doc/design_failures.rst 9.8), so that a 1 uA input converts inside the window at ss, 1.98 V, 0 C with passives high, the latest crossing of the ranges. Development runs (`signoff sim`) of that commit read: 1 uA crossing time 139.4 / 153.0 / 128.8 ns at tt / ss_cold / ff_hot and 164.0 ns at ss, 1.98 V, 0 C (detector, schematic, limit 180 ns); the 1.00 uA ladder with 10 GOhm sources at ss, 1.98 V, 0 C 10 of 10 frames right, last flag 18.6 ns before SAMPLE's fall, latch 1.54 ns (proof_pin, extracted array; rows proof_latest and flag_to_sample_latest), 17.9 to 18.1 ns over four mismatch samples; earliest 5.5 uA crossing 24.8 ns (ff, 1.62 V, 70 C); offset 0.47 / 0.43% at 1 / 5 uA (30 samples, tt, schematic); model_delay at most 1.03% at ss_cold; pair 4 of 4 at ff_hot; copier_gain at most 0.0038 points with the copier bench's finer step (doc/design_failures.rst 9.9); ramp_slope 5.2 to 12.3% over the crossings (still missed). A clean-clone CI run of de5f9ca was started and had not finished when these documents were written, so the table's other figures have not been rerun on the new detector.
+A 1 uA input converts latest at ss, 1.98 V, 0 C with passives high, which is ss_cold moved to the top of the supply range; the proof_pin bench runs the 3% ladder from 1.00 uA there with 10 GOhm sources, so the pin carries the programmed current (rows proof_latest, flag_to_sample_latest and detector_window_latest). With mismatch (four fixed-seed samples, development runs of de5f9ca with `signoff sim`) every sample gave 10 of 10 frames and the last flag came 17.9 to 18.1 ns before SAMPLE's fall. The block benches at the other crossings of 1.62 to 1.98 V, 0 to 70 C and tt, ss, ff, sf and fs transistors are in doc/crossings.rst. A 5.5 uA input crosses 24.8 ns after the ramp starts at ff, 1.62 V, 70 C (detector bench on a copy with a 5.5 uA source, schematic, doc/design_failures.rst 9.8).
 
 The drawn array passes DRC in KLayout and Magic and matches its schematic in LVS. It measures 61.8 by 268.8 um (16,605 um2), and its extraction gives 15.7 fF of ramp wiring in every channel.
 
-The ramp slope misses its row because the detector's first inverter comes into inversion at the trip and bends the ramp there, while the copier's own current into the ramp stays within 1% up to 0.7 V (doc/design_failures.rst 9.3). The sequencer's own supply misses its 15 uA share, and the macro as a whole meets the 80 uA goal. Both stand in signoff/pending with their figures and recorded attempts. The last clean-clone CI run of this release (commit 89133fd) took 42.9 minutes on 8 cores and 226 CPU-minutes of user time, over the aims of 30 minutes and about 150 CPU-minutes (pending as ci_time). It ended with SIGNOFF PASS for itc_array and SIGNOFF OPEN for mintree, whose two open rows, ramp_slope and sequencer_supply, stand in signoff/pending.
+The ramp slope misses its row because the detector's first inverter comes into inversion at the trip and bends the ramp there, while the copier's own current into the ramp stays within 1% up to 0.7 V (doc/design_failures.rst 9.3). The sequencer's own supply misses its 15 uA share, and the macro as a whole meets the 80 uA goal. Both stand in signoff/pending with their figures and recorded attempts. The clean-clone CI run of de5f9ca (empty HOME, CI=true, nothing else running) took 88.3 minutes on 8 cores and 502 CPU-minutes of user time, over the aims of 30 minutes and about 150 CPU-minutes (pending as ci_time). It exited 0 with 234 tests passed and ended with SIGNOFF PASS for itc_array and SIGNOFF OPEN for mintree, whose two open rows, ramp_slope and sequencer_supply, stand in signoff/pending.
 
-The plots below are written by `make plots` (after `make test`) and `make layout-plot`. They show the eight flags and the reported address over the proof frames from 1.00 uA at typical, the sampling copier's loop gain at 1 uA and 5.5 uA, and the drawn array. The offset histogram and the wrong-winner curve of doc/offset.rst and doc/model.rst still show the follower mirror of Release 3.
+The plots below are written by `make plots` (after `make test`) and `make layout-plot`. They show the eight flags and the reported address over the proof frames from 1.00 uA at typical, the sampling copier's loop gain at 1 uA and 5.5 uA, and the drawn array; the first two were written from the CI run of de5f9ca. The offset histogram and the wrong-winner curve of doc/offset.rst and doc/model.rst still show the follower mirror of Release 3.
 
 ![proof at typical](doc/plots/proof_tt.png)
 
