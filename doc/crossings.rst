@@ -365,8 +365,9 @@ ss_1v98_70c, sf_1v98_70c, fs_1v62_0c, fs_1v62_70c, ss_caplow_1v62_0c and
 sf_caphigh_1v98_0c) the post-processing logs each read 0 wrong reports and
 a recovery of 1 frame. The other six passed signoff's 30-minute limit,
 because that run shared the machine with a CI run, so signoff wrote no
-verdict of the row for it. Those six ran again on their own, six ngspice
-processes at a time, in about 20 minutes; their verdict and figures are
+verdict of the row for it. Those six ran again in a run of their own,
+beside the history run below and eight ngspice processes at a time in
+all, in about 23 minutes; their verdict and figures are
 given in the two tables below, and each post-processing log read a
 recovery of 1 frame.
 
@@ -406,8 +407,8 @@ history_error  ss_1v98_0c others=1.0u  0.2403 %  schematic
 =============  ======================  ========  =========
 
 The verdict and figures of history at ff_caphigh_1v98_70c and
-ss_caplow_1v62_0c, from a run of their own, are given in the two tables
-below.
+ss_caplow_1v62_0c, from a run of their own beside the six bad_inputs runs
+above, are given in the two tables below.
 
 =============  ===========  =========  =============================  ====================
 row            limit        worst      where                          status              
